@@ -1,0 +1,38 @@
+* power bench: Libnac's supply power at typical, amplifier and test path, with the
+* sequencer clocking (the architecture, section Benches and rows). No tone: the 50-ohm
+* port is quiet. The current from VDD includes the bench's 100 uA into ibias, which flows
+* from VDD; it is averaged from 200 ns to 1 us, over the start, the trials and done.
+* gain_seq itself is an ideal d_cosim model here: its own logic power is not in the figure.
+* Figures: power_mw (row power), idd_ma (the same, in mA), idd_op_ma (at t = 0, the transient's operating point).
+.include spice/lna.spice
+.include spice/libnac.spice
+.include benches/gain_seq_cosim.inc
+VDD vdd 0 {vdd}
+Ibias vdd ibias 100u
+* tester: 20 MHz clock with 1 ns edges (rising at 25 ns + k 50 ns); reset held low across
+* the first rising edge; start at 100 ns
+Vclk clk 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
+Vrst rst_n 0 PWL(0 0 40n 0 41n {vdd})
+Vstart start 0 PWL(0 0 100n 0 101n {vdd})
+Xdut rfin out ibias cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+CL out 0 300f
+* the comparator's SR latch starts from a defined state
+.ic v(cmp)=0
+Rs 0 rfin 50
+.control
+set num_threads=1
+save v(vdd) i(VDD) v(done)
+* one analysis only: the d_cosim sequencer runs once per deck (no separate op)
+tran 0.1n 1u 0 0.5n
+meas tran iop find i(VDD) at=0
+let idd_op_ma = -iop*1000
+print idd_op_ma
+let pvdd = -i(VDD)*v(vdd)
+meas tran iavg avg i(VDD) from=200n to=1u
+meas tran pavg avg pvdd from=200n to=1u
+let idd_ma = -iavg*1000
+let power_mw = pavg*1000
+print idd_ma
+print power_mw
+.endc
+.end

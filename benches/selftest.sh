@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# selftest bench (a command bench of signoff/libnac.toml): the tester sequence and the 1 GHz
+# gain of the same netlist, at the run's corner and mismatch sample.
+#
+# gain_seq runs in ngspice through d_cosim (Icarus), whose simulation can run only once in
+# an ngspice process ("This VVP simulation has already run and can not be reused"): the
+# transient (benches/selftest_tran.sp) and the .ac (benches/selftest_ac.sp) therefore run as
+# two ngspice processes of this one bench run, each on the run's header ($SIGNOFF_HEADER:
+# models, corner, seed, .temp, vdd) and netlist ($SIGNOFF_NETLIST). Both write
+# selftest.txt; measure.selftest checks that both drew the same mismatch (the detector
+# pair's zero), and prints code_gain_db and code_error_db.
+# Prints every figure of both decks as 'name = number'; exits non-zero when a simulation
+# fails or prints an error.
+set -euo pipefail
+root=$(pwd)
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+test -s "$root/build/rtl/gain_seq.vvp" || { echo "build/rtl/gain_seq.vvp is missing (make rtl)" >&2; exit 1; }
+cd "$SIGNOFF_DIR"
+rm -f selftest.txt
+for part in tran ac; do
+  deck="$root/benches/selftest_$part.sp"
+  {
+    head -n 1 "$deck"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    # benches/ includes are inlined with $ROOT set (d_cosim's vvp); spice/ ones by path
+    tail -n +2 "$deck" | while IFS= read -r line; do
+      case "$line" in
+        .include\ benches/*) sed "s|\\\$ROOT|$root|g" "$root/${line#.include }" ;;
+        .include\ spice/*) echo ".include $root/${line#.include }" ;;
+        *) printf '%s\n' "$line" ;;
+      esac
+    done
+  } > "selftest_$part.sp"
+  if ! ngspice -b "selftest_$part.sp" > "selftest_$part.log" 2>&1; then
+    echo "ngspice failed on selftest_$part.sp, see $SIGNOFF_DIR/selftest_$part.log" >&2; exit 1
+  fi
+  if grep -E '^(Error|ERROR)|[Ee]rror:|can not be reused|mismatched XSPICE' "selftest_$part.log" >&2; then
+    echo "ngspice reported errors in selftest_$part.log" >&2; exit 1
+  fi
+  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' "selftest_$part.log" | grep -vE '^(c[0-3]|dn|vddv|vpk0|vrep0|i3max|i3min|i3avg|ts|ppk|d0|dmax|dmin) ' || true
+done
+cd "$root" && python3 -m measure.selftest

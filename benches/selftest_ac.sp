@@ -1,0 +1,43 @@
+* selftest bench, small-signal part: the 1 GHz gain of the same netlist, at the same
+* corner and mismatch sample as benches/selftest_tran.sp (run by benches/selftest.sh).
+* The port and load are the transient's: 50 ohm, 300 fF; the test path is idle.
+* Written to selftest.txt: gain_1g_db, from the source's available voltage to out, and
+* zero_ac_mv = vpk - vrep at the operating point, which must equal the transient's zero_mv
+* (the two ngspice processes drew the same mismatch).
+.include spice/lna.spice
+.include spice/libnac.spice
+VDD vdd 0 {vdd}
+Ibias vdd ibias 100u
+Vsrc src 0 dc 0 ac 1
+Rs src rfin 50
+Xdut rfin out ibias clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+CL out 0 300f
+Vclk clk0 0 0
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Vsel4 sel4 0 0
+Vsel5 sel5 0 0
+Vsel6 sel6 0 0
+Vsel7 sel7 0 0
+Vsel8 sel8 0 0
+Vsel9 sel9 0 0
+Vsel10 sel10 0 0
+Vsel11 sel11 0 0
+Vsel12 sel12 0 0
+Vsel13 sel13 0 0
+Vsel14 sel14 0 0
+Vsel15 sel15 0 0
+.control
+set num_threads=1
+op
+let zero_ac_mv = (v(xdut.vpk) - v(xdut.vrep))*1000
+print zero_ac_mv
+print zero_ac_mv >> selftest.txt
+ac lin 1 1g 1g
+let gain_1g_db = db(v(out)/0.5)
+print gain_1g_db
+print gain_1g_db >> selftest.txt
+.endc
+.end

@@ -1,0 +1,87 @@
+// gain_seq: the self-test sequencer of Libnac. A 4-bit successive-approximation search of the
+// ladder tap that the detector output vpk sits above, clocked at 20 MHz by the tester.
+//
+// Timing, in clk cycles from E0, the rising edge that first sees start high after it was low:
+//   E0            busy; code and done cleared; sel -> tap 8, the first trial's tap
+//   E0 + SETTLE   strobe 1 (cmp_clk rises): the detector and vtap have had SETTLE cycles
+//   E0 + SETTLE+1 cmp_clk falls; cmp registered (50 ns after the strobe); sel -> next trial tap
+//   E0 + SETTLE+2 strobe 2, ... two cycles per trial, so each sel is set one full cycle
+//                 before its strobe (the architecture, section Sequence; DR4)
+//   E0 + SETTLE+7 fourth cmp read: code holds the result, done rises, sel rests on tap code
+// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 800-850 ns after start: before
+// 0.95 us for a start at 100 ns, whatever the clock's phase.
+// Trial code c = the code so far with the trial bit set; cmp = 1 (vpk above tap c) keeps the bit.
+// A start edge while busy is ignored; start must go low and high again for the next run.
+// Reset is asynchronous, active low: sel on tap 0, cmp_clk, code and done low.
+`timescale 1ns/1ps
+
+module gain_seq #(
+    parameter int SETTLE = 8            // cycles from the start edge to the first strobe (>= 1)
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        cmp,            // sa_comp's q: 1 when vpk > vtap
+    output logic [15:0] sel,            // one-hot tap select for tap_mux
+    output logic        cmp_clk,        // comparator strobe: evaluates on its rising edge
+    output logic [3:0]  code,           // result, valid while done is high
+    output logic        done
+);
+
+    localparam int CW = $clog2(SETTLE + 1);
+
+    logic          start_q;             // start, one cycle late: edge detection
+    logic          busy;
+    logic [CW-1:0] wait_cnt;            // cycles left before the next strobe
+    logic [3:0]    trial;               // code under test: result so far with the trial bit set
+    logic [3:0]    bitmask;             // the trial bit (8, 4, 2, 1)
+
+    logic [3:0]    kept;                // trial after this read: the bit kept or cleared
+    assign kept = cmp ? trial : (trial & ~bitmask);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_q  <= 1'b0;
+            busy     <= 1'b0;
+            wait_cnt <= '0;
+            trial    <= 4'd0;
+            bitmask  <= 4'd0;
+            sel      <= 16'h0001;
+            cmp_clk  <= 1'b0;
+            code     <= 4'd0;
+            done     <= 1'b0;
+        end else begin
+            start_q <= start;
+            if (!busy) begin
+                if (start && !start_q) begin
+                    busy     <= 1'b1;
+                    done     <= 1'b0;
+                    code     <= 4'd0;
+                    trial    <= 4'b1000;
+                    bitmask  <= 4'b1000;
+                    sel      <= 16'h0100;               // tap 8
+                    wait_cnt <= CW'(SETTLE - 1);
+                end
+            end else if (cmp_clk) begin
+                // one cycle after the strobe: read the comparator, end the strobe
+                cmp_clk <= 1'b0;
+                if (bitmask == 4'b0001) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    code <= kept;
+                    sel  <= 16'h0001 << kept;          // rest on the result's tap
+                end else begin
+                    trial    <= kept | (bitmask >> 1);
+                    bitmask  <= bitmask >> 1;
+                    sel      <= 16'h0001 << (kept | (bitmask >> 1));
+                    wait_cnt <= '0;                     // strobe on the next edge
+                end
+            end else if (wait_cnt == '0) begin
+                cmp_clk <= 1'b1;                        // strobe: sel has been stable >= 1 cycle
+            end else begin
+                wait_cnt <= wait_cnt - 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,210 @@
+// Self-checking testbench of gain_seq. A model comparator stands for tap_mux + sa_comp: vpk is a
+// level in tap units (tap k at k), and on each cmp_clk rise cmp becomes x for the comparator's
+// decision time, then (vpk > k) for the one-hot sel's k, held until the next strobe (SR latch).
+// Checks, each counted as one failure:
+//   code at done against the true code, for every true code 0..15 and the edge cases below;
+//   exactly four strobes a run; sel one-hot at each strobe and stable for one full clock cycle
+//   before it; done before 0.95 us for a start at 100 ns (800-850 ns after start, any clock
+//   phase); done and code held until the next start; outputs defined in reset and after it.
+// Edge cases: vpk below tap 0 and above tap 15, vpk just above or below a tap, start again
+// after done, start held high (no second run), a start edge while busy (ignored), reset mid-run.
+// Ends with exactly one line, failures = N, the figure that sign-off reads; no other line has '='.
+`timescale 1ns/1ps
+
+module gain_seq_tb;
+    localparam real PERIOD   = 50.0;     // 20 MHz
+    localparam real T_DEC    = 5.0;      // model comparator's decision time, cmp is x meanwhile
+    localparam real T_DONE   = 950.0;    // done must rise before this, start at 100 ns
+    localparam real T_START  = 100.0;
+
+    logic        clk = 1'b0, start = 1'b0, cmp = 1'b0;
+    logic        rst_n;              // driven at t = 0 so that the x -> 0 edge resets the DUT
+    logic [15:0] sel;
+    logic        cmp_clk, done;
+    logic [3:0]  code;
+
+    gain_seq #(.SETTLE(8)) dut (.*);
+
+    // clock: rising edges at 25 + 50 k ns, as the analog benches drive it
+    initial begin
+        #(PERIOD / 2);
+        forever begin
+            clk = 1'b1; #(PERIOD / 2);
+            clk = 1'b0; #(PERIOD / 2);
+        end
+    end
+
+    int   failures = 0;
+    real  vpk = 0.0;                     // detector level, in tap units
+    real  t_sel = 0.0;                   // time of the last sel change
+    int   strobes = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.1f ns: %s", $realtime, what);
+    endtask
+
+    function automatic int onehot_index(input logic [15:0] s);
+        int n = 0, k = -1;
+        for (int i = 0; i < 16; i++) if (s[i] === 1'b1) begin n++; k = i; end
+        if (n != 1 || $isunknown(s)) return -1;
+        return k;
+    endfunction
+
+    always @(sel) t_sel = $realtime;
+
+    // model comparator
+    always @(posedge cmp_clk) begin
+        int k;
+        strobes++;
+        k = onehot_index(sel);
+        if (k < 0) fail($sformatf("sel not one-hot at a strobe: %b", sel));
+        if ($realtime - t_sel < PERIOD - 0.001)
+            fail($sformatf("sel changed %0.1f ns before a strobe, less than a cycle", $realtime - t_sel));
+        cmp = 1'bx;
+        #(T_DEC);
+        cmp = (k >= 0) ? (vpk > k) : 1'bx;
+    end
+
+    // sel may not change while a strobe is high
+    real t_strobe = -1.0e9;
+    always @(posedge cmp_clk) t_strobe = $realtime;
+    always @(sel)
+        if (cmp_clk === 1'b1 && $realtime - t_strobe < PERIOD - 0.001)
+            fail("sel changed while cmp_clk was high");
+
+    // the code a 4-bit search of taps 0..15 must find
+    function automatic int expected(input real v);
+        int c = 0;
+        for (int k = 1; k < 16; k++) if (v > k) c = k;
+        return c;
+    endfunction
+
+    // one run: start rises at frame + T_START + skew, frame the last multiple of the period (the
+    // phase of t = 0, clock edges at 25 + 50 k); checks code, strobes, time of done, holding
+    task automatic run(input real level, input real start_skew, input string name);
+        real t_start;
+        int  want;
+        vpk = level;
+        want = expected(level);
+        strobes = 0;
+        #($floor($realtime / PERIOD) * PERIOD + T_START + start_skew - $realtime);
+        t_start = $realtime;
+        start = 1'b1;
+        fork
+            begin
+                @(posedge done);
+                if ($realtime - t_start > T_DONE - T_START)
+                    fail($sformatf("%s: done %0.1f ns after start, limit %0.1f", name,
+                                   $realtime - t_start, T_DONE - T_START));
+                #1;
+                if (code !== 4'(want))
+                    fail($sformatf("%s: code %0d, expected %0d", name, code, want));
+                if (strobes != 4) fail($sformatf("%s: %0d strobes, expected 4", name, strobes));
+                if (sel !== (16'h0001 << want)) fail($sformatf("%s: sel does not rest on the result", name));
+            end
+            begin
+                #(T_DONE + 200.0);
+                fail($sformatf("%s: no done", name));
+            end
+        join_any
+        disable fork;
+        #(PERIOD * 2);
+        start = 1'b0;
+        // done and code hold while idle
+        repeat (3) begin
+            #(PERIOD);
+            if (done !== 1'b1 || code !== 4'(want)) fail($sformatf("%s: done or code not held", name));
+        end
+        if (cmp_clk !== 1'b0) fail($sformatf("%s: cmp_clk high while idle", name));
+    endtask
+
+    task automatic check_reset_state(input string name);
+        if (sel !== 16'h0001 || cmp_clk !== 1'b0 || code !== 4'd0 || done !== 1'b0)
+            fail($sformatf("%s: outputs not at reset values (sel %h cmp_clk %b code %h done %b)",
+                           name, sel, cmp_clk, code, done));
+    endtask
+
+    initial begin
+        rst_n = 1'b0;
+        #1 check_reset_state("reset at t 0");
+        #9 rst_n = 1'b1;
+        #1 check_reset_state("after reset release");
+        // first run as the analog bench: start at 100 ns from t = 0
+        run(9.5, 0.0, "code 9 from t 0");
+
+        // every true code, vpk in the middle of its step
+        for (int g = 0; g < 16; g++) run(g + 0.5, 0.0, $sformatf("code %0d", g));
+        // edge cases of the level
+        run(-1.0, 0.0, "below tap 0");
+        run(20.0, 0.0, "above tap 15");
+        run(7.001, 0.0, "just above tap 7");
+        run(6.999, 0.0, "just below tap 7");
+        run(0.001, 0.0, "just above tap 0");
+        run(15.001, 0.0, "just above tap 15");
+        // start at every phase against the clock (worst: just after an edge)
+        for (int s = 0; s < 50; s += 7) run(10.5, s + 0.3, $sformatf("start skew %0d ns", s));
+
+        // start held high: a single run
+        begin
+            vpk = 3.5;
+            strobes = 0;
+            #($floor($realtime / PERIOD) * PERIOD + T_START - $realtime);
+            start = 1'b1;
+            @(posedge done);
+            #(PERIOD * 30);
+            if (strobes != 4) fail("start held high: more than one run");
+            if (code !== 4'd3) fail("start held high: wrong code");
+            start = 1'b0;
+            #(PERIOD * 2);
+        end
+
+        // a second start edge while busy is ignored
+        begin
+            vpk = 12.5;
+            strobes = 0;
+            #($floor($realtime / PERIOD) * PERIOD + T_START - $realtime);
+            start = 1'b1;
+            #(PERIOD * 3) start = 1'b0;
+            #(PERIOD * 3) start = 1'b1;
+            @(posedge done);
+            #1;
+            if (code !== 4'd12) fail("start while busy: wrong code");
+            if (strobes != 4) fail("start while busy: not four strobes");
+            #(PERIOD * 30);
+            if (strobes != 4) fail("start while busy: a second run followed");
+            start = 1'b0;
+            #(PERIOD * 2);
+        end
+
+        // reset in the middle of the second trial
+        begin
+            vpk = 5.5;
+            strobes = 0;
+            #($floor($realtime / PERIOD) * PERIOD + T_START - $realtime);
+            start = 1'b1;
+            #(PERIOD * 10.3);
+            rst_n = 1'b0;
+            #0.1 check_reset_state("reset mid-run");
+            #(PERIOD * 2);
+            check_reset_state("held in reset");
+            start = 1'b0;
+            rst_n = 1'b1;
+            #(PERIOD * 2);
+            check_reset_state("after reset mid-run");
+            run(5.5, 0.0, "run after reset mid-run");
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // watchdog: a hang is a failure, reported as such
+    initial begin
+        #100000;
+        failures++;
+        $display("FAIL: watchdog");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

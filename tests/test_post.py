@@ -1,0 +1,204 @@
+"""The post scripts as signoff runs them: `python3 -m measure.NAME` from the project's root
+with SIGNOFF_DIR and the corner's SIGNOFF_* set, printing `name = value`; a missing file,
+vector or variable, or a bad number, exits non-zero with a message and prints no figure.
+
+The ac and sp cases run on the networks of tests/cases and are held against scikit-rf."""
+
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_ngspice, skrf_noisy_pad, skrf_two_port
+from measure.noise import kelvin
+
+SIGNOFF_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
+
+
+def post(module, run_dir=None, env=None, args=()):
+    """Run python3 -m measure.MODULE; returns (exit status, {name: value}, stderr)."""
+    e = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    e.update(SIGNOFF_ENV)
+    if run_dir is not None:
+        e["SIGNOFF_DIR"] = str(run_dir)
+    for k, v in (env or {}).items():
+        if v is None:
+            e.pop(k, None)
+        else:
+            e[k] = v
+    res = subprocess.run([sys.executable, "-m", f"measure.{module}", *args], cwd=ROOT,
+                         env=e, capture_output=True, text=True)
+    figures = {}
+    for line in res.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        assert sep, f"measure.{module} printed a line that is not 'name = value': {line}"
+        figures[name] = float(value)
+    return res.returncode, figures, res.stderr
+
+
+def fails(module, run_dir, *words, env=None, args=()):
+    rc, figs, err = post(module, run_dir, env, args)
+    assert rc != 0, f"measure.{module} exited 0 (printed {figs})"
+    assert not figs, f"measure.{module} failed but printed figures {figs}"
+    for w in words:
+        assert w in err, f"measure.{module}'s message does not say '{w}': {err}"
+
+
+# ---- selftest ---------------------------------------------------------------------------
+
+def write(tmp_path, text):
+    (tmp_path / "selftest.txt").write_text(text)
+    return tmp_path
+
+
+def test_selftest_on_ngspice_print(tmp_path):
+    wd = run_ngspice("selftest_print.sp", tmp_path, expect=("selftest.txt",))
+    rc, figs, err = post("selftest", wd)
+    assert rc == 0, err
+    assert figs == pytest.approx({"code_gain_db": 17.5, "code_error_db": 0.47})
+
+
+def test_selftest_negative_error_is_a_magnitude(tmp_path):
+    rc, figs, err = post("selftest", write(tmp_path, "code = 7.000000e+00\n"
+                                                     "gain_1g_db = 1.700000e+01\n"))
+    assert rc == 0, err
+    assert figs == pytest.approx({"code_gain_db": 13.5, "code_error_db": 3.5})
+
+
+def test_selftest_passes_blank_and_separator_lines(tmp_path):
+    text = ("\n----------------------------------------\n"
+            "code = 1.000000e+01\n\n"
+            "gain_1g_db = 1.55e+01\nkick_mv = 3.1e-01\n")
+    rc, figs, err = post("selftest", write(tmp_path, text))
+    assert rc == 0, err
+    assert figs == pytest.approx({"code_gain_db": 16.5, "code_error_db": 1.0})
+
+
+def test_selftest_code_within_tolerance(tmp_path):
+    rc, figs, err = post("selftest", write(tmp_path, "code = 5.004\ngain_1g_db = 12\n"))
+    assert rc == 0, err
+    assert figs["code_gain_db"] == 11.5
+
+
+@pytest.mark.parametrize("text,words", [
+    ("gain_1g_db = 17\n", ["no 'code"]),
+    ("code = 11\n", ["no 'gain_1g_db"]),
+    ("code = 7.3\ngain_1g_db = 17\n", ["not an integer"]),
+    ("code = 16\ngain_1g_db = 17\n", ["outside 0..15"]),
+    ("code = -1\ngain_1g_db = 17\n", ["outside 0..15"]),
+    ("code = nan\ngain_1g_db = 17\n", ["not a number"]),
+    ("code = 11\ngain_1g_db = nan\n", ["not a number"]),
+    ("code = 11\ngain_1g_db = 17\nIndex   time   v(vpk)\n", ["not 'name = number'"]),
+    ("code = 11\ngain_1g_db = 17\ncode = 12\n", ["given twice"]),
+    ("code = 11\ngain_1g_db = seventeen\n", ["not a number"]),
+], ids=["no-code", "no-gain", "code-fraction", "code-16", "code-negative", "code-nan",
+        "gain-nan", "table-line", "code-twice", "gain-word"])
+def test_selftest_refuses(tmp_path, text, words):
+    fails("selftest", write(tmp_path, text), *words)
+
+
+def test_selftest_missing_file(tmp_path):
+    fails("selftest", tmp_path, "selftest.txt", "missing")
+
+
+def test_selftest_missing_signoff_dir(tmp_path):
+    fails("selftest", None, "SIGNOFF_DIR", env={"SIGNOFF_DIR": None})
+
+
+# ---- ac ---------------------------------------------------------------------------------
+
+BAND = (0.4e9, 2.4e9)
+
+
+def skrf_ac_figures(f, temp_k):
+    """What measure.ac must print for the pi pad, from scikit-rf."""
+    net = skrf_two_port("pi6db", f)
+    nf = 10 * np.log10(skrf_noisy_pad("pi6db", f, temp_k).nf(50))
+    g, s11 = net.s_db[:, 1, 0], net.s_db[:, 0, 0]
+    i1, i24 = np.argmin(abs(f - 1e9)), np.argmin(abs(f - 2.4e9))
+    return {"gain_min_db": g.min(), "gain_1g_db": g[i1], "gain_2g4_db": g[i24],
+            "gain_ripple_db": g.max() - g.min(), "s11_max_db": s11.max(),
+            "nf_max_db": nf.max(), "nf_1g_db": nf[i1]}
+
+
+@pytest.mark.parametrize("src_dtemp,args", [(0.0, ()), (-10.15, ("--source-at-t0",))],
+                         ids=["corrected-27C", "source-dtemp"])
+def test_ac_on_pi_pad_matches_scikit_rf(noise_run, src_dtemp, args):
+    wd = noise_run("pi6db", 27.0, src_dtemp)
+    rc, figs, err = post("ac", wd, args=args)
+    assert rc == 0, err
+    assert set(figs) == {"gain_min_db", "gain_1g_db", "gain_2g4_db", "gain_ripple_db",
+                         "s11_max_db", "s11_max_ghz", "nf_max_db", "nf_max_ghz", "nf_1g_db"}
+    f = np.linspace(*BAND, 21)
+    ref = skrf_ac_figures(f, kelvin(27.0))
+    for name, value in ref.items():
+        assert figs[name] == pytest.approx(value, abs=0.01), name
+    assert figs["gain_1g_db"] == pytest.approx(-6.0, abs=0.1)
+    assert 0.4 <= figs["s11_max_ghz"] <= 2.4 and 0.4 <= figs["nf_max_ghz"] <= 2.4
+
+
+def test_ac_needs_signoff_temp(noise_run):
+    fails("ac", noise_run("pi6db", 27.0), "SIGNOFF_TEMP", env={"SIGNOFF_TEMP": None})
+
+
+def test_ac_missing_noise_file(noise_run, tmp_path):
+    wd = noise_run("pi6db", 27.0)
+    (tmp_path / "ac.raw").write_bytes((wd / "ac.raw").read_bytes())
+    fails("ac", tmp_path, "noise.raw", "missing")
+
+
+def test_ac_missing_vector(noise_run, tmp_path):
+    wd = noise_run("pi6db", 27.0)
+    data = (wd / "ac.raw").read_bytes()
+    assert b"\tv(rfin)\t" in data
+    (tmp_path / "ac.raw").write_bytes(data.replace(b"\tv(rfin)\t", b"\tv(rfix)\t"))
+    (tmp_path / "noise.raw").write_bytes((wd / "noise.raw").read_bytes())
+    fails("ac", tmp_path, "v(rfin)")
+
+
+def test_ac_truncated_raw(noise_run, tmp_path):
+    wd = noise_run("pi6db", 27.0)
+    data = (wd / "noise.raw").read_bytes()
+    (tmp_path / "ac.raw").write_bytes((wd / "ac.raw").read_bytes())
+    (tmp_path / "noise.raw").write_bytes(data[: len(data) // 2])
+    fails("ac", tmp_path, "noise.raw", "truncated")
+
+
+# ---- sp ---------------------------------------------------------------------------------
+
+def test_sp_on_gm_stage_matches_scikit_rf(sp_run):
+    wd = sp_run("gm_stage")
+    rc, figs, err = post("sp", wd)
+    assert rc == 0, err
+    f = np.logspace(7, 10, 151)
+    net = skrf_two_port("gm_stage", f)
+    s = net.s
+    d = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    mu_ref = (1 - abs(s[:, 0, 0]) ** 2) / (abs(s[:, 1, 1] - d * np.conj(s[:, 0, 0]))
+                                           + abs(s[:, 0, 1] * s[:, 1, 0]))
+    i1 = 100
+    assert f[i1] == pytest.approx(1e9)
+    assert figs["k_min"] == pytest.approx(net.stability.min(), rel=1e-5)
+    assert figs["mu_min"] == pytest.approx(mu_ref.min(), rel=1e-5)
+    assert figs["delta_max"] == pytest.approx(abs(d).max(), rel=1e-5)
+    for name, (i, j) in {"s21_1g_db": (1, 0), "s11_1g_db": (0, 0), "s22_1g_db": (1, 1)}.items():
+        assert figs[name] == pytest.approx(net.s_db[i1, i, j], abs=0.01), name
+    assert 0.01 <= figs["k_min_ghz"] <= 10.0
+
+
+def test_sp_missing_run_b(sp_run, tmp_path):
+    wd = sp_run("gm_stage")
+    (tmp_path / "sp1.raw").write_bytes((wd / "sp1.raw").read_bytes())
+    fails("sp", tmp_path, "sp2.raw", "missing")
+
+
+def test_sp_runs_swapped_in_files(sp_run, tmp_path):
+    """sp1.raw and sp2.raw given the wrong way round: run A's port 1 is not driven."""
+    wd = sp_run("gm_stage")
+    (tmp_path / "sp1.raw").write_bytes((wd / "sp2.raw").read_bytes())
+    (tmp_path / "sp2.raw").write_bytes((wd / "sp1.raw").read_bytes())
+    fails("sp", tmp_path, "v(s1) is zero")
