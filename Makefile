@@ -40,10 +40,10 @@ deps:
 
 typ: netlists rtl
 	@set -e; for b in $(BENCHES); do \
-	  echo "== $$b (tt)"; signoff sim $(CONFIG) $$b --corner tt; done
+	  echo "== $$b (tt)"; signoff sim $(CONFIG) $$b --corner tt --samples 0; done
 
 selftest: netlists rtl
-	signoff sim $(CONFIG) selftest --corner tt
+	signoff sim $(CONFIG) selftest --corner tt --samples 0
 
 corners: netlists rtl
 	signoff run $(CONFIG)
@@ -52,9 +52,9 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 test: deps netlists rtl pytest
-	signoff run $(CONFIG)
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 core model iip3-sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -35,7 +35,9 @@ for part in tran ac; do
   if ! ngspice -b "selftest_$part.sp" > "selftest_$part.log" 2>&1; then
     echo "ngspice failed on selftest_$part.sp, see $SIGNOFF_DIR/selftest_$part.log" >&2; exit 1
   fi
-  if grep -E '^(Error|ERROR)|[Ee]rror:|can not be reused|mismatched XSPICE' "selftest_$part.log" >&2; then
+  # a failed operating point must not pass silently: ngspice then starts the transient from
+  # a "transient op" and leaves the latches where they fall
+  if grep -iE '^(Error|ERROR)|error:|can not be reused|mismatched XSPICE|source stepping failed|transient op' "selftest_$part.log" >&2; then
     echo "ngspice reported errors in selftest_$part.log" >&2; exit 1
   fi
   grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' "selftest_$part.log" | grep -vE '^(c[0-3]|dn|vddv|vpk0|vrep0|i3max|i3min|i3avg|ts|ppk|d0|dmax|dmin) ' || true

@@ -8,7 +8,7 @@
 //   E0 + SETTLE+2 strobe 2, ... two cycles per trial, so each sel is set one full cycle
 //                 before its strobe (the architecture, section Sequence; DR4)
 //   E0 + SETTLE+7 fourth cmp read: code holds the result, done rises, sel rests on tap code
-// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 800-850 ns after start: before
+// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 750-800 ns after start: before
 // 0.95 us for a start at 100 ns, whatever the clock's phase.
 // Trial code c = the code so far with the trial bit set; cmp = 1 (vpk above tap c) keeps the bit.
 // A start edge while busy is ignored; start must go low and high again for the next run.

@@ -4,7 +4,7 @@
 // Checks, each counted as one failure:
 //   code at done against the true code, for every true code 0..15 and the edge cases below;
 //   exactly four strobes a run; sel one-hot at each strobe and stable for one full clock cycle
-//   before it; done before 0.95 us for a start at 100 ns (800-850 ns after start, any clock
+//   before it; done before 0.95 us for a start at 100 ns (750-800 ns after start, any clock
 //   phase); done and code held until the next start; outputs defined in reset and after it.
 // Edge cases: vpk below tap 0 and above tap 15, vpk just above or below a tap, start again
 // after done, start held high (no second run), a start edge while busy (ignored), reset mid-run.

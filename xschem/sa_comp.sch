@@ -4,40 +4,40 @@ K {}
 V {}
 S {}
 E {}
-T {sa_comp: two resistively loaded preamp stages, StrongARM latch, NAND SR latch. q = 1 when inp > inn.} -600 -900 0 0 0.4 0.4 {}
-T {clk high: evaluate (decision on the rising edge); clk low: reset, q held by the SR latch.} -600 -840 0 0 0.25 0.25 {}
+T {sa_comp: two resistively loaded preamp stages, StrongARM latch, NOR SR latch. q = 1 when inp > inn.} -600 -900 0 0 0.4 0.4 {}
+T {clk high: evaluate (decision on the rising edge); clk low: reset, q held by the SR latch. ~33 uA static at tt.} -600 -840 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -780 0 0 {name=p1 lab=inp}
 C {ipin.sym} -520 -780 0 0 {name=p2 lab=inn}
 C {ipin.sym} -440 -780 0 0 {name=p3 lab=clk}
 C {opin.sym} -360 -780 0 0 {name=p4 lab=q}
 C {iopin.sym} -280 -780 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -780 0 0 {name=p6 lab=vss}
-T {Bias: I = (vdd - Vgs(MB)) / (RB1 + RB2), 4.4 uA at tt; vcas is a tap of the same string.} -600 -600 0 0 0.2 0.2 {}
+T {Bias: I = (vdd - Vgs(MB)) / (RB1 + RB2): 4.8 uA at tt, 3.7 at ss_cold; vcas is a tap of the same string.} -600 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -500 0 0 {name=RB1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 -530 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -600 -470 0 0 {name=l2 lab=vcas}
 C {lab_pin.sym} -620 -500 0 0 {name=l3 lab=vss}
-T {RB1+RB2 ~ 250 kohm (W 0.35, ~1 kohm/um)} -560 -520 0 0 0.2 0.2 {}
+T {RB1 + RB2 = 251 kohm (W 0.35: ~1 kohm/um)} -560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -400 0 0 {name=RB2 W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 -430 0 0 {name=l4 lab=vcas}
 C {lab_pin.sym} -600 -370 0 0 {name=l5 lab=vb}
 C {lab_pin.sym} -620 -400 0 0 {name=l6 lab=vss}
-T {vcas = Vgs(MB) + I*RB2: 1.2-1.4 V over corners} -560 -420 0 0 0.2 0.2 {}
+T {vcas = Vgs(MB) + I*RB2: 1.16-1.38 V over corners, tracks vdd} -560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MB W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -580 -330 0 0 {name=l7 lab=vb}
 C {lab_pin.sym} -620 -300 0 0 {name=l8 lab=vb}
 C {lab_pin.sym} -580 -270 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -580 -300 0 0 {name=l10 lab=vss}
-T {mirror reference, W/L 10: moderate inversion} -540 -320 0 0 0.2 0.2 {}
-T {Stage 1: lvt pair in weak inversion for a low input common mode (>= Vgs + 3 UT);} 0 -600 0 0 0.2 0.2 {}
-T {W*L 180 um2 per device: sigma(pair) = 5.46 mV*um * sqrt(2/180) = 0.58 mV.} 0 -575 0 0 0.2 0.2 {}
-T {Cascodes hold the pair's drains still, so the inputs see no Miller charge (DR4).} 0 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=RL1A W=0.69 L=148 model=res_high_po spiceprefix=X mult=1}
+T {mirror reference, W/L 10} -540 -320 0 0 0.2 0.2 {}
+T {Stage 1: lvt pair, W/L 130 in weak inversion (Vgs 0.41-0.48 V): works from cm 0.5 V at ss_cold (tail >= 3 UT).} 0 -600 0 0 0.2 0.2 {}
+T {W*L 294 um2 a device: sigma(pair) = 5.46 mV*um * sqrt(2/294) = 0.45 mV; whole comparator 0.53 mV (30 samples).} 0 -575 0 0 0.2 0.2 {}
+T {Cascodes hold the pair's drains still: no Miller charge on the inputs, and latch kick stays off them (DR4).} 0 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=RL1A W=0.69 L=73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -480 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 0 -420 0 0 {name=l12 lab=o1a}
 C {lab_pin.sym} -20 -450 0 0 {name=l13 lab=vss}
-T {60 kohm: drop 0.3 V, gain ~8} 40 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -450 0 0 {name=RL1B W=0.69 L=148 model=res_high_po spiceprefix=X mult=1}
+T {35 kohm: 0.31 V drop at 9 uA, gain ~8; tau ~6 ns, so a 30 mV overload clears in one cycle} 40 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -450 0 0 {name=RL1B W=0.69 L=73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -480 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 300 -420 0 0 {name=l15 lab=o1b}
 C {lab_pin.sym} 280 -450 0 0 {name=l16 lab=vss}
@@ -63,17 +63,17 @@ C {lab_pin.sym} 320 -230 0 0 {name=l29 lab=c1b}
 C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 320 -170 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 320 -200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -80 0 0 {name=M1T W=40 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -80 0 0 {name=M1T W=80 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 170 -110 0 0 {name=l33 lab=s1}
 C {lab_pin.sym} 130 -80 0 0 {name=l34 lab=vb}
 C {lab_pin.sym} 170 -50 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 170 -80 0 0 {name=l36 lab=vss}
-T {tail 2x MB, ~9 uA; saturates at ~3 UT in weak inversion} 210 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -300 0 0 {name=CNA model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+T {tail 4x MB: 17.7 uA at tt; in weak inversion it holds its current down to ~3 UT} 210 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -300 0 0 {name=CNA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 -330 0 0 {name=l37 lab=inp}
 C {lab_pin.sym} 650 -270 0 0 {name=l38 lab=o1b}
-T {neutralisation} 690 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -300 0 0 {name=CNB model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+T {~100 fF = Cgs/A1 (1.0 pF / 8): a vtap step moves s1 and pulls charge through M1A's Cgs; the cross cap returns it} 690 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -300 0 0 {name=CNB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 -330 0 0 {name=l39 lab=inn}
 C {lab_pin.sym} 750 -270 0 0 {name=l40 lab=o1a}
 C {capa.sym} 500 -450 0 0 {name=Cw_o1a m=1 value=10f footprint=1206 device="wire load"}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 500 -420 0 0 {name=l42 lab=vss}
 C {capa.sym} 560 -450 0 0 {name=Cw_o1b m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 560 -480 0 0 {name=l43 lab=o1b}
 C {lab_pin.sym} 560 -420 0 0 {name=l44 lab=vss}
-T {Stage 2: nfet_01v8 pair at vdd - 0.3 V common mode; its offset /8 at the input.} 800 -600 0 0 0.2 0.2 {}
+T {Stage 2: nfet_01v8 pair at vdd - 0.3 V: sigma 1.7 mV, /8 at the input; 100 kohm loads, gain ~8, tau ~3 ns.} 800 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -450 0 0 {name=RL2A W=0.69 L=211 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -480 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 800 -420 0 0 {name=l46 lab=o2p}
 C {lab_pin.sym} 780 -450 0 0 {name=l47 lab=vss}
-T {60 kohm} 840 -470 0 0 0.2 0.2 {}
+T {100 kohm: 0.49 V drop at 4.9 uA, latch input at vdd - 0.5 V} 840 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -450 0 0 {name=RL2B W=0.69 L=211 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -480 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1100 -420 0 0 {name=l49 lab=o2n}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 970 -110 0 0 {name=l59 lab=s2}
 C {lab_pin.sym} 930 -80 0 0 {name=l60 lab=vb}
 C {lab_pin.sym} 970 -50 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 970 -80 0 0 {name=l62 lab=vss}
-T {tail 2x MB} 1010 -100 0 0 0.2 0.2 {}
+T {tail 2x MB: 9.8 uA at tt} 1010 -100 0 0 0.2 0.2 {}
 C {capa.sym} 1300 -450 0 0 {name=Cw_o2p m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1300 -480 0 0 {name=l63 lab=o2p}
 C {lab_pin.sym} 1300 -420 0 0 {name=l64 lab=vss}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2220 -210 0 0 {name=l115 lab=da}
 C {lab_pin.sym} 2180 -180 0 0 {name=l116 lab=o2p}
 C {lab_pin.sym} 2220 -150 0 0 {name=l117 lab=lt}
 C {lab_pin.sym} 2220 -180 0 0 {name=l118 lab=vss}
-T {latch pair; its offset /60 at the input} 2260 -200 0 0 0.2 0.2 {}
+T {latch pair; its offset is divided by ~60 at the input} 2260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MLB W=2 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2420 -210 0 0 {name=l119 lab=db}
 C {lab_pin.sym} 2380 -180 0 0 {name=l120 lab=o2n}

@@ -7,7 +7,7 @@ E {}
 T {tap_mux: 16 transmission gates, one-hot select (sel_k high connects t_k to vtap)} -400 -700 0 0 0.4 0.4 {}
 T {Load is the comparator's gate (no DC current): Ron only sets settling, (Ron + ladder) x C(vtap) << 50 ns.} -400 -640 0 0 0.25 0.25 {}
 T {NMOS is lvt: at ss_cold 1.62 V and vtap 1.0 V its Vgs is 0.62 V, where nfet_01v8 (Vt ~0.67) is off;} -400 -610 0 0 0.25 0.25 {}
-T {PMOS (|Vt| ~0.9 V at L 0.15, ss_cold) helps only near the top of the range. Small W keeps charge injection small.} -400 -580 0 0 0.25 0.25 {}
+T {PMOS (|Vt| ~0.9 V at L 0.15, ss_cold) helps only near the top of the range. W 4: Ron <= 1.1 kohm to vtap 0.7 V, 4.8 kohm at 0.8 V (ss_cold); the comparator's ~1.2 pF gate load then settles in a few ns.} -400 -580 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=t0}
 C {ipin.sym} -340 -500 0 0 {name=p2 lab=t1}
 C {ipin.sym} -280 -500 0 0 {name=p3 lab=t2}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=t0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel0}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vtap}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {TG n, lvt} 60 -20 0 0 0.2 0.2 {}
+T {TG n, lvt, W 4: carries vtap up to 0.8 V at ss_cold 1.62 V} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP0 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=vtap}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=t0}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=selb0}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-T {TG p} 60 180 0 0 0.2 0.2 {}
+T {TG p, W 4: takes over above ~1 V} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MIP0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=selb0}
 C {lab_pin.sym} 20 430 0 0 {name=l10 lab=vdd}

@@ -68,3 +68,56 @@ schematic netlists with their wire loads.
 16. **The noise-share script counted resistor lines twice**: each ngspice line
     `onoise_r...` has `_thermal` and `_1overf` lines below it, and Rf read 0.37 of F - 1
     instead of 0.18. Fix: lines ending in those suffixes are skipped.
+
+## Detector and ladder (pkdet, tap_ladder)
+
+Figures from the blocks' own benches (pkdet and tap_ladder with an ideal 5 uA vbt diode and
+vbd at 1.30 V, all four corners, 2026-12-23).
+
+17. **The ladder's first reference had no headroom.** A PMOS diode stacked on a Vgs-based
+    Vref: pfet_01v8 needs 1.07-1.3 V of |Vgs| at ss_cold, and 1.62 V cannot also hold a
+    0.6 V Vref. Fix: a common-gate sense device, a source-follower level shift, and PMOS
+    current sources with no diode in that branch.
+18. **The sense device's current flowed into Rref** and spoiled the tracking over the
+    resistor corner (tap scale 0.989 at ss_hot against the 0.942 needed). Fix: a matched
+    W 2 L 16 sink takes it back out.
+19. **Supply steps kicked the taps**: with the loop's cap to vss, a 50 mV step on vdd moved
+    the taps 8 mV and rang for 500 ns. Fix: the compensation cap to vdd: 1.5 mV, settled in
+    250 ns.
+20. **The detector pair's random offset was 2.2 mV** with 0.1 pF coupling and a W 8 L 0.5
+    follower. Fix: 0.30 pF coupling, W 16 L 0.5, sinks of 2 x 2 unit devices: 1.23 mV. The
+    coupling now loads out with about 40 fF, above the 30 fF budget.
+21. **vbd was 0.1-0.2 V low for the detector.** A single W 0.5 L 4 diode gave 1.10-1.22 V,
+    under the 1.25 V that keeps vrep above 0.45 V at ss_cold. Fix: two stacked W 16 L 1
+    diodes at 5 uA: 1.24-1.40 V over the corners.
+
+## Comparator, mux and sequencer (sa_comp, tap_mux, gain_seq)
+
+Figures from the blocks' own benches (2026-12-23, four corners, 30 samples at tt).
+
+22. **A NAND SR latch on the StrongARM outputs gave hysteresis** (+0.3 mV ignored after a 0,
+    +-1.35 mV on a ramp): a NAND's input capacitance follows its output state, so the two
+    latch nodes were loaded unequally. Fix: an inverter on each latch output, then a NOR SR
+    latch; hysteresis is one ramp step (0.075 mV).
+23. **False decisions at 0.1-0.2 ns time steps**: the integrator could land the
+    regenerating latch on the wrong side (inputs 110 mV apart decided wrongly). Fix: a
+    50 ps maximum step in the comparator decks (the selftest transient uses 20 ps).
+24. **Slow recovery after an overload**: a 0.5 mV input right after a 30 mV one of the
+    other sign read wrongly; stage 1's time constant was 21 ns. Fix: a smaller stage-2 pair,
+    35 kohm stage-1 loads and an 18 uA tail: about 6 ns, and an overload clears within one
+    cycle.
+25. **A vtap step leaked onto vpk** through the input pair's shared source and its 1.0 pF
+    Cgs (errors of 1.1-1.3 mV at the decision). Fix: about 100 fF cross-coupled
+    neutralisation capacitors; errors at most 0.5 mV.
+26. **Nothing was reset in d_cosim before the first clock edge**: d_cosim starts its inputs
+    at 0 with no edge, the asynchronous reset never fired, every sel was low at the
+    operating point and vtap floated. Fix: the cosim include gives rst_n a falling edge at
+    10 ps and holds sel0 high for 1 ns.
+27. **The comparator's first offset sigma was 0.9 mV**: latch and stage-2 offsets were
+    divided by too little gain. Fix: a larger first pair and more gain ahead of the latch:
+    0.53-0.56 mV.
+28. **d_cosim's Icarus simulation runs once per ngspice process**: a second analysis in the
+    same deck (an op before the transient, or the .ac after it) failed with 'This VVP
+    simulation has already run and can not be reused'. Fix: the power deck holds one
+    transient; the selftest bench runs its transient and its .ac as two ngspice processes of
+    one run (benches/selftest.sh), and checks that both drew the same mismatch.
