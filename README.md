@@ -34,7 +34,26 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/libnac.toml` (the run that `make test` and `make corners` make), 2026-12-23, at the four
+locked corners and 30 mismatch samples at tt, on the schematic netlists with wire loads
+(build/signoff/libnac/spec/table.md). Verdict: SIGNOFF OPEN, every failed row on
+signoff/pending (the model rows are not built yet). Curves and more figures:
+docs/datasheet.md; the review table: docs/review.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 15.647 | dB | ss_hot | 15.647 | 17.961 | met on the schematic |
+| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.6844 | dB | ss_hot | 2.6545 | 4.6844 | met on the schematic |
+| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.8359 | dB | ff_cold | -11.647 | -9.8359 | met on the schematic |
+| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.46738 | dB | tt | 0.070995 | 0.46738 | met on the schematic |
+| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 0.66343 | dB | tt sample 8 | 0.33287 | 0.66343 | met on the schematic |
+| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 |  | dBm |  |  |  | not measured |
+| Supply power, amplifier and test path, bench bias current included | at most 20 | 17.971 | mW | tt | 17.971 | 17.971 | met on the schematic |
+| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 |  | dB |  |  |  | not measured |
+| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 3.5108 |  | ff_cold | 3.5108 | 4.1731 | met on the schematic |
+| Noise figure at 1 GHz | at most 3.5 | 4.4205 | dB | ss_hot | 2.3374 | 4.4205 | missed on the schematic (stretch) |
+| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 2.4882 | dB | ss_hot | 1.3136 | 2.4882 | missed on the schematic (stretch) |
+| gain_seq's testbench: mismatches and timing violations over every code and the edge cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Set-up and use
 
