@@ -71,7 +71,7 @@ schematic netlists with their wire loads.
 
 ## Detector and ladder (pkdet, tap_ladder)
 
-Figures from the blocks' own benches (pkdet and tap_ladder with an ideal 5 uA vbt diode and
+Figures from the blocks' scratch benches during design, through signoff sim (not kept in the project; pkdet and tap_ladder with an ideal 5 uA vbt diode and
 vbd at 1.30 V, all four corners, 2026-12-23).
 
 17. **The ladder's first reference had no headroom.** A PMOS diode stacked on a Vgs-based
@@ -93,7 +93,7 @@ vbd at 1.30 V, all four corners, 2026-12-23).
 
 ## Comparator, mux and sequencer (sa_comp, tap_mux, gain_seq)
 
-Figures from the blocks' own benches (2026-12-23, four corners, 30 samples at tt).
+Figures from the blocks' scratch benches during design, through signoff sim (not kept in the project; 2026-12-23, four corners, 30 samples at tt).
 
 22. **A NAND SR latch on the StrongARM outputs gave hysteresis** (+0.3 mV ignored after a 0,
     +-1.35 mV on a ramp): a NAND's input capacitance follows its output state, so the two

@@ -19,7 +19,7 @@ project's one review table.
 | DR6 | ac prints gain_2g4_db and gain_ripple_db at every corner | 2.4 GHz gain 16.5 dB at tt, 15.6 dB at ss_hot (row 11 dB); ripple 1.84 dB at tt, 2.49 dB at ss_hot: the stretch row is missed at ss_hot (pending). |
 | DR7 | sp prints idd_ma beside ac's (both ports through 1 F DC blocks) | 10.029 mA in both at tt, and equal at each corner. The first sp deck let rfin float behind two caps: its operating point failed and idd_ma read 14.5 mA (failure note 9). |
 | DR8 | selftest prints ripple_mv, vpk's peak to peak over the 2 ns before each strobe | tt 0.59 mV; ss_hot 0.48, ss_cold 0.57, ff_cold 0.72: within 1 mV. |
-| DR9 | gain_code at the four corners and gain_code_mismatch over 30 samples | code_error_db 0.47 dB at tt, 0.07-0.47 over the corners; 30 samples 0.33-0.66 dB: within 2 dB with no trim. The detector's slope at 17 dB is 5.4-6.2 mV/dB (pkdet bench), not the plan's 8 mV/dB. |
+| DR9 | gain_code at the four corners and gain_code_mismatch over 30 samples | code_error_db 0.47 dB at tt, 0.07-0.47 over the corners; 30 samples 0.33-0.66 dB: within 2 dB with no trim. The detector's slope at 17 dB is 5.4-6.2 mV/dB (the detector's scratch bench during design, signoff sim at the four corners; that deck is not kept in the project), not the plan's 8 mV/dB. |
 
 ## Second review of the plan
 
