@@ -14,11 +14,7 @@
 .include benches/gain_seq_cosim.inc
 VDD vdd 0 {vdd}
 Ibias vdd ibias 100u
-* tester: 20 MHz clock with 1 ns edges (rising at 25 ns + k 50 ns); reset held low across
-* the first rising edge; start at 100 ns
-Vclk clk 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
-Vrst rst_n 0 PWL(0 0 40n 0 41n {vdd})
-Vstart start 0 PWL(0 0 100n 0 101n {vdd})
+.include benches/tester.inc
 Xdut rfin out ibias cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 * the comparator's SR latch starts from a defined state

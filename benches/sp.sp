@@ -17,23 +17,7 @@ Cb2 p2 out 1
 * 50-ohm source does, and is negligible against the port at 10 MHz and above
 Rdc rfin 0 1G
 Xdut rfin out ibias clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
-Vclk clk0 0 0
-Vsel0 sel0 0 0
-Vsel1 sel1 0 0
-Vsel2 sel2 0 0
-Vsel3 sel3 0 0
-Vsel4 sel4 0 0
-Vsel5 sel5 0 0
-Vsel6 sel6 0 0
-Vsel7 sel7 0 0
-Vsel8 sel8 0 0
-Vsel9 sel9 0 0
-Vsel10 sel10 0 0
-Vsel11 sel11 0 0
-Vsel12 sel12 0 0
-Vsel13 sel13 0 0
-Vsel14 sel14 0 0
-Vsel15 sel15 0 0
+.include benches/test_path_idle.inc
 .control
 set num_threads=1
 op
