@@ -5,84 +5,199 @@
 Reads $SIGNOFF_DIR/shares_1g.txt, which the ac deck writes with ngspice's `print all`
 after a one-point .noise at 1 GHz with a summary: one line `onoise... = value` for each
 device, its output noise in V/sqrt(Hz). A source's share of F - 1 is its output noise
-power over the 50-ohm source resistor's, both at the run's temperature:
+power over the 50-ohm source resistor's, both at the run's temperature, corrected to the
+290 K source of F by measure.noise's rule (T/290, since the devices stay at the run's
+temperature while the source is referred to 290 K):
 
-    share_i = (onoise_i / onoise_rs)^2
+    share_i = (onoise_i / onoise_rs)^2 * T/290
 
-(corrected to the 290 K source of F by measure.noise's rule, T/290, since the devices stay
-at the run's temperature while the source is referred to 290 K).
+Devices are grouped by the nets they touch, never by their names: an extraction renames
+every device (one per finger or array unit, in the layout's order), but keeps the
+schematic's net names (design review R5). The nets come from the run's netlist of the leaf
+cells ($SIGNOFF_NETLIST, the schematic or the extraction that signoff simulated) and the
+cells' instance names from spice/lna.spice:
 
-Prints:
-    share_m2, share_m3, share_rf   M2, M3 and Rf
-    share_bleed                    the bleed Mb with its mirror (Mpr, Mls, M2r, M2rc, Rls, Rbf): DR2
-    share_m1                       M1's residue after cancellation
+    share_m1      lna_match: the NMOS whose gate is x (M1's residue after cancellation)
+    share_m2      lna_cancel: the thin-oxide NMOS whose gate is x
+    share_m2c     lna_cancel: the NMOS whose gate is vbc and whose drain is out
+    share_m3      lna_cancel: the NMOS whose gate is ys (the follower)
+    share_bleed   lna_cancel: every device on a net of the bleed and its mirror (DR2)
+    share_rf      lna_match: the feedback resistor, the resistor on fx (between Cf and x)
+    share_rg      lna: the drawn gate resistances Rg2, Rg3, Rg2c (R4)
+    share_other   all the rest (RL, the coil, the bias, the test path, ...)
+    f_minus_1     their sum, which must equal (onoise_total^2 - onoise_rs^2)/onoise_rs^2 * T/290
+                  within 0.1 %: a line counted twice or left out fails the script
 """
 
 from __future__ import annotations
 
+import os
 import re
 import sys
 
 from . import post
 
 LINE = re.compile(r"^(onoise\S*)\s*=\s*(\S+)$")
-# device names in the flattened netlist: xdut.xlna.x<cell>.<device>
-GROUPS = {
-    "share_m1": (r"\.xmatch\.xm1\.",),
-    "share_m2": (r"\.xcancel\.xm2\.",),
-    "share_m3": (r"\.xcancel\.xm3\.",),
-    "share_rf": (r"\.xmatch\.xrf\.",),
-    "share_bleed": (r"\.xcancel\.xmb\.", r"\.xcancel\.xmpr\.", r"\.xcancel\.xmls\.",
-                    r"\.xcancel\.xm2r\.", r"\.xcancel\.xm2rc\.", r"\.xcancel\.xrls\.",
-                    r"\.xcancel\.xrbf\."),
-}
-# a device's total line, not its parts (.id, .rbpb, .1overf, thermal ...)
+# a MOSFET's total line has its parts below it (.id, .rbpb, .1overf, ...); a line ending in
+# _thermal or _1overf splits a resistor's line already counted
 PART = re.compile(r"\.(id|igs|igd|igb|rbpb|rbpd|rbps|rbdb|rbsb|rd|rs|rg|1overf)$")
+SUMMARY = ("onoise_spectrum", "onoise_total", "onoise_rs")
+BLEED_NETS = {"pg", "pgf", "n", "m2rd", "sb", "spr", "spm"}
+GROUPS = ("share_m1", "share_m2", "share_m2c", "share_m3", "share_bleed", "share_rf",
+          "share_rg", "share_other")
+SUM_RTOL = 1e-3
+LNA_SPICE = os.path.join("spice", "lna.spice")
 
 
 def read_contributions(path):
     """{name: V/sqrt(Hz)} from a `print all` of a one-point .noise run."""
     vals = {}
     for n, line in enumerate(open(path), 1):
-        line = line.strip()
-        if not line:
-            continue
-        m = LINE.match(line)
+        m = LINE.match(line.strip())
         if not m:
-            continue  # ngspice prints non-noise vectors too (frequency, ...)
+            continue  # ngspice prints non-noise vectors too (frequency, inoise_spectrum)
         try:
             vals[m.group(1).lower()] = float(m.group(2))
         except ValueError:
-            raise post.PostError(f"{path}:{n}: unparsable value in '{line}'")
-    if "onoise_rs" not in vals:
-        raise post.PostError(f"{path}: no onoise_rs (the 50-ohm source resistor)")
+            raise post.PostError(f"{path}:{n}: unparsable value in '{line.strip()}'")
+    for name in ("onoise_rs", "onoise_spectrum"):
+        if name not in vals:
+            raise post.PostError(f"{path}: no {name} line")
     return vals
 
 
-def shares(vals, temp_c):
-    """Shares of F - 1 at 290 K of each group, summing whole devices only.
+def _logical_lines(path):
+    """SPICE lines with '+' continuations joined, comments and blank lines dropped."""
+    out = []
+    for raw in open(path, encoding="ascii", errors="replace"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
 
-    A MOSFET's noise is one line onoise.m.x... with its parts (.id, .rbpb, ...) below it;
-    a poly resistor of the kit is a subcircuit of plain resistors (rbody, rhead), each one
-    line onoise_r.x... Lines ending in _thermal or _1overf split a line already counted."""
+
+def read_cells(path):
+    """{subcircuit: {device: (model, [nodes])}} of every .subckt in a netlist, lower case.
+
+    An X line's nodes are its words up to the first 'name=value', the last of them being
+    the model or subcircuit; R and C lines have two nodes."""
+    cells, current = {}, None
+    for line in _logical_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = cells.setdefault(words[1], {})
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xrc":
+            if words[0][0] == "x":
+                plain = []
+                for w in words[1:]:
+                    if "=" in w:
+                        break
+                    plain.append(w)
+                if len(plain) < 2:
+                    raise post.PostError(f"{path}: can't read the instance '{line}'")
+                current[words[0]] = (plain[-1], plain[:-1])
+            else:
+                current[words[0]] = ("r" if words[0][0] == "r" else "c", words[1:3])
+    return cells
+
+
+def read_instances(path):
+    """{instance: cell} of the X lines of .subckt lna in spice/lna.spice."""
+    inst, inside = {}, False
+    for line in _logical_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == "lna"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            plain = [w for w in words[1:] if "=" not in w]
+            inst[words[0]] = plain[-1]
+    if not inst:
+        raise post.PostError(f"{path}: no .subckt lna with cell instances")
+    return inst
+
+
+def _is_mos(model):
+    return "nfet" in model or "pfet" in model
+
+
+def group_of(cell, model, nodes):
+    """The group of one device of a leaf cell, from its model and nets."""
+    if cell == "lna_match":
+        if _is_mos(model) and nodes[1] == "x":
+            return "share_m1"
+        if not _is_mos(model) and "res" in model and "fx" in nodes:
+            return "share_rf"
+    if cell == "lna_cancel":
+        if BLEED_NETS & set(nodes):
+            return "share_bleed"
+        if _is_mos(model) and "nfet" in model:
+            d, g = nodes[0], nodes[1]
+            if g == "x" and "lvt" not in model:
+                return "share_m2"
+            if g == "vbc" and d == "out":
+                return "share_m2c"
+            if g == "ys":
+                return "share_m3"
+    return "share_other"
+
+
+def classify(key, instances, cells):
+    """The group of one noise line 'onoise.m.xdut.xlna.xcancel.x3.msky130...'."""
+    words = key.split(".")
+    if "xlna" not in words:
+        return "share_other"
+    i = words.index("xlna")
+    if i + 1 >= len(words):
+        return "share_other"
+    first = words[i + 1]
+    if first in instances:
+        cell = instances[first]
+        if i + 2 >= len(words):
+            raise post.PostError(f"noise line {key}: no device below {first}")
+        dev = words[i + 2]
+        devices = cells.get(cell)
+        if devices is None:
+            raise post.PostError(f"the netlist has no .subckt {cell} (instance {first})")
+        if dev not in devices:
+            raise post.PostError(f"noise line {key}: no device {dev} in .subckt {cell}")
+        model, nodes = devices[dev]
+        return group_of(cell, model, nodes)
+    # an element of lna itself: the drawn gate resistances, the coil's resistor, ...
+    return "share_rg" if words[0] == "onoise_r" and first.startswith("rg") else "share_other"
+
+
+def shares(vals, temp_c, instances, cells):
+    """{group: share of F - 1 at 290 K}, and f_minus_1, their sum checked against ngspice's
+    total output noise."""
     rs = vals["onoise_rs"] ** 2
     scale = (temp_c + 273.15) / 290.0
-    out = {}
-    for name, pats in GROUPS.items():
-        total = 0.0
-        found = False
-        for k, v in vals.items():
-            if not any(re.search(p, k) for p in pats):
-                continue
-            if k.endswith(("_1overf", "_thermal")):
-                continue  # a line's own parts; the line itself is counted
-            if k.startswith("onoise.m.") and PART.search(k):
-                continue  # a MOSFET's parts; its total line is counted
-            total += v * v
-            found = True
-        if not found:
-            raise post.PostError(f"no noise line for {name} ({', '.join(pats)})")
-        out[name] = total / rs * scale
+    out = {g: 0.0 for g in GROUPS}
+    for k, v in vals.items():
+        if k in SUMMARY or k.startswith("onoise_rs"):
+            continue
+        if k.endswith(("_1overf", "_thermal")):
+            continue
+        if k.startswith("onoise.m.") and PART.search(k):
+            continue
+        out[classify(k, instances, cells)] += v * v / rs * scale
+    total = sum(out.values())
+    expect = (vals["onoise_spectrum"] ** 2 - rs) / rs * scale
+    if abs(total - expect) > SUM_RTOL * abs(expect):
+        raise post.PostError(f"the device lines sum to F - 1 = {total:.6g}, but ngspice's "
+                             f"total output noise gives {expect:.6g}")
+    found = [g for g in ("share_m1", "share_m2", "share_m3", "share_rf") if out[g] == 0.0]
+    if found:
+        raise post.PostError("no noise line for " + ", ".join(found) + " (no device on "
+                             "those nets in the netlist)")
+    out["f_minus_1"] = total
     return out
 
 
@@ -90,8 +205,14 @@ def _body(argv):
     if argv:
         raise post.PostError(f"takes no arguments, got {' '.join(argv)}")
     temp_c = post.env_float("SIGNOFF_TEMP")
+    netlist = post.env("SIGNOFF_NETLIST")
+    if not os.path.isfile(netlist):
+        raise post.PostError(f"SIGNOFF_NETLIST = {netlist} is not a file")
+    if not os.path.isfile(LNA_SPICE):
+        raise post.PostError(f"{LNA_SPICE} is missing (run from the project's root)")
     vals = read_contributions(post.run_file("shares_1g.txt"))
-    post.emit(sorted(shares(vals, temp_c).items()))
+    figs = shares(vals, temp_c, read_instances(LNA_SPICE), read_cells(netlist))
+    post.emit(sorted(figs.items()))
 
 
 def main(argv=None):

@@ -4,93 +4,141 @@ K {}
 V {}
 S {}
 E {}
-T {lna_cancel: noise-cancelling stage, CS M2 on x and stacked follower M3 from y, summed on out} -200 -260 0 0 0.4 0.4 {}
-C {ipin.sym} -200 -160 0 0 {name=p_x lab=x}
-C {ipin.sym} -80 -160 0 0 {name=p_y lab=y}
-C {iopin.sym} 40 -160 0 0 {name=p_out lab=out}
-C {ipin.sym} 160 -160 0 0 {name=p_vbn lab=vbn}
-C {ipin.sym} 280 -160 0 0 {name=p_vbc lab=vbc}
-C {iopin.sym} 400 -160 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} 520 -160 0 0 {name=p_vss lab=vss}
-T {out = -(gm2/gm3') V(x) + (gm3/gm3') V(y); M1's noise cancels when gm3 = gm2 Rs/(Rs + Rf) = gm2/7.} -200 -220 0 0 0.25 0.25 {}
-T {M2 carries I3 + bleed; the bleed mirror keeps I3 near 2.5 mA so M3's signal current stays small against it (DR1).} -200 -200 0 0 0.25 0.25 {}
-T {Bleed gate low-passed (Rbf, Cbf: 1 MHz) so the mirror's reference noise stays out of band (DR2).} -200 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=403 L=0.15 nf=62 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 1 {name=l_M2_D sig_type=std_logic lab=m2d}
-C {lab_pin.sym} -20 0 0 0 {name=l_M2_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 20 30 0 1 {name=l_M2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l_M2_B sig_type=std_logic lab=vss}
-T {M2: 62 fingers of 6.5 um (MNR copies), 6.2 mA, gm2 = 78 mS at gm/Id 12.6; its noise is F-1's largest share} 70 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2c W=260 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 -30 0 1 {name=l_M2c_D sig_type=std_logic lab=out}
-C {lab_pin.sym} 680 0 0 0 {name=l_M2c_G sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 720 30 0 1 {name=l_M2c_S sig_type=std_logic lab=m2d}
-C {lab_pin.sym} 720 0 0 1 {name=l_M2c_B sig_type=std_logic lab=vss}
-T {M2c cascode: M2's Miller factor near 2 at x (DR5)} 770 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=Csf W=30 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l_Csf_c0 sig_type=std_logic lab=ys}
-C {lab_pin.sym} 1400 30 0 0 {name=l_Csf_c1 sig_type=std_logic lab=y}
-T {Csf 2 pF: couples y to M3's gate, corner 4 MHz with Rsb} 1470 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=Rsb W=0.69 L=41.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l_Rsb_P sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 30 0 0 {name=l_Rsb_M sig_type=std_logic lab=ys}
-C {lab_pin.sym} 2080 0 0 0 {name=l_Rsb_B sig_type=std_logic lab=vss}
-T {Rsb 20 kohm: M3's gate at vdd; its noise is shunted by y through Csf} 2170 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=M3 W=25 L=0.15 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 230 0 1 {name=l_M3_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 260 0 0 {name=l_M3_G sig_type=std_logic lab=ys}
-C {lab_pin.sym} 20 290 0 1 {name=l_M3_S sig_type=std_logic lab=out}
-C {lab_pin.sym} 20 260 0 1 {name=l_M3_B sig_type=std_logic lab=out}
-T {M3 lvt, own p-well, body = out (no body effect, B near 1): 2.4 mA, gm3 = 11 mS = gm2/7 by overdrive} 70 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M2r W=13 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 230 0 1 {name=l_M2r_D sig_type=std_logic lab=m2rd}
-C {lab_pin.sym} 680 260 0 0 {name=l_M2r_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 720 290 0 1 {name=l_M2r_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 260 0 1 {name=l_M2r_B sig_type=std_logic lab=vss}
-T {M2r: 2 fingers of M2 (1:31), 0.2 mA, same gate bias as M2 through vbn} 770 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 0 {name=M2rc W=13 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 230 0 1 {name=l_M2rc_D sig_type=std_logic lab=n}
-C {lab_pin.sym} 1380 260 0 0 {name=l_M2rc_G sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1420 290 0 1 {name=l_M2rc_S sig_type=std_logic lab=m2rd}
-C {lab_pin.sym} 1420 260 0 1 {name=l_M2rc_B sig_type=std_logic lab=vss}
-T {M2rc: M2r's own cascode, so M2r sees M2's drain voltage} 1470 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=Mpr W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 230 0 1 {name=l_Mpr_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 290 0 1 {name=l_Mpr_D sig_type=std_logic lab=n}
-C {lab_pin.sym} 2080 260 0 0 {name=l_Mpr_G sig_type=std_logic lab=pg}
-C {lab_pin.sym} 2120 260 0 1 {name=l_Mpr_B sig_type=std_logic lab=vdd}
-T {Mpr: bleed mirror reference, 0.2 mA} 2170 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mls W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 490 0 1 {name=l_Mls_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l_Mls_G sig_type=std_logic lab=n}
-C {lab_pin.sym} 20 550 0 1 {name=l_Mls_S sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 520 0 1 {name=l_Mls_B sig_type=std_logic lab=vss}
-T {Mls: follower from n to Mpr's gate, lets the bleed's VSG reach 1.4 V at ss_cold, 1.62 V with M2r cascoded} 70 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 520 0 0 {name=Rls W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 490 0 0 {name=l_Rls_P sig_type=std_logic lab=pg}
-C {lab_pin.sym} 700 550 0 0 {name=l_Rls_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 520 0 0 {name=l_Rls_B sig_type=std_logic lab=vss}
-T {Rls 40 kohm: Mls's sink, about 12 uA} 770 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 520 0 0 {name=Rbf W=0.69 L=168.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 490 0 0 {name=l_Rbf_P sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1400 550 0 0 {name=l_Rbf_M sig_type=std_logic lab=pgf}
-C {lab_pin.sym} 1380 520 0 0 {name=l_Rbf_B sig_type=std_logic lab=vss}
-T {Rbf 80 kohm with Cbf 2 pF: 1 MHz low-pass on the bleed gate (DR2)} 1470 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=Cbf W=30 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2100 490 0 0 {name=l_Cbf_c0 sig_type=std_logic lab=pgf}
-C {lab_pin.sym} 2100 550 0 0 {name=l_Cbf_c1 sig_type=std_logic lab=vdd}
-T {Cbf 2 pF to vdd: the bleed's VSG is held, supply ripple rides along} 2170 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mb W=60 L=0.15 nf=12 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 750 0 1 {name=l_Mb_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 810 0 1 {name=l_Mb_D sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 780 0 0 {name=l_Mb_G sig_type=std_logic lab=pgf}
-C {lab_pin.sym} 20 780 0 1 {name=l_Mb_B sig_type=std_logic lab=vdd}
-T {Mb bleed: 3.4 mA = about 17 Mpr; narrow for its drain capacitance at out (DR6)} 70 740 0 0 0.2 0.2 {}
-C {capa.sym} 700 780 0 0 {name=Cw_out value=15f}
-C {lab_pin.sym} 700 750 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
-C {lab_pin.sym} 700 810 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
-T {Cw_out wire load on out (budget 0.03 pF)} 770 740 0 0 0.2 0.2 {}
-C {capa.sym} 1400 780 0 0 {name=Cw_ys value=5f}
-C {lab_pin.sym} 1400 750 0 0 {name=l_Cw_ys_p sig_type=std_logic lab=ys}
-C {lab_pin.sym} 1400 810 0 0 {name=l_Cw_ys_m sig_type=std_logic lab=vss}
-T {Cw_ys wire load on M3's gate} 1470 740 0 0 0.2 0.2 {}
+C {ipin.sym} -400 400 0 0 {name=p_x lab=x}
+C {ipin.sym} -400 0 0 0 {name=p_y lab=y}
+C {iopin.sym} 700 150 0 0 {name=p_out lab=out}
+C {ipin.sym} -400 480 0 0 {name=p_vbn lab=vbn}
+C {ipin.sym} -400 250 0 0 {name=p_vbc lab=vbc}
+C {iopin.sym} -400 -420 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 560 0 0 {name=p_vss lab=vss}
+C {iopin.sym} 220 -300 0 0 {name=p_d3 lab=d3}
+T {lna_cancel: noise-cancelling stage, CS M2 on x and stacked follower M3 from y, summed on out} -400 -600 0 0 0.4 0.4 {}
+T {out = (gm3 V(ys) - gm2 V(x))/(gm3 + Yload): M1's noise cancels when gm3 = gm2 Rs/(Rs + Rf), about gm2/7.} -400 -560 0 0 0.25 0.25 {}
+T {M2 carries I3 + bleed; the bleed mirror keeps I3 near 3 mA so M3's signal current stays small against it (DR1).} -400 -540 0 0 0.25 0.25 {}
+T {d3, M3's drain, is a port: the level above feeds it from vdd through a 0 V source that measures I3 (R5).} -400 -520 0 0 0.25 0.25 {}
+T {Drawn in layout/lna_cancel.tcl. Wire loads Cw_* stand for the routing and Csf's bottom plate until the extraction replaces them.} -400 -500 0 0 0.25 0.25 {}
+N -400 -420 130 -420 {lab=vdd}
+N 130 -420 470 -420 {lab=vdd}
+N 470 -420 1020 -420 {lab=vdd}
+N 1020 -420 1220 -420 {lab=vdd}
+N -400 560 20 560 {lab=vss}
+N 20 560 1020 560 {lab=vss}
+N 1020 560 1220 560 {lab=vss}
+N -400 400 -20 400 {lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2 W=455 L=0.15 nf=70 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 400 0 1 {name=l_M2_B sig_type=std_logic lab=vss}
+T {M2: 70 fingers of 6.5 um (MNR copies), 6.8 mA, gm2 78 mS;
+its noise is F - 1's largest share (R2); gate contacted at both ends (R4)} 60 410 0 0 0.2 0.2 {}
+N 20 430 20 560 {lab=vss}
+N 20 280 20 370 {lab=m2d}
+C {lab_wire.sym} 20 330 3 0 {name=l_m2d sig_type=std_logic lab=m2d}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M2c W=260 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 250 0 1 {name=l_M2c_B sig_type=std_logic lab=vss}
+T {M2c cascode: M2's Miller factor near 2 at x (DR5);
+40 fingers, its drain on out kept small (DR6)} 60 260 0 0 0.2 0.2 {}
+N -400 250 -20 250 {lab=vbc}
+N 20 150 20 220 {lab=out}
+N 20 150 220 150 {lab=out}
+N 220 150 470 150 {lab=out}
+N 470 150 700 150 {lab=out}
+N -400 0 20 0 {lab=y}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 0 1 0 {name=Csf W=30 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Csf 2 pF: y to M3's gate, 4 MHz with Rsb;
+bottom plate (c1) on y} -140 30 0 0 0.2 0.2 {}
+N 80 0 130 0 {lab=ys}
+N 130 0 180 0 {lab=ys}
+N 130 -120 130 0 {lab=ys}
+C {lab_wire.sym} 155 0 0 0 {name=l_ys sig_type=std_logic lab=ys}
+C {sky130_fd_pr/res_high_po.sym} 130 -150 0 0 {name=Rsb W=0.69 L=41.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 110 -150 0 0 {name=l_Rsb_B sig_type=std_logic lab=vss}
+T {Rsb 20 kohm: M3's gate at vdd} 0 -210 0 0 0.2 0.2 {}
+N 130 -420 130 -180 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M3 W=30 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 0 0 1 {name=l_M3_B sig_type=std_logic lab=out}
+T {M3 lvt, own p-well over deep n-well, body = out (B near 1):
+12 fingers of 2.5 um, 3 mA, gm3 12.5 mS = gm2/7 by overdrive} 240 -90 0 0 0.2 0.2 {}
+N 220 -300 220 -30 {lab=d3}
+N 220 30 220 150 {lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=Mb W=180 L=0.3 nf=36 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 470 0 0 1 {name=l_Mb_B sig_type=std_logic lab=vdd}
+T {Mb bleed: 36 units of Mpr's 5 um finger, L 0.3, 3.7 mA (18 Mpr);
+degenerated, its noise 0.05 of F - 1 at ff_hot} 490 10 0 0 0.2 0.2 {}
+N 380 0 430 0 {lab=pgf}
+C {lab_pin.sym} 380 0 0 0 {name=l_Mb_G sig_type=std_logic lab=pgf}
+N 470 30 470 150 {lab=out}
+N 470 -120 470 -30 {lab=sb}
+C {lab_wire.sym} 470 -75 3 0 {name=l_sb sig_type=std_logic lab=sb}
+C {sky130_fd_pr/res_high_po.sym} 470 -150 2 0 {name=Rb W=5.73 L=5.78 model=res_high_po spiceprefix=X mult=9}
+C {lab_pin.sym} 490 -150 2 0 {name=l_Rb_B sig_type=std_logic lab=vss}
+T {Rb 44 ohm: nine 400 ohm units in parallel;
+0.16 V: the bleed's noise current toward 4kT/Rb} 510 -190 0 0 0.2 0.2 {}
+N 470 -420 470 -180 {lab=vdd}
+T {Bleed mirror: M2r copies 2 fingers of M2, Mpr and Mb are 2 and 36 units with degeneration of the same resistor unit;
+Mls shifts the reference's gate down so the bleed reaches its current at ss_cold; Rbf, Cbf keep its noise out of band (DR2)} 800 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 -330 2 0 {name=Rpr1 W=5.73 L=5.78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 -330 2 0 {name=l_Rpr1_B sig_type=std_logic lab=vss}
+N 1020 -420 1020 -360 {lab=vdd}
+N 1020 -300 1020 -230 {lab=spm}
+C {lab_wire.sym} 1020 -265 3 0 {name=l_spm sig_type=std_logic lab=spm}
+C {sky130_fd_pr/res_high_po.sym} 1020 -200 2 0 {name=Rpr2 W=5.73 L=5.78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 -200 2 0 {name=l_Rpr2_B sig_type=std_logic lab=vss}
+T {Rpr 800 ohm: two units in series, 18 times Rb} 1060 -280 0 0 0.2 0.2 {}
+N 1020 -170 1020 -120 {lab=spr}
+C {lab_wire.sym} 1020 -145 3 0 {name=l_spr sig_type=std_logic lab=spr}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -90 0 0 {name=Mpr W=10 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -90 0 1 {name=l_Mpr_B sig_type=std_logic lab=vdd}
+T {Mpr: 2 units, 0.2 mA} 1060 -110 0 0 0.2 0.2 {}
+N 940 -90 980 -90 {lab=pg}
+C {lab_pin.sym} 940 -90 0 0 {name=l_Mpr_G sig_type=std_logic lab=pg}
+N 1020 -60 1020 40 {lab=n}
+N 1020 40 1020 70 {lab=n}
+N 1020 40 1150 40 {lab=n}
+N 1150 40 1150 -90 {lab=n}
+N 1150 -90 1180 -90 {lab=n}
+C {lab_wire.sym} 1085 40 0 0 {name=l_n sig_type=std_logic lab=n}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M2rc W=13 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 100 0 1 {name=l_M2rc_B sig_type=std_logic lab=vss}
+N 940 100 980 100 {lab=vbc}
+C {lab_pin.sym} 940 100 0 0 {name=l_M2rc_G sig_type=std_logic lab=vbc}
+T {M2rc: M2r sees M2's drain voltage} 800 140 0 0 0.2 0.2 {}
+N 1020 130 1020 220 {lab=m2rd}
+C {lab_wire.sym} 1020 175 3 0 {name=l_m2rd sig_type=std_logic lab=m2rd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=M2r W=13 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 250 0 1 {name=l_M2r_B sig_type=std_logic lab=vss}
+N 940 250 980 250 {lab=vbn}
+C {lab_pin.sym} 940 250 0 0 {name=l_M2r_G sig_type=std_logic lab=vbn}
+T {M2r: 2 fingers of M2 (1:35), interdigitated with them} 800 290 0 0 0.2 0.2 {}
+N 1020 280 1020 560 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -90 0 0 {name=Mls W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -90 0 1 {name=l_Mls_B sig_type=std_logic lab=vss}
+T {Mls: follower from n to the PMOS gates} 1250 -110 0 0 0.2 0.2 {}
+N 1220 -420 1220 -120 {lab=vdd}
+N 1220 -60 1220 40 {lab=pg}
+N 1220 40 1220 70 {lab=pg}
+N 1220 40 1350 40 {lab=pg}
+N 1350 40 1350 70 {lab=pg}
+C {lab_wire.sym} 1290 40 0 0 {name=l_pg sig_type=std_logic lab=pg}
+C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=Rls W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 100 0 0 {name=l_Rls_B sig_type=std_logic lab=vss}
+T {Rls 40 kohm: Mls's sink, 12 uA} 1100 190 0 0 0.2 0.2 {}
+N 1220 130 1220 560 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1350 100 0 0 {name=Rbf W=0.69 L=168.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1330 100 0 0 {name=l_Rbf_B sig_type=std_logic lab=vss}
+T {Rbf 80 kohm with Cbf 2 pF: 1 MHz (DR2)} 1380 90 0 0 0.2 0.2 {}
+N 1350 130 1350 180 {lab=pgf}
+N 1350 180 1350 220 {lab=pgf}
+C {lab_wire.sym} 1350 180 3 0 {name=l_pgf sig_type=std_logic lab=pgf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 250 0 0 {name=Cbf W=30 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cbf 2 pF to vdd: the bleed's VSG is held} 1380 240 0 0 0.2 0.2 {}
+N 1350 280 1350 320 {lab=vdd}
+C {lab_pin.sym} 1350 320 0 0 {name=l_Cbf_vdd sig_type=std_logic lab=vdd}
+T {Wire loads (schematic only): out 15 fF route; ys 5 fF; y 14 fF Csf bottom plate} -400 640 0 0 0.2 0.2 {}
+C {capa.sym} -300 720 0 0 {name=Cw_out value=15f}
+C {lab_pin.sym} -300 690 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
+C {lab_pin.sym} -300 750 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
+C {capa.sym} -100 720 0 0 {name=Cw_ys value=5f}
+C {lab_pin.sym} -100 690 0 0 {name=l_Cw_ys_p sig_type=std_logic lab=ys}
+C {lab_pin.sym} -100 750 0 0 {name=l_Cw_ys_m sig_type=std_logic lab=vss}
+C {capa.sym} 100 720 0 0 {name=Cw_y value=14f}
+C {lab_pin.sym} 100 690 0 0 {name=l_Cw_y_p sig_type=std_logic lab=y}
+C {lab_pin.sym} 100 750 0 0 {name=l_Cw_y_m sig_type=std_logic lab=vss}
