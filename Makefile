@@ -4,18 +4,27 @@
 #   make corners   the whole sign-off run: every corner and the mismatch samples
 #   make selftest  the tester sequence at typical
 #   make netlists  the xschem leaves as SPICE subcircuits in build/xschem
-# Generated files (netlists, the sequencer's vvp, run folders) live in build/, never committed.
+#   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
+#   make core      the drawn core: gds, signoff run signoff/core.toml (DRC, LVS, extraction,
+#                  the stages' row), then the ac bench on the extraction at every corner
+# Generated files (netlists, GDS, the sequencer's vvp, run folders) live in build/, never
+# committed.
 SHELL    := /bin/bash
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := lna_match lna_cancel lna_bias pkdet tap_ladder tap_mux sa_comp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := lna_match lna_cancel
+GDS      := $(DRAWN:%=build/gds/%.gds)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 CONFIG   := signoff/libnac.toml
+CORE     := signoff/core.toml
 BENCHES  := ac sp power selftest seq_rtl
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest test netlists rtl deps pytest core model iip3-sweep clean
+.PHONY: all typ corners selftest test netlists gds rtl deps pytest core model iip3-sweep clean
 all: typ
 
 netlists: $(NETLISTS)
@@ -28,6 +37,15 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# A drawn cell: its Magic script places the kit's generators and wires them; the script
+# writes the GDS named as its last argument.
+gds: $(GDS)
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< $(CURDIR)/$@ \
+	  > $*.magic.log 2>&1 || { cat $*.magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS for $<"; cat build/gds/$*.magic.log; exit 1; }
+
 # The sequencer for d_cosim (Icarus): the benches name it as $ROOT/build/rtl/gain_seq.vvp.
 rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/gain_seq.sv
@@ -38,25 +56,36 @@ $(SEQ_VVP): rtl/gain_seq.sv
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check scipy 'scikit-rf>=2.3' pytest matplotlib
 
-typ: netlists rtl
+typ: netlists gds rtl
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b (tt)"; signoff sim $(CONFIG) $$b --corner tt --samples 0; done
 
-selftest: netlists rtl
+selftest: netlists gds rtl
 	signoff sim $(CONFIG) selftest --corner tt --samples 0
 
-corners: netlists rtl
+corners: netlists gds rtl
 	signoff run $(CONFIG)
+
+# The drawn core; then gain, S11 and NF of the whole amplifier on the extraction, every corner.
+core: netlists gds rtl
+	signoff run $(CORE)
+	@set -e; for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) ac --corner $$c --samples 0 --out build/core_ac/$$c > build/core_ac_$$c.log 2>&1 || \
+	    { cat build/core_ac_$$c.log; exit 1; }; \
+	  grep -m1 '^ac ' build/core_ac_$$c.log | tr ',' '\n' | \
+	    awk -v c=$$c '/gain_min_db|s11_max_db|nf_max_db/ {gsub(/ /,""); printf "%s %s\n", c, $$0}'; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: deps netlists rtl pytest
+test: deps netlists gds rtl pytest
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-core model iip3-sweep:
+model iip3-sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -24,7 +24,7 @@ Rs src rfin 50
 .control
 set num_threads=1
 save v(out) v(cmp) v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
-+ v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.vd3)
++ v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3)
 * one analysis only: its operating point (t = 0, before the tone) gives the pair's zero
 tran 20p 1u 0 20p
 meas tran vddv find v(vdd) at=0
@@ -41,9 +41,9 @@ meas tran dn find v(done) at=990n
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 let done = dn gt half
 print done
-meas tran i3max max i(v.xdut.xlna.vd3) from=400n to=500n
-meas tran i3min min i(v.xdut.xlna.vd3) from=400n to=500n
-meas tran i3avg avg i(v.xdut.xlna.vd3) from=400n to=500n
+meas tran i3max max i(v.xdut.xlna.xstages.vd3) from=400n to=500n
+meas tran i3min min i(v.xdut.xlna.xstages.vd3) from=400n to=500n
+meas tran i3avg avg i(v.xdut.xlna.xstages.vd3) from=400n to=500n
 let i3_mod = (i3max - i3min)/2/i3avg
 print i3_mod
 let dvin = v(xdut.vpk) - v(xdut.vtap)

@@ -108,19 +108,20 @@ def read_cells(path):
 
 
 def read_instances(path):
-    """{instance: cell} of the X lines of .subckt lna in spice/lna.spice."""
+    """{instance: cell} of the X lines of every .subckt in spice/lna.spice (lna_stages
+    holds xmatch and xcancel, lna holds xstages and xbias)."""
     inst, inside = {}, False
     for line in _logical_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt":
-            inside = words[1] == "lna"
+            inside = True
         elif words[0] == ".ends":
             inside = False
         elif inside and words[0].startswith("x"):
             plain = [w for w in words[1:] if "=" not in w]
             inst[words[0]] = plain[-1]
-    if not inst:
-        raise post.PostError(f"{path}: no .subckt lna with cell instances")
+    if "xmatch" not in inst or "xcancel" not in inst:
+        raise post.PostError(f"{path}: no instances xmatch and xcancel of the drawn cells")
     return inst
 
 
@@ -150,28 +151,21 @@ def group_of(cell, model, nodes):
 
 
 def classify(key, instances, cells):
-    """The group of one noise line 'onoise.m.xdut.xlna.xcancel.x3.msky130...'."""
+    """The group of one noise line, such as 'onoise.m.xdut.xlna.xstages.xcancel.x3.msky...':
+    the device below the first instance of a leaf cell of the netlist, grouped by its nets."""
     words = key.split(".")
-    if "xlna" not in words:
-        return "share_other"
-    i = words.index("xlna")
-    if i + 1 >= len(words):
-        return "share_other"
-    first = words[i + 1]
-    if first in instances:
-        cell = instances[first]
-        if i + 2 >= len(words):
-            raise post.PostError(f"noise line {key}: no device below {first}")
-        dev = words[i + 2]
-        devices = cells.get(cell)
-        if devices is None:
-            raise post.PostError(f"the netlist has no .subckt {cell} (instance {first})")
-        if dev not in devices:
-            raise post.PostError(f"noise line {key}: no device {dev} in .subckt {cell}")
-        model, nodes = devices[dev]
-        return group_of(cell, model, nodes)
-    # an element of lna itself: the drawn gate resistances, the coil's resistor, ...
-    return "share_rg" if words[0] == "onoise_r" and first.startswith("rg") else "share_other"
+    for j, w in enumerate(words[1:-1], 1):
+        cell = instances.get(w)
+        if cell in cells:
+            dev = words[j + 1]
+            if dev not in cells[cell]:
+                raise post.PostError(f"noise line {key}: no device {dev} in .subckt {cell}")
+            model, nodes = cells[cell][dev]
+            return group_of(cell, model, nodes)
+    # an element of lna's own levels: the drawn gate resistances, the coil's resistor, ...
+    if words[0] == "onoise_r" and "xlna" in words and words[-1].startswith("rg"):
+        return "share_rg"
+    return "share_other"
 
 
 def shares(vals, temp_c, instances, cells):

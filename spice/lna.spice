@@ -27,9 +27,12 @@
 * with their routes inside the cells (the extraction holds them).
 *
 * I3, M3's drain current, flows through Vd3 (0 V) from vdd into lna_cancel's port d3, so
-* the benches measure it as i(v.xdut.xlna.vd3) on the schematic and the extraction alike
+* the benches measure it as i(v.xdut.xlna.xstages.vd3) on the schematic and the extraction alike
 * (design review R5).
-.subckt lna rfin out ibias vdd vss vbd vbt
+* lna_stages: the two drawn stages as lna joins them, with the gate resistances, the x wire
+* load, Vd3 and the coil; lna adds the bias. benches/stages.sp (signoff/core.toml) drives
+* lna_stages alone with an ideal bias.
+.subckt lna_stages rfin out vbn vbc vdd vss
 .param lpk_h=22n
 xmatch rfin x y ld vbn vbc vss lna_match
 Rg2 x xg2 3.6
@@ -38,7 +41,11 @@ Rg2c vbc vbcg 6.3
 Cw_xc x vss 25f
 xcancel xg2 yg3 out vbn vbcg vdd vss d3 lna_cancel
 Vd3 vdd d3 0
-xbias ibias vbn vbc vbd vbt vdd vss lna_bias
 Lpk vdd lx {lpk_h}
 Rpk lx ld {2*3.14159265*2.4e9*lpk_h/8}
+.ends lna_stages
+
+.subckt lna rfin out ibias vdd vss vbd vbt
+xstages rfin out vbn vbc vdd vss lna_stages
+xbias ibias vbn vbc vbd vbt vdd vss lna_bias
 .ends lna

@@ -14,20 +14,20 @@ RS = 4e-9  # the source resistor's output noise, V/sqrt(Hz)
 
 # device line -> its output noise: (key, value); the groups these must land in
 LINES = {
-    "onoise.m.xdut.xlna.xmatch.x1.msky130_fd_pr__nfet_01v8": (1e-9, "share_m1"),
-    "onoise.m.xdut.xlna.xmatch.x2.msky130_fd_pr__nfet_01v8": (1e-10, "share_other"),
-    "onoise_r.xdut.xlna.xmatch.x5.rbody": (1.5e-9, "share_rf"),
-    "onoise_r.xdut.xlna.xmatch.x5.rhead": (5e-10, "share_rf"),
-    "onoise_r.xdut.xlna.xmatch.x3.rbody": (2e-10, "share_other"),
-    "onoise.m.xdut.xlna.xcancel.x0.msky130_fd_pr__nfet_01v8": (2e-9, "share_m2"),
-    "onoise.m.xdut.xlna.xcancel.x1.msky130_fd_pr__nfet_01v8": (2e-9, "share_m2"),
-    "onoise.m.xdut.xlna.xcancel.x2.msky130_fd_pr__nfet_01v8": (3e-10, "share_m2c"),
-    "onoise.m.xdut.xlna.xcancel.x3.msky130_fd_pr__nfet_01v8_lvt": (1.2e-9, "share_m3"),
-    "onoise.m.xdut.xlna.xcancel.x5.msky130_fd_pr__nfet_01v8": (1e-10, "share_bleed"),
-    "onoise.m.xdut.xlna.xcancel.x6.msky130_fd_pr__pfet_01v8": (8e-10, "share_bleed"),
-    "onoise_r.xdut.xlna.xcancel.x7.rbody": (4e-10, "share_bleed"),
-    "onoise_r.xdut.xlna.rg2": (1e-9, "share_rg"),
-    "onoise_r.xdut.xlna.rpk": (1e-10, "share_other"),
+    "onoise.m.xdut.xlna.xstages.xmatch.x1.msky130_fd_pr__nfet_01v8": (1e-9, "share_m1"),
+    "onoise.m.xdut.xlna.xstages.xmatch.x2.msky130_fd_pr__nfet_01v8": (1e-10, "share_other"),
+    "onoise_r.xdut.xlna.xstages.xmatch.x5.rbody": (1.5e-9, "share_rf"),
+    "onoise_r.xdut.xlna.xstages.xmatch.x5.rhead": (5e-10, "share_rf"),
+    "onoise_r.xdut.xlna.xstages.xmatch.x3.rbody": (2e-10, "share_other"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x0.msky130_fd_pr__nfet_01v8": (2e-9, "share_m2"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x1.msky130_fd_pr__nfet_01v8": (2e-9, "share_m2"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x2.msky130_fd_pr__nfet_01v8": (3e-10, "share_m2c"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x3.msky130_fd_pr__nfet_01v8_lvt": (1.2e-9, "share_m3"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x5.msky130_fd_pr__nfet_01v8": (1e-10, "share_bleed"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x6.msky130_fd_pr__pfet_01v8": (8e-10, "share_bleed"),
+    "onoise_r.xdut.xlna.xstages.xcancel.x7.rbody": (4e-10, "share_bleed"),
+    "onoise_r.xdut.xlna.xstages.rg2": (1e-9, "share_rg"),
+    "onoise_r.xdut.xlna.xstages.rpk": (1e-10, "share_other"),
     "onoise.m.xdut.xdet.xm1.msky130_fd_pr__nfet_01v8": (1e-11, "share_other"),
 }
 
@@ -81,7 +81,7 @@ def test_a_line_left_out_of_the_total_fails(tmp_path):
 
 def test_a_device_missing_from_the_netlist_fails(tmp_path):
     lines = dict(LINES)
-    lines["onoise.m.xdut.xlna.xcancel.x99.msky130_fd_pr__nfet_01v8"] = (1e-10, "share_m2")
+    lines["onoise.m.xdut.xlna.xstages.xcancel.x99.msky130_fd_pr__nfet_01v8"] = (1e-10, "share_m2")
     (tmp_path / "shares_1g.txt").write_text(noise_print(lines))
     fails("shares", tmp_path, "no device x99", env={"SIGNOFF_TEMP": "27",
           "SIGNOFF_NETLIST": str(CASES / "shares_renamed.spice")})
