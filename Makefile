@@ -42,8 +42,8 @@ build/xschem/%.spice: xschem/%.sch
 gds: $(GDS)
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< $(CURDIR)/$@ \
-	  > $*.magic.log 2>&1 || { cat $*.magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ > build/gds/$*.magic.log 2>&1 \
+	  || { cat build/gds/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS for $<"; cat build/gds/$*.magic.log; exit 1; }
 
 # The sequencer for d_cosim (Icarus): the benches name it as $ROOT/build/rtl/gain_seq.vvp.

@@ -15,14 +15,15 @@ Devices are grouped by the nets they touch, never by their names: an extraction 
 every device (one per finger or array unit, in the layout's order), but keeps the
 schematic's net names (design review R5). The nets come from the run's netlist of the leaf
 cells ($SIGNOFF_NETLIST, the schematic or the extraction that signoff simulated) and the
-cells' instance names from spice/lna.spice:
+cells' instance names from spice/lna.spice. The four groups that must be found are told
+by the cells' ports alone (x, vbn, d3), which keep their names whatever the drawing:
 
     share_m1      lna_match: the NMOS whose gate is x (M1's residue after cancellation)
     share_m2      lna_cancel: the thin-oxide NMOS whose gate is x
-    share_m2c     lna_cancel: the NMOS whose gate is vbc and whose drain is out
-    share_m3      lna_cancel: the NMOS whose gate is ys (the follower)
+    share_m2c     lna_cancel: the NMOS whose gate is vbc and whose drain (or source) is out
+    share_m3      lna_cancel: the NMOS on d3 (the follower, its drain a port)
     share_bleed   lna_cancel: every device on a net of the bleed and its mirror (DR2)
-    share_rf      lna_match: the feedback resistor, the resistor on fx (between Cf and x)
+    share_rf      lna_match: the feedback resistor, the one on x that is not on vbn (Rgb)
     share_rg      lna: the drawn gate resistances Rg2, Rg3, Rg2c (R4)
     share_other   all the rest (RL, the coil, the bias, the test path, ...)
     f_minus_1     their sum, which must equal (onoise_total^2 - onoise_rs^2)/onoise_rs^2 * T/290
@@ -125,6 +126,40 @@ def read_instances(path):
     return inst
 
 
+GENERATED = re.compile(r"^net_?\d")
+
+
+def merge_chains(devices):
+    """{device: (model, nets)} with each resistor given the nets of its whole series chain.
+
+    A long resistor is drawn as segments in series, joined by nets that no label names
+    (net_..., as the extraction or xschem numbers them): each segment takes the named nets
+    at the chain's ends, so that it lands in the group of the resistor it is part of."""
+    parent = {}
+
+    def root(a):
+        while parent.setdefault(a, a) != a:
+            a = parent[a]
+        return a
+
+    res = {d: nets for d, (model, nets) in devices.items()
+           if not _is_mos(model) and model not in ("c",) and "cap" not in model}
+    for d, nets in res.items():
+        for n in nets[:2]:
+            if GENERATED.match(n):
+                parent[root(d)] = root(("net", n))
+    named = {}
+    for d, nets in res.items():
+        named.setdefault(root(d), set()).update(n for n in nets if not GENERATED.match(n))
+    out = {}
+    for d, (model, nets) in devices.items():
+        if d in res:
+            out[d] = (model, list(nets) + sorted(named[root(d)] - set(nets)))
+        else:
+            out[d] = (model, nets)
+    return out
+
+
 def _is_mos(model):
     return "nfet" in model or "pfet" in model
 
@@ -134,7 +169,7 @@ def group_of(cell, model, nodes):
     if cell == "lna_match":
         if _is_mos(model) and nodes[1] == "x":
             return "share_m1"
-        if not _is_mos(model) and "res" in model and "fx" in nodes:
+        if not _is_mos(model) and "res" in model and "x" in nodes[:2] and "vbn" not in nodes[:2]:
             return "share_rf"
     if cell == "lna_cancel":
         if BLEED_NETS & set(nodes):
@@ -143,11 +178,22 @@ def group_of(cell, model, nodes):
             d, g = nodes[0], nodes[1]
             if g == "x" and "lvt" not in model:
                 return "share_m2"
-            if g == "vbc" and d == "out":
+            if g == "vbc" and "out" in (d, nodes[2]):
                 return "share_m2c"
-            if g == "ys":
+            if "d3" in (d, nodes[2]):
                 return "share_m3"
     return "share_other"
+
+
+_MERGED = {}
+
+
+def merged(cells, cell):
+    """merge_chains of one cell's devices, computed once per netlist."""
+    key = (id(cells), cell)
+    if key not in _MERGED:
+        _MERGED[key] = merge_chains(cells[cell])
+    return _MERGED[key]
 
 
 def classify(key, instances, cells):
@@ -160,7 +206,7 @@ def classify(key, instances, cells):
             dev = words[j + 1]
             if dev not in cells[cell]:
                 raise post.PostError(f"noise line {key}: no device {dev} in .subckt {cell}")
-            model, nodes = cells[cell][dev]
+            model, nodes = merged(cells, cell)[dev]
             return group_of(cell, model, nodes)
     # an element of lna's own levels: the drawn gate resistances, the coil's resistor, ...
     if words[0] == "onoise_r" and "xlna" in words and words[-1].startswith("rg"):

@@ -11,34 +11,45 @@
 *
 * Gate resistance (design review R4): the kit's MOS cards have none (rgatemod 0) and a
 * C-only extraction adds none, so the drawn gates' poly resistance is put in here, in
-* series with the port that reaches each gate:
-*   Rg2   M2: 70 fingers of 6.5 um, L 0.15, contacted at both ends: per finger
-*         48.2 ohm/sq * (6.5/0.15)/12 = 174 ohm distributed, plus one 152-ohm poly
-*         contact at each end (76 ohm for both), 250 ohm a finger, 70 in parallel: 3.6 ohm.
+* series with the port that reaches each gate. From layout/lna_cancel.tcl, with the kit's
+* figures of sky130A.tech (gate poly 48.2 ohm/sq, poly contact 152 ohm, mcon 9.3 ohm):
+* each finger is contacted at both ends by a poly bar with two contacts per finger end
+* (152 || 177 = 82 ohm, plus a 24-ohm poly stub: 106 ohm an end, 53 ohm for both), so a
+* finger of R_finger gives R_finger/12 + 53 ohm:
+*   Rg2   M2: 70 fingers of 6.5 um, L 0.15: R_finger 2089 ohm, 174 + 53 = 227 ohm, 70 in
+*         parallel 3.24 ohm, plus 0.35 ohm of metal1/metal2 bar fed from the west: 3.6 ohm.
 *         Its noise is not cancelled (about +0.034 on F - 1 per ohm at 85 C).
-*   Rg3   M3: 12 fingers of 2.5 um, both ends: (48.2*16.7/12 + 76)/12 = 11.9 ohm, in series
-*         with Csf (M3's gate sees y only through Csf; Rsb's 20 kohm is in parallel).
-*   Rg2c  M2c: 40 fingers of 6.5 um, both ends: 250/40 = 6.3 ohm, in series with vbc (it
-*         also feeds M2rc, whose current is 1000 times smaller).
-* M1's gate resistance is left out: its noise is cancelled with M1's channel noise.
+*   Rg3   M3: 12 fingers of 2.5 um: (803/12 + 53)/12 = 10.0 ohm, plus 0.5 ohm of bar:
+*         10.5 ohm, in series with Csf (M3's gate sees y only through Csf; Rsb's 20 kohm
+*         is in parallel).
+*   Rg2c  M2c: 40 fingers of 6.5 um: 227/40 = 5.7 ohm, plus 1.0 ohm of bar: 6.7 ohm, in
+*         series with vbc (it also feeds M2rc, whose current is 35 times smaller).
+* M1's gate resistance (about 8 ohm, layout/lna_match.tcl) is left out: its noise is
+* cancelled with M1's channel noise.
 *
-* Wire loads between the two drawn cells (they abut, lna_match west of lna_cancel): x
-* runs from lna_match's east edge to M2's gate, Cw_xc below; y, vbn and vbc cross the edge
-* with their routes inside the cells (the extraction holds them).
+* Wire loads between the two drawn cells. They abut, lna_cancel on lna_match's east edge
+* with its bottom 112 um above lna_match's, so that the x pins (lna_match metal5 at
+* y 120.0, lna_cancel metal2 at 112 + 8.0) face each other: x takes a metal5-to-metal2
+* via stack and 2 um of metal (Cw_xc 1 fF); y a 1.4 um metal3 jog and a via (Cw_yc
+* 0.5 fF); vbc a 0.8 um metal1 jog (negligible, no load); vbn (lna_match 69.6, lna_cancel
+* 115.0) a 45.4 um metal2 run beside the edge: 0.14 x 45.4 um at 17.5 aF/um2 and 91 um of
+* edge at 37.8 aF/um (Magic's sky130 figures), Cw_vbnc 3.5 fF.
 *
 * I3, M3's drain current, flows through Vd3 (0 V) from vdd into lna_cancel's port d3, so
 * the benches measure it as i(v.xdut.xlna.xstages.vd3) on the schematic and the extraction alike
 * (design review R5).
-* lna_stages: the two drawn stages as lna joins them, with the gate resistances, the x wire
-* load, Vd3 and the coil; lna adds the bias. benches/stages.sp (signoff/core.toml) drives
+* lna_stages: the two drawn stages as lna joins them, with the gate resistances, the wire
+* loads between the cells, Vd3 and the coil; lna adds the bias. benches/stages.sp (signoff/core.toml) drives
 * lna_stages alone with an ideal bias.
 .subckt lna_stages rfin out vbn vbc vdd vss
 .param lpk_h=22n
 xmatch rfin x y ld vbn vbc vss lna_match
 Rg2 x xg2 3.6
-Rg3 y yg3 11.9
-Rg2c vbc vbcg 6.3
-Cw_xc x vss 25f
+Rg3 y yg3 10.5
+Rg2c vbc vbcg 6.7
+Cw_xc x vss 1f
+Cw_yc y vss 0.5f
+Cw_vbnc vbn vss 3.5f
 xcancel xg2 yg3 out vbn vbcg vdd vss d3 lna_cancel
 Vd3 vdd d3 0
 Lpk vdd lx {lpk_h}

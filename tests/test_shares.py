@@ -26,6 +26,8 @@ LINES = {
     "onoise.m.xdut.xlna.xstages.xcancel.x5.msky130_fd_pr__nfet_01v8": (1e-10, "share_bleed"),
     "onoise.m.xdut.xlna.xstages.xcancel.x6.msky130_fd_pr__pfet_01v8": (8e-10, "share_bleed"),
     "onoise_r.xdut.xlna.xstages.xcancel.x7.rbody": (4e-10, "share_bleed"),
+    "onoise_r.xdut.xlna.xstages.xcancel.x9.rbody": (1e-11, "share_bleed"),
+    "onoise_r.xdut.xlna.xstages.xcancel.x12.rbody": (1e-11, "share_other"),
     "onoise_r.xdut.xlna.xstages.rg2": (1e-9, "share_rg"),
     "onoise_r.xdut.xlna.xstages.rpk": (1e-10, "share_other"),
     "onoise.m.xdut.xdet.xm1.msky130_fd_pr__nfet_01v8": (1e-11, "share_other"),
@@ -98,3 +100,27 @@ def test_needs_the_netlist(tmp_path):
     (tmp_path / "shares_1g.txt").write_text(noise_print())
     fails("shares", tmp_path, "SIGNOFF_NETLIST", env={"SIGNOFF_TEMP": "27",
           "SIGNOFF_NETLIST": None})
+
+
+# ---- a stored print of the extraction ---------------------------------------------------
+# tests/cases/extracted_*: an ac run at tt on the extracted lna_match and lna_cancel
+# (`signoff sim signoff/libnac.toml ac --corner tt`), written by make_extracted_case.py.
+# That run's measure.ac printed nf_1g_db = 3.16631 from the same netlist.
+EXTRACTED_NF_1G_DB = 3.16631
+
+
+def test_extracted_print_groups_by_nets(tmp_path):
+    shutil.copy(CASES / "extracted_shares_1g.txt", tmp_path / "shares_1g.txt")
+    text = (CASES / "extracted_shares_1g.txt").read_text()
+    assert ".xcancel.xm2." not in text and ".xcancel.x" in text, "not an extraction's names"
+    rc, figs, err = post("shares", tmp_path, env={
+        "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(CASES / "extracted_cells.spice")})
+    assert rc == 0, err
+    # the groups add up to the F - 1 that measure.ac found from inoise
+    assert figs["f_minus_1"] == pytest.approx(10 ** (EXTRACTED_NF_1G_DB / 10) - 1, rel=1e-3)
+    for group in ("share_m1", "share_m2", "share_m2c", "share_m3", "share_bleed",
+                  "share_rf", "share_rg"):
+        assert figs[group] > 0, group
+    # M2's is the largest share, and nearly all of F - 1 sits in the named groups
+    assert figs["share_m2"] == max(v for k, v in figs.items() if k.startswith("share_"))
+    assert figs["share_other"] < 0.05 * figs["f_minus_1"]

@@ -16,7 +16,7 @@ T {lna_cancel: noise-cancelling stage, CS M2 on x and stacked follower M3 from y
 T {out = (gm3 V(ys) - gm2 V(x))/(gm3 + Yload): M1's noise cancels when gm3 = gm2 Rs/(Rs + Rf), about gm2/7.} -400 -560 0 0 0.25 0.25 {}
 T {M2 carries I3 + bleed; the bleed mirror keeps I3 near 3 mA so M3's signal current stays small against it (DR1).} -400 -540 0 0 0.25 0.25 {}
 T {d3, M3's drain, is a port: the level above feeds it from vdd through a 0 V source that measures I3 (R5).} -400 -520 0 0 0.25 0.25 {}
-T {Drawn in layout/lna_cancel.tcl. Wire loads Cw_* stand for the routing and Csf's bottom plate until the extraction replaces them.} -400 -500 0 0 0.25 0.25 {}
+T {Drawn in layout/lna_cancel.tcl; sign-off simulates its extraction (signoff/libnac.toml), so this schematic carries no wire loads (LVS compares devices only).} -400 -500 0 0 0.25 0.25 {}
 N -400 -420 130 -420 {lab=vdd}
 N 130 -420 470 -420 {lab=vdd}
 N 470 -420 1020 -420 {lab=vdd}
@@ -132,13 +132,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 250 0 0 {name=Cbf W=30 L=33 MF=1 model=ca
 T {Cbf 2 pF to vdd: the bleed's VSG is held} 1380 240 0 0 0.2 0.2 {}
 N 1350 280 1350 320 {lab=vdd}
 C {lab_pin.sym} 1350 320 0 0 {name=l_Cbf_vdd sig_type=std_logic lab=vdd}
-T {Wire loads (schematic only): out 15 fF route; ys 5 fF; y 14 fF Csf bottom plate} -400 640 0 0 0.2 0.2 {}
-C {capa.sym} -300 720 0 0 {name=Cw_out value=15f}
-C {lab_pin.sym} -300 690 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
-C {lab_pin.sym} -300 750 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
-C {capa.sym} -100 720 0 0 {name=Cw_ys value=5f}
-C {lab_pin.sym} -100 690 0 0 {name=l_Cw_ys_p sig_type=std_logic lab=ys}
-C {lab_pin.sym} -100 750 0 0 {name=l_Cw_ys_m sig_type=std_logic lab=vss}
-C {capa.sym} 100 720 0 0 {name=Cw_y value=14f}
-C {lab_pin.sym} 100 690 0 0 {name=l_Cw_y_p sig_type=std_logic lab=y}
-C {lab_pin.sym} 100 750 0 0 {name=l_Cw_y_m sig_type=std_logic lab=vss}

@@ -14,7 +14,7 @@ C {iopin.sym} -560 460 0 0 {name=p_vss lab=vss}
 T {lna_match: shunt-feedback common-source matching stage of the noise-cancelling LNA} -560 -460 0 0 0.4 0.4 {}
 T {Rin = (Rf + R')/(1 + gm1 R') = 50 ohm, R' = RL with M1 cascoded: gm1 about 41 mS, RL 200 ohm, Rf 305 ohm.} -560 -420 0 0 0.25 0.25 {}
 T {M1's channel noise is in phase at x and y while the signal is inverted between them; lna_cancel sums the two.} -560 -400 0 0 0.25 0.25 {}
-T {Drawn in layout/lna_match.tcl. Wire loads Cw_* stand for the routing and the MIM bottom plates until the extraction replaces them.} -560 -380 0 0 0.25 0.25 {}
+T {Drawn in layout/lna_match.tcl; sign-off simulates its extraction (signoff/libnac.toml), so this schematic carries no wire loads (LVS compares devices only).} -560 -380 0 0 0.25 0.25 {}
 N -560 200 -430 200 {lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 200 1 0 {name=Cin W=30 L=30 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 T {Cin 29 pF (16 units): S11 and NF at 0.4 GHz;
@@ -70,13 +70,3 @@ T {Rf 305 ohm: sets Rin with gm1 and the gain 2B Rf/Rs;
 N -130 -200 -300 -200 {lab=x}
 N -560 460 20 460 {lab=vss}
 N 20 460 300 460 {lab=vss}
-T {Wire loads (schematic only): rfin 20 fF route + 210 fF Cin bottom plate; x 20 fF; y 15 fF + 110 fF Cf bottom plate} -560 580 0 0 0.2 0.2 {}
-C {capa.sym} -500 660 0 0 {name=Cw_rfin value=230f}
-C {lab_pin.sym} -500 630 0 0 {name=l_Cw_rfin_p sig_type=std_logic lab=rfin}
-C {lab_pin.sym} -500 690 0 0 {name=l_Cw_rfin_m sig_type=std_logic lab=vss}
-C {capa.sym} -300 660 0 0 {name=Cw_x value=20f}
-C {lab_pin.sym} -300 630 0 0 {name=l_Cw_x_p sig_type=std_logic lab=x}
-C {lab_pin.sym} -300 690 0 0 {name=l_Cw_x_m sig_type=std_logic lab=vss}
-C {capa.sym} -100 660 0 0 {name=Cw_y value=125f}
-C {lab_pin.sym} -100 630 0 0 {name=l_Cw_y_p sig_type=std_logic lab=y}
-C {lab_pin.sym} -100 690 0 0 {name=l_Cw_y_m sig_type=std_logic lab=vss}

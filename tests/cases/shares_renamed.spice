@@ -1,5 +1,6 @@
 * The two drawn cells with every device renamed as an extraction renames them (X0, X1,
-* ...; M2 split into two instances, one per segment), the schematic's nets kept.
+* ...; M2 split into two instances, one per segment; Rbf and Rsb drawn as segments in series
+* joined by unnamed nets), the schematic's nets kept.
 * Written for tests/test_shares.py: measure.shares must group them by their nets.
 .subckt lna_match rfin x y ld vbn vbc vss
 X0 x rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -21,5 +22,10 @@ X4 ys vdd vss sky130_fd_pr__res_high_po_0p69 l=41.3
 X5 m2rd vbn vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 X6 out pgf sb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3
 X7 vdd sb vss sky130_fd_pr__res_high_po_5p73 l=5.78
+X8 pg net_12_3 vss sky130_fd_pr__res_high_po_0p69 l=14
+X9 net_12_3 net_14_7 vss sky130_fd_pr__res_high_po_0p69 l=14
+X10 net_14_7 pgf vss sky130_fd_pr__res_high_po_0p69 l=14
+X11 ys net_20_1 vss sky130_fd_pr__res_high_po_0p69 l=14
+X12 net_20_1 vdd vss sky130_fd_pr__res_high_po_0p69 l=14
 C0 out vss 8e-15
 .ends
