@@ -3,8 +3,10 @@
 * 300 fF mixer-input load. The test path is idle (no select, no strobe).
 * Figures: measure.ac (post) reads ac.raw and noise.raw: gain_min_db (row gain), nf_max_db
 * (nf), s11_max_db (s11), nf_1g_db (nf_1g), gain_ripple_db (gain_ripple), gain_1g_db,
-* gain_2g4_db (DR6), s11_max_ghz (DR5); measure.shares reads shares_1g.txt: each noise
-* source's share of F - 1 at 1 GHz, the bleed's with its mirror (DR2).
+* gain_2g4_db (DR6), s11_max_ghz (DR5); measure.shares reads shares_1g.txt: each group's
+* share of F - 1 at 1 GHz, the devices grouped by their nets in the run's netlist, so that
+* the extraction's renamed devices group as the schematic's (R5); the bleed's with its
+* mirror (DR2), the drawn gate resistances (R4).
 * This deck prints idd_ma (DR7, against sp's) and cx_pf, the capacitance that x shows at
 * 2.4 GHz with rfin driven from 50 ohm (DR5).
 .include spice/lna.spice

@@ -19,7 +19,7 @@ from measure import figures, noise  # noqa: E402
 from measure.raw import find_plot, read_raw  # noqa: E402
 from measure.sparams import db20  # noqa: E402
 
-CORNERS = {"tt": 27.0, "ss_hot": 85.0, "ss_cold": -40.0, "ff_cold": -40.0}
+CORNERS = {"tt": 27.0, "ss_hot": 85.0, "ss_cold": -40.0, "ff_cold": -40.0, "ff_hot": 85.0}
 
 
 def main(run=os.path.join("build", "signoff", "libnac", "spec", "ac"),
