@@ -185,20 +185,10 @@ def group_of(cell, model, nodes):
     return "share_other"
 
 
-_MERGED = {}
-
-
-def merged(cells, cell):
-    """merge_chains of one cell's devices, computed once per netlist."""
-    key = (id(cells), cell)
-    if key not in _MERGED:
-        _MERGED[key] = merge_chains(cells[cell])
-    return _MERGED[key]
-
-
 def classify(key, instances, cells):
     """The group of one noise line, such as 'onoise.m.xdut.xlna.xstages.xcancel.x3.msky...':
-    the device below the first instance of a leaf cell of the netlist, grouped by its nets."""
+    the device below the first instance of a leaf cell of the netlist, grouped by its nets
+    (cells as merge_chains gives them)."""
     words = key.split(".")
     for j, w in enumerate(words[1:-1], 1):
         cell = instances.get(w)
@@ -206,7 +196,7 @@ def classify(key, instances, cells):
             dev = words[j + 1]
             if dev not in cells[cell]:
                 raise post.PostError(f"noise line {key}: no device {dev} in .subckt {cell}")
-            model, nodes = merged(cells, cell)[dev]
+            model, nodes = cells[cell][dev]
             return group_of(cell, model, nodes)
     # an element of lna's own levels: the drawn gate resistances, the coil's resistor, ...
     if words[0] == "onoise_r" and "xlna" in words and words[-1].startswith("rg"):
@@ -219,6 +209,7 @@ def shares(vals, temp_c, instances, cells):
     total output noise."""
     rs = vals["onoise_rs"] ** 2
     scale = (temp_c + 273.15) / 290.0
+    cells = {name: merge_chains(devices) for name, devices in cells.items()}
     out = {g: 0.0 for g in GROUPS}
     for k, v in vals.items():
         if k in SUMMARY or k.startswith("onoise_rs"):
