@@ -76,7 +76,7 @@ core: netlists gds rtl
 	    awk -v c=$$c '/gain_min_db|s11_max_db|nf_max_db/ {gsub(/ /,""); printf "%s %s\n", c, $$0}'; \
 	done
 
-pytest:
+pytest: netlists gds
 	$(PYTHON) -m pytest -q
 
 test: deps netlists gds rtl pytest

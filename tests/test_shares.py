@@ -4,6 +4,7 @@ renames every device, gives the same groups as the schematic (design review R5).
 from __future__ import annotations
 
 import shutil
+import subprocess
 
 import pytest
 
@@ -103,19 +104,39 @@ def test_needs_the_netlist(tmp_path):
 
 
 # ---- a stored print of the extraction ---------------------------------------------------
-# tests/cases/extracted_*: an ac run at tt on the extracted lna_match and lna_cancel
-# (`signoff sim signoff/libnac.toml ac --corner tt`), written by make_extracted_case.py.
-# That run's measure.ac printed nf_1g_db = 3.16631 from the same netlist.
+# tests/cases/extracted_shares_1g.txt: an ac run at tt on the extracted lna_match and
+# lna_cancel (`signoff sim signoff/libnac.toml ac --corner tt`), written by
+# make_extracted_case.py. That run's measure.ac printed nf_1g_db = 3.16631 from the same
+# netlist. The nets come from a fresh extraction of the same layouts (`signoff extract`,
+# after make netlists gds); no extraction output is kept in the project.
 EXTRACTED_NF_1G_DB = 3.16631
 
 
-def test_extracted_print_groups_by_nets(tmp_path):
+@pytest.fixture(scope="session")
+def extracted_netlist(tmp_path_factory):
+    """The drawn cells extracted by signoff, joined into one netlist file."""
+    for need in ("build/gds/lna_match.gds", "build/gds/lna_cancel.gds",
+                 "build/xschem/lna_match.spice", "build/xschem/lna_cancel.spice"):
+        if not (ROOT / need).is_file():
+            pytest.fail(f"{need} is missing: run make netlists gds first")
+    res = subprocess.run(["signoff", "extract", "signoff/core.toml", "lna_match", "lna_cancel"],
+                         cwd=ROOT, capture_output=True, text=True)
+    if res.returncode != 0:
+        pytest.fail(f"signoff extract failed:\n{res.stdout}{res.stderr}")
+    path = tmp_path_factory.mktemp("extracted") / "cells.spice"
+    path.write_text("".join((ROOT / "build" / "extracted" / f"{c}.spice").read_text()
+                            for c in ("lna_match", "lna_cancel")))
+    return path
+
+
+def test_extracted_print_groups_by_nets(tmp_path, extracted_netlist):
     shutil.copy(CASES / "extracted_shares_1g.txt", tmp_path / "shares_1g.txt")
     text = (CASES / "extracted_shares_1g.txt").read_text()
     assert ".xcancel.xm2." not in text and ".xcancel.x" in text, "not an extraction's names"
     rc, figs, err = post("shares", tmp_path, env={
-        "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(CASES / "extracted_cells.spice")})
-    assert rc == 0, err
+        "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(extracted_netlist)})
+    assert rc == 0, (err + "\n(a changed layout renames its devices: write the stored print "
+                     "again with tests/cases/make_extracted_case.py)")
     # the groups add up to the F - 1 that measure.ac found from inoise
     assert figs["f_minus_1"] == pytest.approx(10 ** (EXTRACTED_NF_1G_DB / 10) - 1, rel=1e-3)
     for group in ("share_m1", "share_m2", "share_m2c", "share_m3", "share_bleed",

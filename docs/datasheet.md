@@ -17,8 +17,8 @@ their schematics with wire loads. Corners: tt 1.8 V 27 C; ss_hot 1.62 V 85 C; ss
 | Port | Direction | What |
 |---|---|---|
 | rfin | in | 50-ohm RF input, AC-coupled inside (Cin 29 pF) |
-| out | out | to the mixer input (300 fF); DC 0.57-1.14 V over corners |
-| ibias | in | 100 uA from VDD into the pin; the pin sits near 1.3 V |
+| out | out | to the mixer input (300 fF); DC 0.57 V (ss_cold) to 1.14 V (ff_hot), the operating point of a scratch deck of lna on the schematic, 2026-12-24 |
+| ibias | in | 100 uA from VDD into the pin; the pin sits near 1.3 V (first cut's operating point, 2026-12-23; lna_bias unchanged) |
 | cmp_clk, sel0..sel15 | in | from gain_seq: comparator strobe, one-hot tap select |
 | cmp | out | comparator decision, 1 when the detector is above the selected tap |
 | vdd, vss | supply | 1.62-1.98 V |
@@ -28,7 +28,7 @@ vdd to lna_match's pin ld.
 
 gain_seq (rtl/gain_seq.sv): clk (20 MHz), rst_n, start, cmp in; sel[15:0], cmp_clk,
 code[3:0], done out. Code k reads as a gain of 6.5 + k dB; done rises 750 ns after the
-start edge.
+start edge (seq_rtl, rtl/gain_seq_tb.sv).
 
 ## Figures
 

@@ -37,7 +37,7 @@ mismatch samples at tt, lna_match and lna_cancel simulated from their extraction
 | R2 | measure.shares at ff_hot and ss_hot, 1 GHz, before (first cut, 03d01c5, its ac bench run with today's net-grouped measure.shares) and after (this run, extraction) | ff_hot: F - 1 1.89 -> 1.62 (M2 1.13 -> 0.83, bleed 0.24 -> 0.09, M3 0.20 -> 0.17, Rf 0.24 -> 0.27, M1's residue 0.04 -> 0.11, gate resistances 0 -> 0.12, M2c 0.03 -> 0.03); ss_hot: 1.77 -> 1.63 (M2 1.17 -> 0.89, bleed 0.13 -> 0.08, M3 0.16 -> 0.14, Rf 0.23 -> 0.26, M1 0.05 -> 0.10, gate resistances 0 -> 0.12). NF over the band at 85 C: 4.87 -> 4.60 dB (ff_hot), 4.68 -> 4.56 dB (ss_hot), with the gate resistances and every plate now in. The schematic aim of 4.5 dB was reached by the schematic without wire loads (4.48 dB at ff_hot, `signoff sim ... ac --schematic`) and missed by 0.1 dB with the layout's allowances and on the extraction. |
 | R3 | cx_pf and s11 at ff_hot on the schematic with the plates as wire loads (40f54d5), then on the extraction | Schematic with Cin's 0.21 pF on rfin and Cf's 0.11 pF on y: S11 -10.62 dB, cx_pf 0.74 pF at ff_hot; extraction (rfin 0.231 pF, y 0.130 pF, x 0.041 pF in lna_match and 0.040 pF to vss in lna_cancel): S11 -10.06 dB, cx_pf 0.76 pF. Cf's bottom plate faces y (y-Cf-Rf-x), where it helps S11 (failure note 31). |
 | R4 | nf at ff_hot with the drawn gate resistances in spice/lna.spice (Rg2 3.6, Rg3 10.5, Rg2c 6.7 ohm, from layout/lna_cancel.tcl's fingers, both-end contacts and bars); measure.shares prints share_rg | share_rg 0.12 of F - 1 at ff_hot and ss_hot, 0.09 at tt (nearly all M2's); NF 4.60 dB at ff_hot with it. M2's gates are contacted at both ends with two contacts per end (one end only would give 11.8 ohm, +0.28 on F - 1). |
-| R5 | ac and selftest at every corner on the extraction; tests/test_shares.py on a stored noise print of the extracted cells | The ac post and the selftest bench run at every corner on the extraction (one device per finger, layout names): I3 comes through Vd3 on lna_cancel's port d3, the shares from the devices' nets. The stored print (tests/cases/extracted_*) groups into shares that sum to the F - 1 of measure.ac's nf_1g_db within 0.1 %. |
+| R5 | ac and selftest at every corner on the extraction; tests/test_shares.py on a stored noise print of the extracted cells | The ac post and the selftest bench run at every corner on the extraction (one device per finger, layout names): I3 comes through Vd3 on lna_cancel's port d3, the shares from the devices' nets. The stored print (tests/cases/extracted_shares_1g.txt), read against a fresh `signoff extract` of the same layouts, groups into shares that sum to the F - 1 of measure.ac's nf_1g_db within 0.1 %. |
 
 ## Budgets of the architecture (left the pending list)
 
