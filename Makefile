@@ -5,6 +5,8 @@
 #   make selftest  the tester sequence at typical
 #   make netlists  the xschem leaves as SPICE subcircuits in build/xschem
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
+#   make model     the amplifier's Verilog-A model fitted at typical (build/model/)
+#   make iip3-sweep the long two-tone sweep on the model, plotted into docs/iip3_sweep.png
 #   make core      the drawn core: gds, signoff run signoff/core.toml (DRC, LVS, extraction,
 #                  the stages' row), then the ac bench on the extraction at every corner
 # Generated files (netlists, GDS, the sequencer's vvp, run folders) live in build/, never
@@ -85,8 +87,32 @@ test: deps netlists gds rtl pytest
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-model iip3-sweep:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The amplifier's model at typical: the model bench (transistor runs, fit, model runs) at tt;
+# leaves the compiled model, the fitted card and the fit's figures in build/model/.
+MODEL_RUN := build/model/run/spec/model/tt
+model: netlists gds build/model/libnac_lna.osdi
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/run
+	cp $(MODEL_RUN)/libnac_lna.mod build/model/libnac_lna_tt.mod
+	cp $(MODEL_RUN)/fit.txt build/model/fit_tt.txt
+	@echo "build/model: libnac_lna.osdi, libnac_lna_tt.mod (card at tt), fit_tt.txt"
+build/model/libnac_lna.osdi: model/libnac_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The long two-tone sweep on the model at typical (benches/iip3_sweep.sp), into build/iip3_sweep/,
+# plotted by docs/plot_sweep.py into docs/iip3_sweep.png.
+SWEEP_AMPS = $(shell $(PYTHON) -c "import math; print(' '.join('%.6g' % math.sqrt(400e-3 * 10 ** (p / 10)) for p in range(-45, -4)))")
+SWEEP_BAND = $(shell $(PYTHON) -c "print(' '.join('%.4g' % (0.4e9 + 0.1e9 * k) for k in range(21)))")
+A27        = $(shell $(PYTHON) -c "import math; print('%.6g' % math.sqrt(400e-3 * 10 ** (-27 / 10)))")
+iip3-sweep: model
+	@rm -rf build/iip3_sweep && mkdir -p build/iip3_sweep
+	sed -e 's|@OSDI@|$(CURDIR)/build/model/libnac_lna.osdi|' -e 's|@CARD@|$(CURDIR)/build/model/libnac_lna_tt.mod|' \
+	    -e 's|@VDD@|1.8|' -e 's|@SWEEP@|$(SWEEP_AMPS)|' -e 's|@BAND@|$(SWEEP_BAND)|' -e 's|@A27@|$(A27)|' \
+	    benches/iip3_sweep.sp > build/iip3_sweep/iip3_sweep.sp
+	cd build/iip3_sweep && ngspice -b iip3_sweep.sp > iip3_sweep.log 2>&1 || { tail -20 iip3_sweep.log; exit 1; }
+	@! grep -iE '^(error|fatal)|error:' build/iip3_sweep/iip3_sweep.log
+	$(PYTHON) -m measure.lna_model sweep build/iip3_sweep
+	$(PYTHON) docs/plot_sweep.py build/iip3_sweep build/model/fit_tt.txt
 
 clean:
 	rm -rf build
