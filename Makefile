@@ -7,6 +7,8 @@
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
 #   make core      the drawn core: gds, signoff run signoff/core.toml (DRC, LVS, extraction,
 #                  the stages' row), then the ac bench on the extraction at every corner
+#   make touchstone  the sp bench at every corner, on the extraction of lna_match and
+#                  lna_cancel, as Touchstone files build/touchstone/libnac_<corner>.s2p
 # Generated files (netlists, GDS, the sequencer's vvp, run folders) live in build/, never
 # committed.
 SHELL    := /bin/bash
@@ -24,7 +26,7 @@ CORE     := signoff/core.toml
 BENCHES  := ac sp power selftest seq_rtl
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest test netlists gds rtl deps pytest core model iip3-sweep clean
+.PHONY: all typ corners selftest test netlists gds rtl deps pytest core touchstone model iip3-sweep clean
 all: typ
 
 netlists: $(NETLISTS)
@@ -74,6 +76,17 @@ core: netlists gds rtl
 	    { cat build/core_ac_$$c.log; exit 1; }; \
 	  grep -m1 '^ac ' build/core_ac_$$c.log | tr ',' '\n' | \
 	    awk -v c=$$c '/gain_min_db|s11_max_db|nf_max_db/ {gsub(/ /,""); printf "%s %s\n", c, $$0}'; \
+	done
+
+# S-parameters of the amplifier for the datasheet: each corner's sp run (its own --out
+# folder, its log beside it), then its Touchstone file, 50-ohm ports, 10 MHz-10 GHz.
+touchstone: netlists gds
+	@mkdir -p build/touchstone/run
+	@set -e; for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) sp --corner $$c --samples 0 --out build/touchstone/run/$$c \
+	    > build/touchstone/run/$$c.log 2>&1 || { cat build/touchstone/run/$$c.log; exit 1; }; \
+	  $(PYTHON) -m measure.touchstone build/touchstone/run/$$c/spec/sp/$$c \
+	    build/touchstone/libnac_$$c.s2p; \
 	done
 
 pytest: netlists gds

@@ -5,6 +5,7 @@
     noise     F = 1 + (inoise^2 - 4 k Ts Rs) / (4 k T0 Rs), NF = 10 log10 F
     figures   gain over the source's available voltage, S11, ripple, code and model errors
     ac, sp, selftest   post scripts (python3 -m measure.NAME), printing `name = value`
+    touchstone         the sp bench's S as a Touchstone file (python3 -m measure.touchstone)
 
 Only numpy and scipy are imported; the tests check it against scikit-rf.
 """

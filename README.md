@@ -73,8 +73,9 @@ Makefile):
 Also: `make corners` (the sign-off run alone), `make core` (the drawn core: its GDS,
 `signoff run signoff/core.toml`, then gain, S11 and NF of the amplifier on the extraction at
 every corner), `make gds` (the layouts into build/gds), `make selftest` (the tester sequence
-at typical), `make netlists` (the xschem leaves into build/xschem). `make model` and `make
-iip3-sweep` stop with 'not built yet'. The layout pictures: `klayout -zz -r
+at typical), `make netlists` (the xschem leaves into build/xschem), `make touchstone` (the
+sp bench at every corner, written as build/touchstone/libnac_<corner>.s2p). `make model`
+and `make iip3-sweep` stop with 'not built yet'. The layout pictures: `klayout -zz -r
 docs/plot_layout.py` after `make gds`.
 
 `signoff` is a tool this project needs: it judges the rows of the specification on the
