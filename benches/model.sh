@@ -46,9 +46,10 @@ run_deck() {
 
 rm -f ./*.raw libnac_lna.mod fit.txt lna_op.txt
 run_deck benches/model_lna_ac.sp lna_ac
-# source amplitudes (peak V): the cubic region -36 to -16 dBm at every frequency, and up to
-# -3 dBm at 1.5 GHz for the 1 dB point
-cubic="0.01 0.02 0.035 0.05 0.065 0.08 0.1"
+# source amplitudes (peak V): -42 to -16 dBm at every frequency for the cubic region (the
+# fit keeps the runs within 0.25 dB of a1: at ss_cold the gain is 0.2 dB down at -22 dBm),
+# and up to -3 dBm at 1.5 GHz for the 1 dB point
+cubic="0.005 0.01 0.015 0.02 0.025 0.03 0.035 0.04 0.05 0.065 0.08 0.1"
 for fr in 0.4e9 1.5e9 2.4e9; do
   amps=$cubic
   [ "$fr" = 1.5e9 ] && amps="$cubic 0.12 0.15 0.18 0.21 0.25 0.3 0.36 0.45"

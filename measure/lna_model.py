@@ -33,8 +33,11 @@ transistors' at 0.4, 1.5 and 2.4 GHz,
 (Tx = V(x)/V(src), Zinj = V(out) per ampere into out), six real equations for k0..k5.
 
 Saturation. The paths' current i into out passes i / (1 + (i/imax)^4)^(1/4), whose Taylor
-series has no cubic term; imax is fitted, by the describing function at 1.5 GHz, so that the
-model's gain is 1 dB down at the transistors' 1 dB compression point.
+series has no cubic term, and the cube is taken of xc tanh(V(x)/xc), which leaves a3 as it
+is; by the describing function at 1.5 GHz, imax puts the model's gain 1 dB down at the
+transistors' 1 dB compression point and xc puts it on the transistors' compression at the
+top of their run (-3 dBm), so that the fundamental neither turns back nor expands over the
+sweep (design review R6).
 
 Power: a tone of peak open-circuit amplitude A from the 50-ohm port has the available power
 A^2 / (8 * 50 ohm).
@@ -63,6 +66,7 @@ T_SETTLE = 30e-9                            # compression runs: ramp 10 ns, sett
 T_WINDOW = 20e-9                            # ... then 20 ns of whole periods
 T_WINDOW_TWO = 200e-9                       # two tones: the common period of 5 MHz
 CUBIC_REGION_MAX = 0.1                      # source amplitude, V (-16 dBm): top of the fit
+CUBIC_REGION_DROP_DB = 0.25                 # ... and the gain within 0.25 dB of a1
 TAU3 = 1 / (2 * math.pi * 1.5e9)            # the ladder's lag: z spreads over the band
 
 # The coil is outside the drawn core and exact (spice/lna.spice); the two bias resistors
@@ -211,17 +215,29 @@ def read_compression(run_dir, freq):
     return a, np.array([runs[k] for k in a])
 
 
-def fit_cubic(amps, ratios, amax=CUBIC_REGION_MAX):
-    """a1, a3, a5 (complex) over the amplitudes up to amax, and the region's span (dBm)."""
+def fit_cubic(amps, ratios, amax=CUBIC_REGION_MAX, max_drop_db=CUBIC_REGION_DROP_DB):
+    """a1, a3, a5 (complex) over the small-signal cubic region, and the region's span (dBm).
+    The region is the runs up to amax whose gain is within max_drop_db of the fitted a1
+    (refitted until it holds): where the fifth-order term that the fit carries is still a
+    correction and the seventh is not felt."""
     m = amps <= amax * (1 + 1e-9)
-    if m.sum() < 5:
-        raise ModelError("fewer than 5 runs in the small-signal cubic region")
-    a = amps[m]
-    mat = np.vstack([np.ones_like(a), a ** 2, a ** 4]).T.astype(complex)
-    c, *_ = np.linalg.lstsq(mat, ratios[m], rcond=None)
+    for _ in range(10):
+        if m.sum() < 5:
+            raise ModelError(f"fewer than 5 runs in the small-signal cubic region "
+                             f"(gain within {max_drop_db} dB of a1)")
+        a = amps[m]
+        mat = np.vstack([np.ones_like(a), a ** 2, a ** 4]).T.astype(complex)
+        c, *_ = np.linalg.lstsq(mat, ratios[m], rcond=None)
+        drop = np.abs(20 * np.log10(np.abs(ratios) / abs(c[0])))
+        keep = (amps <= amax * (1 + 1e-9)) & (drop <= max_drop_db)
+        if np.array_equal(keep, m):
+            break
+        m = keep
+    else:
+        raise ModelError("the cubic region does not settle")
     resid = np.max(np.abs(mat @ c - ratios[m])) / abs(c[0])
     return {"a1": c[0], "a3": c[1] * 4 / 3, "a5": c[2] * 8 / 5,
-            "span": (dbm(a.min()), dbm(a.max())), "resid": float(resid)}
+            "span": (dbm(a.min()), dbm(a.max())), "resid": float(resid), "n": int(m.sum())}
 
 
 def iip3_of(a1, a3):
@@ -269,13 +285,15 @@ def cubic_weights(p, a3_by_f, tau3=TAU3):
     return k
 
 
-def model_fundamental(p, k, imax, f, amp, npts=512):
+def model_fundamental(p, k, imax, f, amp, xc=1e3, npts=512):
     """The model's fundamental V(out)/V(src) at source amplitude amp, by the describing
-    function of the limiter (the cubic term taken at its fundamental)."""
+    function of the bounded cube and of the limiter (each taken at its fundamental)."""
     tx, isc, zinj, a1 = _lin_phasors(p, f)
     g3 = np.dot(k, ladder(f, len(k)))
-    i_in = isc * amp + g3 * 0.75 * abs(tx) ** 2 * tx * amp ** 3
     th = 2 * math.pi * np.arange(npts) / npts
+    xb = xc * np.tanh(np.real(tx * amp * np.exp(1j * th)) / xc)
+    cube1 = 2 * np.mean(xb ** 3 * np.exp(-1j * th))
+    i_in = isc * amp + g3 * cube1
     u = np.real(i_in * np.exp(1j * th))
     r = u / imax
     lim = u / (1 + r ** 4) ** 0.25
@@ -283,22 +301,46 @@ def model_fundamental(p, k, imax, f, amp, npts=512):
     return (a1 * amp + zinj * (lim1 - isc * amp)) / amp
 
 
-def fit_imax(p, k, f, p1db_dbm):
-    """imax that puts the model's 1 dB point (describing function) at p1db_dbm."""
+def fit_imax(p, k, f, p1db_dbm, xc=1e3):
+    """imax that puts the model's 1 dB point (describing function) at p1db_dbm, and whether
+    one does: where the cubic term alone compresses the model 1 dB before the transistors'
+    point, no limiter can, and the limiter is left wide open (1 A; the model's own 1 dB
+    point, printed beside the transistors', then shows by how much)."""
     from scipy.optimize import brentq
     amp = amp_of_dbm(p1db_dbm)
     a1 = _lin_phasors(p, f)[3]
 
     def drop(log_imax):
-        g = model_fundamental(p, k, math.exp(log_imax), f, amp)
+        g = model_fundamental(p, k, math.exp(log_imax), f, amp, xc)
         return 20 * math.log10(abs(g) / abs(a1)) + 1.0
     lo, hi = math.log(1e-5), math.log(1.0)
     if drop(hi) < 0:
-        raise ModelError("the cubic term alone compresses more than 1 dB at the "
-                         "transistors' 1 dB point: no limiter fits")
+        return 1.0, False
     if drop(lo) > 0:
         raise ModelError("no limiter current compresses 1 dB at the 1 dB point")
-    return math.exp(brentq(drop, lo, hi, xtol=1e-6))
+    return math.exp(brentq(drop, lo, hi, xtol=1e-6)), True
+
+
+def fit_saturation(p, k, f, a3, p1db_dbm, amp_top, drop_top_db):
+    """xc and imax: the limiter through the 1 dB point, the cube's bound through the
+    transistors' compression drop_top_db at their top amplitude amp_top. xc is sought
+    between a tenth of and the amplitude of V(x) where a bare cube would turn the
+    fundamental back, (4/9)|a1/a3| as A^2; where no xc in that range meets the top
+    point, the one nearest it is kept. Returns xc, imax, whether the limiter fits."""
+    from scipy.optimize import minimize_scalar
+    tx, _, _, a1 = _lin_phasors(p, f)
+    x_turn = abs(tx) * math.sqrt(4 / 9 * abs(a1 / a3))
+
+    def miss(log_xc):
+        xc = math.exp(log_xc)
+        imax, _ = fit_imax(p, k, f, p1db_dbm, xc)
+        g = model_fundamental(p, k, imax, f, amp_top, xc)
+        return (20 * math.log10(abs(g) / abs(a1)) - drop_top_db) ** 2
+    r = minimize_scalar(miss, bounds=(math.log(0.1 * x_turn), math.log(x_turn)),
+                        method="bounded", options={"xatol": 1e-4})
+    xc = math.exp(r.x)
+    imax, fits = fit_imax(p, k, f, p1db_dbm, xc)
+    return xc, imax, fits
 
 
 # ---- files ---------------------------------------------------------------------------
@@ -328,7 +370,7 @@ def _read_values(path):
 
 
 CARD_ORDER = list(LINEAR) + ["rbx", "rsb", "lpk", "rpk", "vout_dc", "tau3",
-                             "k0", "k1", "k2", "k3", "k4", "k5", "imax", "idd", "vbias"]
+                             "k0", "k1", "k2", "k3", "k4", "k5", "xc", "imax", "idd", "vbias"]
 
 
 def write_card(path, params, name="libnac_lna_fit", comment=()):
@@ -378,9 +420,14 @@ def cmd_fit(run_dir):
     k = cubic_weights(lin, a3_by_f)
     amps, ratios, c15 = comp[F_IIP3]
     p1db_tran = p1db_of(amps, ratios, c15["a1"])
-    imax = fit_imax(lin, k, F_IIP3, p1db_tran)
+    top = int(np.argmax(amps))
+    drop_top = 20 * math.log10(abs(ratios[top]) / abs(c15["a1"]))
+    xc, imax, limiter_fits = fit_saturation(lin, k, F_IIP3, c15["a3"], p1db_tran,
+                                            amps[top], drop_top)
+    g_top = model_fundamental(lin, k, imax, F_IIP3, amps[top], xc)
+    drop_top_model = 20 * math.log10(abs(g_top) / abs(_lin_phasors(lin, F_IIP3)[3]))
     params = dict(lin, **FIXED)
-    params.update({"vout_dc": op["vout_dc"], "tau3": TAU3, "imax": imax,
+    params.update({"vout_dc": op["vout_dc"], "tau3": TAU3, "imax": imax, "xc": xc,
                    "idd": op["idd_a"], "vbias": op["vbias"]})
     params.update({f"k{i}": float(v) for i, v in enumerate(k)})
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -401,8 +448,14 @@ def cmd_fit(run_dir):
             _emit(f"iip3_a3_{tag}_dbm", iip3_of(c["a1"], c["a3"]), fh)
             _emit(f"fit_span_lo_{tag}_dbm", c["span"][0], fh)
             _emit(f"fit_span_hi_{tag}_dbm", c["span"][1], fh)
+            _emit(f"fit_runs_{tag}", float(c["n"]), fh)
         _emit("p1db_tran_dbm", p1db_tran, fh)
         _emit("imax_ma", imax * 1e3, fh)
+        _emit("limiter_fits", float(limiter_fits), fh)
+        _emit("xc_mv", xc * 1e3, fh)
+        _emit("top_dbm", dbm(amps[top]), fh)
+        _emit("drop_top_tran_db", drop_top, fh)
+        _emit("drop_top_model_db", drop_top_model, fh)
         _emit("gain_1g_tran_db", _gain_at(meas["f"], meas["gain"], F_GAIN), fh)
     return params
 
@@ -463,7 +516,8 @@ def cmd_figures(run_dir):
     for key in ("a1_1g5_db", "a3_1g5_mag", "a3_1g5_deg", "a3_1g5_vs_a1_deg",
                 "iip3_a3_1g5_dbm", "fit_span_lo_1g5_dbm", "fit_span_hi_1g5_dbm",
                 "a3_0g4_mag", "a3_0g4_vs_a1_deg", "a3_2g4_mag", "a3_2g4_vs_a1_deg",
-                "imax_ma", "fit_rms"):
+                "fit_runs_1g5", "imax_ma", "limiter_fits", "xc_mv", "drop_top_tran_db",
+                "drop_top_model_db", "fit_rms"):
         _emit(key, fit[key])
     del params
 
@@ -516,7 +570,6 @@ def cmd_sweep(run_dir):
         rows.append((dbm(amp), 20 * math.log10(v1 / math.sqrt(2)),
                      20 * math.log10(max(vl, vh) / math.sqrt(2))))
     with open(os.path.join(run_dir, "sweep.csv"), "w", encoding="ascii") as fh:
-        fh.write("# two tones at 1.5 GHz and 1.505 GHz on the model; out in dBV rms\n")
         fh.write("p_in_dbm,fund_dbv,im3_dbv\n")
         for r in rows:
             fh.write("%.3f,%.4f,%.4f\n" % r)
@@ -530,7 +583,6 @@ def cmd_sweep(run_dir):
     if len(band) < 3:
         raise ModelError(f"{run_dir}: {len(band)} band runs, need 3")
     with open(os.path.join(run_dir, "band.csv"), "w", encoding="ascii") as fh:
-        fh.write("# IIP3 of the model, tones f1 and f1 + 5 MHz at -27 dBm each\n")
         fh.write("f1_ghz,iip3_dbm\n")
         for r in sorted(band):
             fh.write("%.3f,%.4f\n" % r)

@@ -13,7 +13,11 @@
 //   output          out's admittance into the load: gm3 + Go and Co; DC level vout_dc
 //   third order     the cube of V(x) through a ladder of five lags tau3 (n1 ... n5),
 //                   weighted by k0 ... k5 (A/V^3): a complex a3(f), fitted at 0.4, 1.5
-//                   and 2.4 GHz, in phase and magnitude (design review R6)
+//                   and 2.4 GHz, in phase and magnitude (design review R6); the cube is
+//                   taken of xc tanh(V(x)/xc), which leaves a3 as it is and stops the term
+//                   from outgrowing the linear one (a bare cube would turn the fundamental
+//                   back 4.8 dB below the intercept), xc fitted through the transistors'
+//                   compression at the top of their run
 //   saturation      the two paths' current into out is limited by a smooth limiter of
 //                   order 2 (Rapp), i / (1 + (i/imax)^4)^(1/4), which has no cubic term:
 //                   it bends only the large-signal end, fitted through the transistors'
@@ -57,13 +61,14 @@ module libnac_lna(rfin, out, ibias, vdd, vss);
     // third order and saturation
     parameter real tau3 = 106e-12 from (0:inf);  // lag of the third-order ladder (s)
     parameter real k0 = 0, k1 = 0, k2 = 0, k3 = 0, k4 = 0, k5 = 0;   // (A/V^3)
+    parameter real xc   = 1       from (0:inf);  // the cube's argument bound (V)
     parameter real imax = 5e-3    from (0:inf);  // limiter's current (A)
     // supply and bias pin
     parameter real idd  = 10e-3   from [0:inf);  // supply current from vdd (A)
     parameter real vbias = 0.6;                  // ibias pin's voltage at ibias_nom (V)
     parameter real ibias_nom = 100e-6 from (0:inf);   // bench current into ibias (A)
 
-    real isc, r, ilim;
+    real isc, r, ilim, xb;
 
     analog begin
         // input network
@@ -88,8 +93,9 @@ module libnac_lna(rfin, out, ibias, vdd, vss);
         // sensing path: x2 = x / (1 + s tau2)
         I(x2, vss) <+ V(x2, vss) + tau2 * ddt(V(x2, vss)) - V(x, vss);
 
-        // third order: n0 = V(x)^3, n(k) = n(k-1) / (1 + s tau3)
-        I(n0, vss) <+ V(n0, vss) - V(x, vss) * V(x, vss) * V(x, vss);
+        // third order: n0 = (xc tanh(V(x)/xc))^3, n(k) = n(k-1) / (1 + s tau3)
+        xb = xc * tanh(V(x, vss) / xc);
+        I(n0, vss) <+ V(n0, vss) - xb * xb * xb;
         I(n1, vss) <+ V(n1, vss) + tau3 * ddt(V(n1, vss)) - V(n0, vss);
         I(n2, vss) <+ V(n2, vss) + tau3 * ddt(V(n2, vss)) - V(n1, vss);
         I(n3, vss) <+ V(n3, vss) + tau3 * ddt(V(n3, vss)) - V(n2, vss);

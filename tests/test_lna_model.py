@@ -35,7 +35,7 @@ CARD = dict(m.LINEAR, cin=25e-12, cx=1.1e-12, rf=280.0, cf=12e-12, cm=60e-15, gm
             tau1=12e-12, rl=190.0, cy=0.35e-12, csf=3e-12, gm3=0.012, cgs3=45e-15,
             gm2=0.075, tau2=15e-12, go=3e-3, cout=0.35e-12)
 CARD.update(m.FIXED)
-CARD.update(vout_dc=0.9, tau3=m.TAU3, k0=0.0, k1=0.0, k2=0.0, k3=0.0, k4=0.0, k5=0.0,
+CARD.update(vout_dc=0.9, tau3=m.TAU3, xc=1.0, k0=0.0, k1=0.0, k2=0.0, k3=0.0, k4=0.0, k5=0.0,
             imax=10e-3, idd=10e-3, vbias=0.6)
 
 
