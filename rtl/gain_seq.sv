@@ -8,11 +8,18 @@
 //   E0 + SETTLE+2 strobe 2, ... two cycles per trial, so each sel is set one full cycle
 //                 before its strobe (the architecture, section Sequence; DR4)
 //   E0 + SETTLE+7 fourth cmp read: code holds the result, done rises, sel rests on tap code
-// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 750-800 ns after start: before
-// 0.95 us for a start at 100 ns, whatever the clock's phase.
+// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 750-800 ns after a start that
+// comes once the sequencer is out of reset, whatever the clock's phase.
 // Trial code c = the code so far with the trial bit set; cmp = 1 (vpk above tap c) keeps the bit.
 // A start edge while busy is ignored; start must go low and high again for the next run.
-// Reset is asynchronous, active low: sel on tap 0, cmp_clk, code and done low.
+// Reset: the tester's rst_n is asynchronous to clk. It asserts at once (sel on tap 0, cmp_clk,
+// code and done low) and releases through a two-flip-flop synchroniser, on the second rising
+// edge of clk after rst_n rises, so that every flip-flop leaves reset in the same cycle. start
+// is a synchronous input (the tester launches it from the clock it supplies, at least 3 ns
+// from a rising edge) and is sampled only once the sequencer is out of reset; a start that
+// is already high then counts as an edge. The tester's sequence (rst_n rises at 40 ns, start at
+// 100 ns, clk rising at 25 + 50 k ns): reset released by the edge at 125 ns, E0 at 175 ns,
+// done at 925 ns.
 `timescale 1ns/1ps
 
 module gain_seq #(
@@ -39,8 +46,18 @@ module gain_seq #(
     logic [3:0]    kept;                // trial after this read: the bit kept or cleared
     assign kept = cmp ? trial : (trial & ~bitmask);
 
+    // reset synchroniser: asynchronous assertion, release on the second clk edge after rst_n
+    // rises (the first flip-flop may go metastable; the second gives it a full cycle)
+    logic [1:0]    rst_sync;
+    logic          rst_core_n;          // reset of every other flip-flop, active low
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+    assign rst_core_n = rst_sync[1];
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
             start_q  <= 1'b0;
             busy     <= 1'b0;
             wait_cnt <= '0;

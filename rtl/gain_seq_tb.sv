@@ -3,9 +3,24 @@
 // decision time, then (vpk > k) for the one-hot sel's k, held until the next strobe (SR latch).
 // Checks, each counted as one failure:
 //   code at done against the true code, for every true code 0..15 and the edge cases below;
-//   exactly four strobes a run; sel one-hot at each strobe and stable for one full clock cycle
-//   before it; done before 0.95 us for a start at 100 ns (750-800 ns after start, any clock
-//   phase); done and code held until the next start; outputs defined in reset and after it.
+//   exactly four strobes a run; sel one-hot at each strobe; done within 850 ns of start, so
+//   before 0.95 us for the tester's start at 100 ns (the first run: rst_n rises at 40 ns as
+//   the tester drives it, and done comes at 925 ns; later runs start out of reset: 750-800 ns
+//   after start, at any clock phase); done and code held until the next start; outputs
+//   defined in reset and after it.
+// Timing tolerances, from what the analog side needs (design review, R7), so that the same
+// checks hold on the RTL and on the routed netlist with its delays:
+//   T_RESET     outputs at their reset values within 5 ns of rst_n falling (the tap mux then
+//               rests on tap 0 and the comparator is not strobed);
+//   T_SEL_SETUP sel settled at least 45 ns before each strobe (cmp_clk rising): the tap mux and
+//               the ladder tap settle into the comparator's input well before it decides;
+//   T_SEL_HOLD  no sel change in the first 40 ns of cmp_clk high: the comparator decides and
+//               its SR latch holds (within a few ns) on the tap that it was strobed on;
+//   T_READ      code and sel read 5 ns after done rises (all outputs change on one clk edge).
+// One testbench for both: with GATE_NETLIST defined it instantiates the netlist's gain_seq
+// (no parameter; SETTLE = 8 is built in), and with SDF_FILE defined ("path") it annotates it
+// with that SDF (compile with -gspecify -ginterconnect and the kit's cell models). With
+// VCD_FILE defined ("path") it dumps the instance's nets there, for the power report.
 // Edge cases: vpk below tap 0 and above tap 15, vpk just above or below a tap, start again
 // after done, start held high (no second run), a start edge while busy (ignored), reset mid-run.
 // Ends with exactly one line, failures = N, the figure that sign-off reads; no other line has '='.
@@ -16,6 +31,11 @@ module gain_seq_tb;
     localparam real T_DEC    = 5.0;      // model comparator's decision time, cmp is x meanwhile
     localparam real T_DONE   = 950.0;    // done must rise before this, start at 100 ns
     localparam real T_START  = 100.0;
+    localparam real T_RST_UP = 40.0;     // rst_n rises, as the tester drives it (tester.inc)
+    localparam real T_RESET     = 5.0;   // outputs reset within this of rst_n falling
+    localparam real T_SEL_SETUP = 45.0;  // sel settled at least this before each strobe
+    localparam real T_SEL_HOLD  = 40.0;  // no sel change in this first part of cmp_clk high
+    localparam real T_READ      = 5.0;   // code and sel read this long after done rises
 
     logic        clk = 1'b0, start = 1'b0, cmp = 1'b0;
     logic        rst_n;              // driven at t = 0 so that the x -> 0 edge resets the DUT
@@ -23,7 +43,21 @@ module gain_seq_tb;
     logic        cmp_clk, done;
     logic [3:0]  code;
 
+`ifdef GATE_NETLIST
+    gain_seq dut (.*);
+`else
     gain_seq #(.SETTLE(8)) dut (.*);
+`endif
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, dut);
+`endif
+`ifdef VCD_FILE
+    // the netlist's activity for the power report (make flow-power), into build/
+    initial begin
+        $dumpfile(`VCD_FILE);
+        $dumpvars(0, dut);
+    end
+`endif
 
     // clock: rising edges at 25 + 50 k ns, as the analog benches drive it
     initial begin
@@ -59,19 +93,21 @@ module gain_seq_tb;
         strobes++;
         k = onehot_index(sel);
         if (k < 0) fail($sformatf("sel not one-hot at a strobe: %b", sel));
-        if ($realtime - t_sel < PERIOD - 0.001)
-            fail($sformatf("sel changed %0.1f ns before a strobe, less than a cycle", $realtime - t_sel));
+        if ($realtime - t_sel < T_SEL_SETUP)
+            fail($sformatf("sel changed %0.1f ns before a strobe, less than %0.1f ns", $realtime - t_sel,
+                           T_SEL_SETUP));
         cmp = 1'bx;
         #(T_DEC);
         cmp = (k >= 0) ? (vpk > k) : 1'bx;
     end
 
-    // sel may not change while a strobe is high
+    // sel may not change in the first T_SEL_HOLD of a strobe
     real t_strobe = -1.0e9;
     always @(posedge cmp_clk) t_strobe = $realtime;
     always @(sel)
-        if (cmp_clk === 1'b1 && $realtime - t_strobe < PERIOD - 0.001)
-            fail("sel changed while cmp_clk was high");
+        if (cmp_clk === 1'b1 && $realtime - t_strobe < T_SEL_HOLD)
+            fail($sformatf("sel changed %0.1f ns into a strobe, less than %0.1f ns",
+                           $realtime - t_strobe, T_SEL_HOLD));
 
     // the code a 4-bit search of taps 0..15 must find
     function automatic int expected(input real v);
@@ -97,7 +133,7 @@ module gain_seq_tb;
                 if ($realtime - t_start > T_DONE - T_START)
                     fail($sformatf("%s: done %0.1f ns after start, limit %0.1f", name,
                                    $realtime - t_start, T_DONE - T_START));
-                #1;
+                #(T_READ);
                 if (code !== 4'(want))
                     fail($sformatf("%s: code %0d, expected %0d", name, code, want));
                 if (strobes != 4) fail($sformatf("%s: %0d strobes, expected 4", name, strobes));
@@ -127,8 +163,8 @@ module gain_seq_tb;
 
     initial begin
         rst_n = 1'b0;
-        #1 check_reset_state("reset at t 0");
-        #9 rst_n = 1'b1;
+        #(T_RESET) check_reset_state("reset at t 0");
+        #(T_RST_UP - T_RESET) rst_n = 1'b1;
         #1 check_reset_state("after reset release");
         // first run as the analog bench: start at 100 ns from t = 0
         run(9.5, 0.0, "code 9 from t 0");
@@ -168,7 +204,7 @@ module gain_seq_tb;
             #(PERIOD * 3) start = 1'b0;
             #(PERIOD * 3) start = 1'b1;
             @(posedge done);
-            #1;
+            #(T_READ);
             if (code !== 4'd12) fail("start while busy: wrong code");
             if (strobes != 4) fail("start while busy: not four strobes");
             #(PERIOD * 30);
@@ -185,7 +221,7 @@ module gain_seq_tb;
             start = 1'b1;
             #(PERIOD * 10.3);
             rst_n = 1'b0;
-            #0.1 check_reset_state("reset mid-run");
+            #(T_RESET) check_reset_state("reset mid-run");
             #(PERIOD * 2);
             check_reset_state("held in reset");
             start = 1'b0;
