@@ -7,6 +7,9 @@
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
 #   make core      the drawn core: gds, signoff run signoff/core.toml (DRC, LVS, extraction,
 #                  the stages' row), then the ac bench on the extraction at every corner
+#   make flow      the sequencer through the OpenROAD flow (flow/config.mk) into build/flow
+#   make flow-power  the routed sequencer's power at 20 MHz, typical Liberty (after make flow)
+#   make flow-clean  removes build/flow
 # Generated files (netlists, GDS, the sequencer's vvp, run folders) live in build/, never
 # committed.
 SHELL    := /bin/bash
@@ -24,7 +27,8 @@ CORE     := signoff/core.toml
 BENCHES  := ac sp power selftest seq_rtl
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest test netlists gds rtl deps pytest core model iip3-sweep clean
+.PHONY: all typ corners selftest test netlists gds rtl deps pytest core model iip3-sweep clean \
+        flow flow-power flow-clean
 all: typ
 
 netlists: $(NETLISTS)
@@ -51,6 +55,49 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/gain_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The sequencer placed and routed: the OpenROAD flow scripts ($(FLOW_HOME), sky130hd) on
+# flow/config.mk, run from build/flow so that nothing is written beside the flow scripts.
+# Results: build/flow/results/sky130hd/gain_seq/base (1_2_yosys.v, 6_final.odb, .v, .spef,
+# .gds), logs and reports beside them. FLOW_CORES: at most 2 (the machine is shared).
+FLOW_HOME  ?= /opt/orfs/flow
+FLOW_CORES ?= 2
+FLOW_WORK  := $(CURDIR)/build/flow
+flow:
+	@mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	  NUM_CORES=$(FLOW_CORES) PDK_ROOT=$(PDK_ROOT)
+
+# Power at 20 MHz from the routed design (flow/power.tcl), typical Liberty, three activity
+# assumptions: the gate-level testbench's own activity (its VCD, the netlist annotated with
+# the typical SDF), OpenSTA's default (inputs 0.1 transitions a cycle), and idle (clock only).
+FLOW_RES  := $(FLOW_WORK)/results/sky130hd/gain_seq/base
+POWER_DIR := $(CURDIR)/build/flow-power
+TT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+flow-power:
+	@test -s $(FLOW_RES)/6_final.odb || { echo "no routed design: make flow first"; exit 1; }
+	@mkdir -p $(POWER_DIR)
+	GS_LIB=$(TT_LIB) GS_ODB=$(FLOW_RES)/6_final.odb GS_SPEF=$(FLOW_RES)/6_final.spef \
+	  GS_SDC=flow/constraint.sdc GS_SDF=$(POWER_DIR)/typ.sdf GS_REPORT=$(POWER_DIR)/typ_paths.rpt \
+	  openroad -no_init -threads 1 -exit flow/sta.tcl > $(POWER_DIR)/typ_sta.log 2>&1
+	iverilog -g2012 -gspecify -ginterconnect -DGATE_NETLIST -DSDF_FILE='"$(POWER_DIR)/typ.sdf"' \
+	  -DVCD_FILE='"$(POWER_DIR)/gain_seq_tb.vcd"' -s gain_seq_tb -o $(POWER_DIR)/gain_seq_tb.vvp \
+	  $(CELL_V)/primitives.v $(CELL_V)/sky130_fd_sc_hd.v $(FLOW_RES)/6_final.v rtl/gain_seq_tb.sv \
+	  > $(POWER_DIR)/compile.log 2>&1
+	vvp -n $(POWER_DIR)/gain_seq_tb.vvp > $(POWER_DIR)/gate_typ.log 2>&1
+	@grep '^failures = 0$$' $(POWER_DIR)/gate_typ.log > /dev/null || \
+	  { echo "the gate-level run at typical failed: $(POWER_DIR)/gate_typ.log"; exit 1; }
+	@set -e; for a in vcd input01 idle; do \
+	  GS_LIB=$(TT_LIB) GS_ODB=$(FLOW_RES)/6_final.odb GS_SPEF=$(FLOW_RES)/6_final.spef \
+	    GS_SDC=flow/constraint.sdc GS_ACTIVITY=$$a GS_VCD=$(POWER_DIR)/gain_seq_tb.vcd \
+	    GS_SCOPE=gain_seq_tb/dut openroad -no_init -threads 1 -exit flow/power.tcl \
+	    > $(POWER_DIR)/power_$$a.log 2>&1 || { cat $(POWER_DIR)/power_$$a.log; exit 1; }; \
+	  printf '%-8s ' $$a; grep -E '^Total ' $(POWER_DIR)/power_$$a.log; done
+
+flow-clean:
+	rm -rf $(FLOW_WORK)
 
 # PyPI packages that measure/ and its tests import.
 deps:
