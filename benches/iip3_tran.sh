@@ -27,4 +27,5 @@ fi
 if grep -iE '^(error|fatal)|error:|timestep too small|singular matrix' iip3_tran.log >&2; then
   echo "ngspice reported errors in iip3_tran.log" >&2; exit 1
 fi
-cd "$root" && python3 -m measure.lna_model two-tone "$SIGNOFF_DIR"
+cd "$root"
+python3 -m measure.lna_model two-tone "$SIGNOFF_DIR"

@@ -61,11 +61,15 @@ for f in comp_*.raw; do
   g=$(python3 -c "import sys; a=sys.argv[1][5:-4].split('_'); print('comp_%g_%s.raw' % (float(a[0]), a[1]))" "$f")
   [ "$f" = "$g" ] || mv "$f" "$g"
 done
-cd "$root" && python3 -m measure.lna_model fit "$SIGNOFF_DIR" > "$SIGNOFF_DIR/fit.log" && cd "$SIGNOFF_DIR"
+# (each step on its own line: set -e does not stop inside an && chain)
+cd "$root"
+python3 -m measure.lna_model fit "$SIGNOFF_DIR" > "$SIGNOFF_DIR/fit.log"
+cd "$SIGNOFF_DIR"
 openvaf "$root/model/libnac_lna.va" -o libnac_lna.osdi > openvaf.log 2>&1 \
   || { cat openvaf.log >&2; exit 1; }
 levels=$(cd "$root" && python3 -m measure.lna_model levels "$SIGNOFF_DIR")
 two=$(sed -n 1p <<< "$levels"); comp=$(sed -n 2p <<< "$levels")
 NO_NETLIST=1 run_deck benches/model_va.sp va OSDI="$SIGNOFF_DIR/libnac_lna.osdi" \
   CARD="$SIGNOFF_DIR/libnac_lna.mod" VDD="$SIGNOFF_VDD" TWO="$two" COMP="$comp"
-cd "$root" && python3 -m measure.lna_model figures "$SIGNOFF_DIR"
+cd "$root"
+python3 -m measure.lna_model figures "$SIGNOFF_DIR"
