@@ -28,7 +28,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 CONFIG   := signoff/libnac.toml
 CORE     := signoff/core.toml
-BENCHES  := ac sp power selftest seq_rtl
+BENCHES  := ac sp power selftest model iip3_tran seq_rtl seq_flow
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
 .PHONY: all typ corners selftest test netlists gds rtl deps pytest core touchstone model iip3-sweep \
@@ -170,7 +170,7 @@ iip3-sweep: model
 	    -e 's|@VDD@|1.8|' -e 's|@SWEEP@|$(SWEEP_AMPS)|' -e 's|@BAND@|$(SWEEP_BAND)|' -e 's|@A27@|$(A27)|' \
 	    benches/iip3_sweep.sp > build/iip3_sweep/iip3_sweep.sp
 	cd build/iip3_sweep && ngspice -b iip3_sweep.sp > iip3_sweep.log 2>&1 || { tail -20 iip3_sweep.log; exit 1; }
-	@! grep -iE '^(error|fatal)|error:' build/iip3_sweep/iip3_sweep.log
+	@! grep -iE '^(error|fatal)|error:|simulation\(s\) aborted|source stepping failed' build/iip3_sweep/iip3_sweep.log
 	$(PYTHON) -m measure.lna_model sweep build/iip3_sweep
 	$(PYTHON) docs/plot_sweep.py build/iip3_sweep build/model/fit_tt.txt
 

@@ -16,7 +16,7 @@ Bsrc src 0 V = a2*(sin(2*pi*f1*time) + sin(2*pi*(f1 + 5e6)*time))
 Rs src rfin 50
 Nlna rfin out ibias vdd 0 libnac_lna_fit
 CL out 0 300f
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+.options reltol=1e-8 abstol=1e-15 vntol=1e-10
 .control
 pre_osdi @OSDI@
 set num_threads=1

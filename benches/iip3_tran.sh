@@ -24,7 +24,7 @@ two=$(cd "$root" && python3 -m measure.lna_model levels "$SIGNOFF_DIR" | sed -n 
 if ! ngspice -b iip3_tran.sp > iip3_tran.log 2>&1; then
   echo "ngspice failed on iip3_tran.sp, see $SIGNOFF_DIR/iip3_tran.log" >&2; exit 1
 fi
-if grep -iE '^(error|fatal)|error:|timestep too small|singular matrix' iip3_tran.log >&2; then
+if grep -iE '^(error|fatal)|error:|timestep too small|singular matrix|simulation\(s\) aborted|source stepping failed' iip3_tran.log >&2; then
   echo "ngspice reported errors in iip3_tran.log" >&2; exit 1
 fi
 cd "$root"

@@ -39,7 +39,7 @@ run_deck() {
   if ! ngspice -b "$out.sp" > "$out.log" 2>&1; then
     echo "ngspice failed on $out.sp, see $SIGNOFF_DIR/$out.log" >&2; exit 1
   fi
-  if grep -iE '^(error|fatal)|error:|no such vector|timestep too small|singular matrix' "$out.log" >&2; then
+  if grep -iE '^(error|fatal)|error:|no such vector|timestep too small|singular matrix|simulation\(s\) aborted|source stepping failed' "$out.log" >&2; then
     echo "ngspice reported errors in $out.log" >&2; exit 1
   fi
 }

@@ -18,7 +18,7 @@ Bsrc src sac V = (a2*(sin(2*pi*1.5e9*time) + sin(2*pi*1.505e9*time)) + a1t*sin(2
 Rs src rfin 50
 Nlna rfin out ibias vdd 0 libnac_lna_fit
 CL out 0 300f
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+.options reltol=1e-8 abstol=1e-15 vntol=1e-10
 .control
 pre_osdi @OSDI@
 set num_threads=1

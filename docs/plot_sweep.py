@@ -50,10 +50,11 @@ def main(folder, fit_path, out=os.path.join("docs", "iip3_sweep.png")):
     ax[0].plot(px, px + c1, "b:", lw=0.8)
     ax[0].plot(px, 3 * px + c3, "r:", lw=0.8)
     ax[0].plot([p_ip], [p_ip + c1], "ko")
-    ax[0].annotate(f"IIP3 {p_ip:.1f} dBm", (p_ip, p_ip + c1), xytext=(-95, 8),
+    ax[0].annotate(f"IIP3 {p_ip:.1f} dBm", (p_ip, p_ip + c1), xytext=(-70, -25),
                    textcoords="offset points")
     ax[0].axvline(fit["p1db_tran_dbm"], color="g", ls="--", lw=0.8)
-    ax[0].text(fit["p1db_tran_dbm"] + 0.5, im3.min() + 5, "transistors' P1dB", color="g")
+    ax[0].text(fit["p1db_tran_dbm"] - 0.5, im3.min() + 20, "transistors' P1dB", color="g",
+               ha="right", fontsize=8)
     ax[0].set_ylim(im3.min() - 5, max(fund.max(), p_ip + c1) + 5)
     ax[0].set_xlabel("input power a tone (dBm, available)")
     ax[0].set_ylabel("at out (dBV rms)")

@@ -484,7 +484,10 @@ def two_tone(path, f1=F_IIP3, spacing=TONE_SPACING, t0=T_SETTLE, window=T_WINDOW
 
     def mag(f):
         return abs(2 * np.mean(v * np.exp(-2j * math.pi * f * t[sl])))
-    return mag(f1), mag(f2), mag(2 * f1 - f2), mag(2 * f2 - f1)
+    mags = mag(f1), mag(f2), mag(2 * f1 - f2), mag(2 * f2 - f1)
+    if min(mags) <= 0:
+        raise ModelError(f"{path}: a tone or product of zero amplitude (a failed run?)")
+    return mags
 
 
 def cmd_figures(run_dir):

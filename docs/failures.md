@@ -202,3 +202,57 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     Csf and Cbf simulate about 4.5 % above their drawn value (1.32 pF more on Cin). The
     kit's extraction rule, not the layout; left as it is (a larger Cin and Cf only help at
     0.4 GHz, so the extraction reads that end of the band slightly optimistic).
+
+## The model
+
+49. **A false 0.07 dB step in the compression runs' gain** between 35 and 80 ns, at every
+    amplitude and with the pkdet off: the DFT's window was chosen by comparing float times,
+    so it held 99 or 100 samples of 3 periods by turns. Fix: measure.lna_model takes whole
+    periods by sample index on the linearized uniform grid; the gain is then settled to
+    0.001 dB from 20 ns on at tt.
+50. **OpenVAF dropped out's capacitance**: the model's gain was 0.2 dB high at 1 GHz and
+    1 dB at 2.4 GHz, with 15 degrees less phase, against its own equations in Python. The
+    limiter's current was written on the branch (vss, out) and out's conductance and
+    capacitance on (out, vss); the compiled model kept the resistive part and lost ddt()
+    on that pair. Fix: every contribution at out on (out, vss); tests/test_lna_model.py
+    compares the compiled model's .ac with the equations and checks that ten times Cout
+    moves the 2 GHz gain.
+51. **No limiter could be fitted at ss_cold**: the cubic fit over -36 to -16 dBm caught the
+    fifth and seventh orders there (the gain is 0.9 dB down at -16 dBm), read |a3/a1| twice
+    too large (intercept -7.2 dBm against about -5.5), and the cube alone then compressed
+    1 dB before the transistors did. Fix: the cubic region is the runs whose gain is within
+    0.25 dB of a1 (refitted until it holds), with runs from -42 dBm in smaller steps; at
+    ss_cold it ends at -22 dBm, at tt at -16 dBm.
+52. **The model's fundamental turned back above -7 dBm in the long sweep** (design review
+    R6), with the limiter in: a bare cube, out of phase with a1, outgrew the linear term
+    ahead of the limiter, whose input then fell. Fix: the cube is taken of
+    xc tanh(V(x)/xc), with xc fitted (with imax) through the transistors' compression at
+    the top of their run, -3 dBm; at tt the model's compression then follows the
+    transistors' within 0.04 dB from -36 to -3 dBm (describing function, measure.lna_model).
+53. **A failed fit went on to write into the project's root**: benches/model.sh had
+    `cd root && fit && cd run`, and `set -e` does not stop inside an `&&` list, so after a
+    failed fit the script compiled the model in the root. Fix: one step a line.
+
+## The sequencer through its flow
+
+54. **The testbench failed every trial on the routed netlist** (104 failures at the slow
+    corner, 103 at the fast, with the flow's SDF; 0 with no SDF, which checks no timing):
+    it wanted sel to change a whole 50 ns before each strobe to within 1 ps and the
+    outputs to reset within 0.1-1 ns (design review R7). Fix: the analog side's needs
+    (outputs reset within 5 ns of rst_n falling, sel settled 45 ns before each strobe, no
+    sel change in the first 40 ns of cmp_clk high); seq_flow's gate-level failures are 0 at
+    both corners and seq_rtl still 0.
+55. **The flow repaired the wrong slow corner**: the kit's ss 100 C 1.60 V Liberty, while
+    at 1.60 V the cells are slower cold (ss -40 C read 0.095 ns of setup slack against
+    0.48 ns on the same routed design). Fix: slow is ss -40 C 1.60 V, and the flow repairs
+    there.
+56. **The gate-level run took no delays from the SDF**: OpenSTA wrote (min::max) triples
+    and Icarus annotated nothing ('Chosen value not defined'), so the run passed with zero
+    delays. Fix: write_sdf -include_typ; the bench fails on any other SDF message and
+    checks that the SDF holds typical IOPATH values.
+57. **Reset to Q written as 0 ns in the SDF**: OpenSTA does not time through the
+    flip-flops' clear arcs by default. Fix: those arcs are timed for write_sdf only; the
+    slack reports keep the default, since rst_n's assertion is asynchronous and false-pathed.
+58. **rst_n released into every flip-flop asynchronously.** Fix: a two-flip-flop reset
+    synchroniser in gain_seq (asynchronous assert, synchronous release); the tester's
+    sequence now releases at 125 ns, starts at 175 ns and ends with done at 925 ns.
