@@ -50,12 +50,11 @@ def osdi(tmp_path_factory):
     return str(out)
 
 
-def test_verilog_a_matches_the_equations(osdi, tmp_path):
-    """The compiled model's .ac equals measure.lna_model.node_voltages: gain to out and
-    rfin's voltage, 0.1-5 GHz. (OpenVAF dropped out's capacitance when out's current was
-    written on the branch (vss, out) beside (out, vss): failure note in docs/failures.md.)"""
-    m.write_card(str(tmp_path / "card.mod"), CARD)
-    ngspice(f"""* va against equations
+def run_model(osdi, card, cwd, analysis):
+    """The compiled model with card in the model bench's fixture (50-ohm port, 300 fF,
+    100 uA into ibias), running the .control lines of analysis; returns the raw's plot."""
+    m.write_card(os.path.join(cwd, "card.mod"), card)
+    ngspice(f"""* the model in the bench's fixture
 .include card.mod
 VDD vdd 0 1.8
 Ibias vdd ibias 100u
@@ -65,15 +64,21 @@ N1 rfin out ibias vdd 0 libnac_lna_fit
 CL out 0 300f
 .control
 pre_osdi {osdi}
-op
-print v(out) > op.txt
-ac dec 10 100meg 5g
+{analysis}
 write a.raw v(src) v(rfin) v(out)
 .endc
 .end
-""", str(tmp_path))
-    a = find_plot(str(tmp_path / "a.raw"), read_raw(str(tmp_path / "a.raw")),
-                  ("frequency", "v(src)", "v(rfin)", "v(out)"))
+""", cwd)
+    path = os.path.join(cwd, "a.raw")
+    return find_plot(path, read_raw(path), ("frequency", "v(src)", "v(rfin)", "v(out)"))
+
+
+def test_verilog_a_matches_the_equations(osdi, tmp_path):
+    """The compiled model's .ac equals measure.lna_model.node_voltages: gain to out and
+    rfin's voltage, 0.1-5 GHz; and out's DC level is the card's. (OpenVAF dropped out's
+    capacitance when out's current was written on the branch (vss, out) beside (out, vss):
+    failure note 50.)"""
+    a = run_model(osdi, CARD, str(tmp_path), "op\nprint v(out) > op.txt\nac dec 10 100meg 5g")
     f = np.real(a["frequency"])
     v = m.node_voltages(CARD, f, "src")
     assert np.allclose(a["v(out)"], v[:, 4], rtol=1e-6, atol=0)
@@ -85,26 +90,9 @@ def test_out_capacitance_acts(osdi, tmp_path):
     """Ten times Cout must move the 2 GHz gain (the OpenVAF trap above)."""
     gains = []
     for cout in (0.35e-12, 3.5e-12):
-        card = dict(CARD, cout=cout)
         d = tmp_path / f"c{cout:g}"
         d.mkdir()
-        m.write_card(str(d / "card.mod"), card)
-        ngspice(f"""* cout
-.include card.mod
-VDD vdd 0 1.8
-Ibias vdd ibias 100u
-Vsrc src 0 dc 0 ac 1
-Rs src rfin 50
-N1 rfin out ibias vdd 0 libnac_lna_fit
-CL out 0 300f
-.control
-pre_osdi {osdi}
-ac lin 1 2g 2g
-write a.raw v(out)
-.endc
-.end
-""", str(d))
-        a = find_plot(str(d / "a.raw"), read_raw(str(d / "a.raw")), ("frequency", "v(out)"))
+        a = run_model(osdi, dict(CARD, cout=cout), str(d), "ac lin 1 2g 2g")
         gains.append(20 * math.log10(abs(a["v(out)"][0])))
     assert gains[0] - gains[1] > 3
 
