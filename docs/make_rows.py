@@ -58,7 +58,8 @@ def table(spec_folder, run_name):
         cells = []
         margins = []
         for c in CORNERS:
-            judged = c in r.get("corners", CORNERS)
+            # a row with samples is judged on the samples at typical only
+            judged = c in r.get("corners", ["tt"] if "samples" in r else CORNERS)
             here = [v for w, v in got if w == c or w.startswith(c + " sample")]
             if not judged:
                 cells.append("")
@@ -70,7 +71,8 @@ def table(spec_folder, run_name):
                 cells.append(f"{fmt(min(here))} to {fmt(max(here))} ({len(here)} samples)")
             for v in here:
                 margins.append(v - r["min"] if "min" in r else r["max"] - v)
-        worst = fmt(min(margins)) + (f" {unit}" if unit else "") if margins else "no value"
+        m_unit = "dB" if unit == "dBm" else unit      # a margin in power is a ratio
+        worst = fmt(min(margins)) + (f" {m_unit}" if m_unit else "") if margins else "no value"
         out.append(f"| {name} | {kind} | {lim} {unit} | " + " | ".join(cells) + f" | {worst} |")
     return out
 
@@ -84,10 +86,11 @@ def main(spec_folder=os.path.join(ROOT, "build", "signoff", "libnac", "spec"),
         i, j = text.index(BEGIN), text.index(END)
     except ValueError:
         raise SystemExit(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    text[i + 1:j] = table(spec_folder, run_name)
+    new = table(spec_folder, run_name)
+    text[i + 1:j] = new
     with open(path, "w") as fh:
         fh.write("\n".join(text))
-    print(f"{path}: {j - i - 1} lines replaced")
+    print(f"{os.path.normpath(path)}: the table of rows, {len(new)} lines")
 
 
 if __name__ == "__main__":

@@ -424,8 +424,14 @@ def cmd_fit(run_dir):
     drop_top = 20 * math.log10(abs(ratios[top]) / abs(c15["a1"]))
     xc, imax, limiter_fits = fit_saturation(lin, k, F_IIP3, c15["a3"], p1db_tran,
                                             amps[top], drop_top)
+    a1_model = abs(_lin_phasors(lin, F_IIP3)[3])
     g_top = model_fundamental(lin, k, imax, F_IIP3, amps[top], xc)
-    drop_top_model = 20 * math.log10(abs(g_top) / abs(_lin_phasors(lin, F_IIP3)[3]))
+    drop_top_model = 20 * math.log10(abs(g_top) / a1_model)
+    # the model's compression (describing function) against every transistor run at 1.5 GHz
+    comp_dev = max(abs(20 * math.log10(abs(model_fundamental(lin, k, imax, F_IIP3, a, xc))
+                                        / a1_model)
+                       - 20 * math.log10(abs(r) / abs(c15["a1"])))
+                   for a, r in zip(amps, ratios))
     params = dict(lin, **FIXED)
     params.update({"vout_dc": op["vout_dc"], "tau3": TAU3, "imax": imax, "xc": xc,
                    "idd": op["idd_a"], "vbias": op["vbias"]})
@@ -456,6 +462,7 @@ def cmd_fit(run_dir):
         _emit("top_dbm", dbm(amps[top]), fh)
         _emit("drop_top_tran_db", drop_top, fh)
         _emit("drop_top_model_db", drop_top_model, fh)
+        _emit("comp_dev_max_db", comp_dev, fh)
         _emit("gain_1g_tran_db", _gain_at(meas["f"], meas["gain"], F_GAIN), fh)
     return params
 
@@ -520,7 +527,7 @@ def cmd_figures(run_dir):
                 "iip3_a3_1g5_dbm", "fit_span_lo_1g5_dbm", "fit_span_hi_1g5_dbm",
                 "a3_0g4_mag", "a3_0g4_vs_a1_deg", "a3_2g4_mag", "a3_2g4_vs_a1_deg",
                 "fit_runs_1g5", "imax_ma", "limiter_fits", "xc_mv", "drop_top_tran_db",
-                "drop_top_model_db", "fit_rms"):
+                "drop_top_model_db", "comp_dev_max_db", "fit_rms"):
         _emit(key, fit[key])
     del params
 

@@ -5,11 +5,15 @@ the multi-band receiver of a wireless microcontroller, with a built-in gain self
 production tester reads as a 4-bit code. One 50-ohm input serves every band with no per-band
 matching network; the output drives a mixer input (300 fF).
 
-Every block is in transistors, with the sequencer, a bench for every transistor row and the
+Every block is in transistors, with the sequencer, a bench for every row and the
 measurement code with its tests. The two amplifier stages, lna_match and lna_cancel, are
-drawn (Magic scripts in layout/) and every row is simulated on their extraction; the bias
-and the test path are still simulated from their schematics with wire loads. The model and
-the sequencer's placed and routed flow come later (signoff/pending lists them).
+drawn (Magic scripts in layout/), and every row is simulated on their extraction. The bias
+and the test path are still simulated from their schematics with wire loads.
+
+The amplifier has a Verilog-A model (model/libnac_lna.va), fitted to the transistors at
+each corner, which the iip3 and model_gain rows judge. The sequencer goes through its
+OpenROAD flow on sky130hd (flow/), with slack, DRC, antenna and gate-level rows of the
+project's own. signoff/pending lists what is still missed: the stretch row nf_1g.
 
 ## Block diagram
 
@@ -36,15 +40,20 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 
 ## Results
 
-From `signoff run signoff/libnac.toml` (the run that `make test` and `make corners` make),
-2026-12-24, on 4966d61, at the five locked corners and 30 mismatch samples at tt
-(build/signoff/libnac/spec/table.md): lna_match and lna_cancel simulated from their
-extraction, lna_bias and the test path from their schematics with wire loads (signoff's
-table therefore says 'on the schematic'; here 'met'). Verdict: SIGNOFF OPEN, every failed
-row on signoff/pending (the model rows are not built yet). `signoff run signoff/core.toml`,
-the same day: SIGNOFF PASS (DRC and LVS of both drawn cells, their extraction, and the
-stages' own 1 GHz gain, 16.06-19.39 dB against 11). Curves and more figures:
-docs/datasheet.md; the review table: docs/review.md.
+The figures below come from `signoff run signoff/libnac.toml`, the run that `make test` and
+`make corners` make, on 2026-12-24, on RUNCOMMIT (build/signoff/libnac/spec/table.md).
+- Corners: the five locked corners, and 30 mismatch samples at tt.
+- lna_match and lna_cancel were simulated from their extraction; lna_bias and the test path
+  from their schematics with wire loads. signoff's table therefore says 'on the schematic';
+  this table says 'met'.
+- Verdict: SIGNOFF PASS. The stretch row nf_1g is missed and gates nothing; it stays on
+  signoff/pending.
+
+`signoff run signoff/core.toml` (4966d61, with the layouts unchanged since) also gave
+SIGNOFF PASS. It covers DRC and LVS of both drawn cells, their extraction, and the stages'
+own 1 GHz gain, 16.06-19.39 dB against 11.
+
+Curves and more figures are in docs/datasheet.md, and the review table is docs/review.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,30 +62,45 @@ docs/datasheet.md; the review table: docs/review.md.
 | Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -10.059 | dB | ff_hot | -12.294 | -10.059 | met |
 | Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.72129 | dB | ss_cold | 0.018746 | 0.72129 | met |
 | The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0213 | dB | tt sample 21 | 0.0052196 | 1.0213 | met |
-| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 |  | dBm |  |  |  | not built yet (pending) |
+| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.8252 | dBm | ss_cold | -5.8252 | 0.96484 | met |
 | Supply power, amplifier and test path, bench bias current included | at most 20 | 19.519 | mW | tt | 19.519 | 19.519 | met |
-| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 |  | dB |  |  |  | not built yet (pending) |
+| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.0051463 | dB | ss_hot | 0.0014737 | 0.0051463 | met |
 | Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.6462 |  | ff_cold | 4.6462 | 5.6842 | met |
 | Noise figure at 1 GHz | at most 3.5 | 4.2026 | dB | ss_hot | 2.1658 | 4.2026 | missed (stretch, pending) |
 | In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.7117 | dB | ss_hot | 0.83012 | 1.7117 | met (stretch) |
+| Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt) | at most 1 | 0.16601 | dB | tt | 0.16601 | 0.16601 | met |
 | gain_seq's testbench: mismatches and timing violations over every code and the edge cases | at most 0 | 0 |  | tt | 0 | 0 | met |
+| gain_seq routed: worst setup slack, slow / fast corner (own rows) | at least 0 | 0.457 / 1.939 | ns | | | | met |
+| gain_seq routed: worst hold slack, slow / fast corner (own rows) | at least 0 | 0.268 / 0.0958 | ns | | | | met |
+| gain_seq routed: router DRC, antenna nets, antenna pins (own rows) | at most 0 | 0 / 0 / 0 |  | | | | met |
+| gain_seq's testbench on the routed netlist with the slow / fast SDF (own rows) | at most 0 | 0 / 0 |  | | | | met |
 
 ## Set-up and use
 
-Two commands on a fresh machine (tools: `signoff`, ngspice, xschem, Magic, KLayout, Icarus
-Verilog, yosys and the SKY130 kit under $PDK_ROOT; PyPI packages are installed by the
-Makefile):
+Two commands on a fresh machine. The tools are `signoff`, ngspice, xschem, Magic, KLayout,
+netgen, Icarus Verilog, yosys, OpenVAF, OpenROAD with its flow scripts at $FLOW_HOME, and
+the SKY130 kit under $PDK_ROOT. The Makefile installs the PyPI packages.
 
     make typ     # every bench at the typical corner
     make test    # Python tests, both sign-off runs (the drawn core; every corner, 30 mismatch samples)
 
-Also: `make corners` (the sign-off run alone), `make core` (the drawn core: its GDS,
-`signoff run signoff/core.toml`, then gain, S11 and NF of the amplifier on the extraction at
-every corner), `make gds` (the layouts into build/gds), `make selftest` (the tester sequence
-at typical), `make netlists` (the xschem leaves into build/xschem), `make touchstone` (the
-sp bench at every corner, written as build/touchstone/libnac_<corner>.s2p). `make model`
-and `make iip3-sweep` stop with 'not built yet'. The layout pictures: `klayout -zz -r
-docs/plot_layout.py` after `make gds`.
+Other targets:
+- `make corners`: the sign-off run alone.
+- `make core`: the drawn core (its GDS, `signoff run signoff/core.toml`, then gain, S11 and
+  NF of the amplifier on the extraction at every corner).
+- `make model`: the model bench at tt. It leaves the compiled model, its card and the fit in
+  build/model.
+- `make iip3-sweep`: the long two-tone sweep on that model, into build/iip3_sweep and
+  docs/iip3_sweep.png.
+- `make touchstone`: the sp bench at every corner, written as
+  build/touchstone/libnac_<corner>.s2p.
+- `make flow` and `make flow-power`: the sequencer placed and routed into build/flow, and its
+  power at 20 MHz.
+- `make gds`: the layouts into build/gds.
+- `make selftest`: the tester sequence at typical.
+- `make netlists`: the xschem leaves into build/xschem.
+
+The layout pictures come from `klayout -zz -r docs/plot_layout.py` after `make gds`.
 
 `signoff` is a tool this project needs: it judges the rows of the specification on the
 benches (signoff/libnac.toml, which includes the locked signoff/libnac.limits.toml) and the
@@ -91,9 +115,11 @@ that failed stands on signoff/pending.
 | xschem/ | the leaf cells, one a file: lna_match, lna_cancel, lna_bias, pkdet, tap_ladder, tap_mux, sa_comp |
 | layout/ | Magic Tcl scripts of the drawn cells, one a cell: lna_match, lna_cancel |
 | spice/ | the levels above: lna.spice (lna_stages with the drawn gate resistances, the inter-cell wire loads and the coil Lpk, Q 8 at 2.4 GHz; lna), libnac.spice |
-| rtl/ | gain_seq.sv (sequencer), its testbench and runner |
-| benches/ | ngspice decks: ac, sp, power, selftest (transient with d_cosim, and its .ac), stages (the drawn stages alone) |
-| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the post scripts |
+| rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
+| model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
+| flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
+| benches/ | ngspice decks and command benches: ac, sp, power, selftest (transient with d_cosim, and its .ac), stages (the drawn stages alone), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
 | docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot scripts and their PNGs |

@@ -1,64 +1,285 @@
-# Libnac datasheet (core drawn, extracted)
+# Libnac datasheet
 
-Wideband noise-cancelling LNA with gain self-test, SKY130, 1.62-1.98 V, -40 to 85 C.
-Figures: `signoff run signoff/libnac.toml` and `signoff run signoff/core.toml`, 2026-12-24,
-on 4966d61 (build/signoff/libnac, build/signoff/core), unless a line names another run.
-lna_match and lna_cancel are simulated from their extraction (capacitance only; the gate
-resistances of the drawn fingers in spice/lna.spice), lna_bias and the test path from
-their schematics with wire loads. Corners: tt 1.8 V 27 C; ss_hot 1.62 V 85 C; ss_cold
-1.62 V -40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C. Mismatch: 30 seeded samples at tt.
+Wideband (0.4-2.4 GHz) noise-cancelling LNA with a built-in gain self-test, SKY130,
+1.62-1.98 V, -40 to 85 C.
 
-![gain, NF and S11 over the band at the five corners](ac_corners.png)
+Unless a line names another run, every figure is from `signoff run signoff/libnac.toml`,
+2026-12-24, on 1fb4a74 (build/signoff/libnac: spec/table.md, spec/values.csv and each
+bench's run folder), verdict SIGNOFF PASS. It ran five corners and 30 mismatch samples at tt.
+lna_match and lna_cancel were simulated from their extraction (capacitance only, with the
+drawn fingers' gate resistances in spice/lna.spice); lna_bias and the test path from their
+schematics with wire loads. The drawn core's own checks come from `signoff run
+signoff/core.toml` on 4966d61 (SIGNOFF PASS; its layouts are unchanged since).
 
-(docs/ac_corners.png, made by `python3 docs/plot_ac.py` from that run's ac bench.)
+Corners:
 
-## Ports (libnac)
+| Corner | Process | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | | |
+| ss_hot | ss | 1.62 V | 85 C | low | high |
+| ss_cold | ss | 1.62 V | -40 C | high | high |
+| ff_cold | ff | 1.98 V | -40 C | high | low |
+| ff_hot | ff | 1.98 V | 85 C | low | low |
+
+## What it is
+
+One 50-ohm input serves the whole band with no per-band matching. The output drives a mixer
+input of 300 fF.
+
+The matching stage is M1 with its cascode M1c and the shunt feedback Rf + Cf. It sets the
+input resistance, and M1's channel noise appears in phase at x and y. The cancelling stage
+sums -gm2 V(x) from M2 and the follower M3's copy of V(y) on out, so M1's noise cancels
+while the signal adds.
+
+A production tester reads the gain as a 4-bit code:
+- a source-follower peak detector, referred to a matched replica,
+- a 16-tap ladder in 1 dB steps from 6 to 21 dB,
+- a preamplified StrongARM comparator,
+- and the sequencer gain_seq, which runs a successive-approximation search at 20 MHz.
+
+## Ports and pins
+
+libnac (spice/libnac.spice):
 
 | Port | Direction | What |
 |---|---|---|
 | rfin | in | 50-ohm RF input, AC-coupled inside (Cin 29 pF) |
-| out | out | to the mixer input (300 fF); DC 0.57 V (ss_cold) to 1.14 V (ff_hot), the operating point of a scratch deck of lna on the schematic, 2026-12-24 |
-| ibias | in | 100 uA from VDD into the pin; the pin sits near 1.3 V (first cut's operating point, 2026-12-23; lna_bias unchanged) |
-| cmp_clk, sel0..sel15 | in | from gain_seq: comparator strobe, one-hot tap select |
-| cmp | out | comparator decision, 1 when the detector is above the selected tap |
+| out | out | to the mixer input (300 fF). DC 0.57 V (ss_cold) to 1.14 V (ff_hot), from the operating point of a scratch deck of lna on the schematic, 2026-12-24. At tt the model bench's operating point reads vout_dc 0.88 V on the extraction. |
+| ibias | in | 100 uA from VDD into the pin (the bench current) |
+| cmp_clk, sel0..sel15 | in | from gain_seq: the comparator strobe and the one-hot tap select |
+| cmp | out | the comparator's decision, 1 when the detector is above the selected tap |
 | vdd, vss | supply | 1.62-1.98 V |
 
-The peaking coil is outside the core: 22 nH with Q 8 at 2.4 GHz (41.5 ohm in series), from
-vdd to lna_match's pin ld.
+The peaking coil sits outside the core: 22 nH from vdd to lna_match's pin ld, with Q 8 at
+2.4 GHz (41.5 ohm in series).
 
-gain_seq (rtl/gain_seq.sv): clk (20 MHz), rst_n, start, cmp in; sel[15:0], cmp_clk,
-code[3:0], done out. Code k reads as a gain of 6.5 + k dB; done rises 750 ns after the
-start edge (seq_rtl, rtl/gain_seq_tb.sv).
+gain_seq (rtl/gain_seq.sv):
+- inputs: clk (20 MHz from the tester), rst_n (the tester's, asynchronous), start, cmp;
+- outputs: sel[15:0], cmp_clk, code[3:0], done.
 
-## Figures
+## Operating range
 
-| Figure | tt | Worst (corner) | Limit |
-|---|---|---|---|
-| Gain, least over 0.4-2.4 GHz | 17.5 dB | 15.5 dB (ff_hot) | at least 11 dB |
-| Gain at 1 GHz | 18.5 dB | 16.6-19.8 dB | (ladder range 6-21 dB) |
-| NF, most over the band | 3.5 dB | 4.6 dB (ff_hot) | at most 5 dB |
-| NF at 1 GHz | 3.2 dB | 4.2 dB (ss_hot) | stretch: 3.5 dB (missed, pending) |
-| S11, most over the band | -10.9 dB | -10.1 dB (ff_hot) | at most -8 dB |
-| Gain ripple | 1.3 dB | 1.7 dB (ss_hot) | stretch: 2 dB |
-| Rollett K, least 10 MHz-10 GHz | 5.3 | 4.6 (ff_cold) | above 1 |
-| Supply power (with the 100 uA bias) | 19.5 mW | | at most 20 mW at tt |
-| Self-test code error | 0.02 dB | 0.72 dB (ss_cold); 1.02 dB (mismatch sample 21) | within 2 dB |
-| Capacitance shown at x, 2.4 GHz | 0.63 pF | 0.76 pF (ff_hot) | budget 0.85 pF |
+| Quantity | Range |
+|---|---|
+| Supply | 1.62-1.98 V (the corners above) |
+| Temperature | -40 to 85 C |
+| Band | 0.4-2.4 GHz |
+| Source, load | 50 ohm; 300 fF (the mixer's input) |
+| Bias | 100 uA into ibias |
+| Self-test tone | -27 dBm at 1 GHz; 20 MHz clock |
 
-Supply current 10.9 mA at tt: M1 3.5 mA, M2 6.8 mA (M3 about 3.0 mA plus the bleed
-3.7 mA), bias, the bleed's reference and the test path about 0.6 mA.
+## Rows at every corner
 
-## Noise at 1 GHz (shares of F - 1, measure.shares)
+<!-- rows begin -->
+Every row at every corner where it is judged, from `signoff run signoff/libnac.toml`, 2026-12-24, on 1fb4a74 (spec/values.csv; generated by docs/make_rows.py). Margin: how far the worst value is inside its limit (negative: missed).
+
+| Row | Kind | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Worst margin |
+|---|---|---|---|---|---|---|---|---|
+| gain | binding | min 11 dB | 17.5 | 16.6 | 18.8 | 18.5 | 15.5 | 4.48 dB |
+| nf | binding | max 5 dB | 3.54 | 4.56 | 2.62 | 2.45 | 4.6 | 0.399 dB |
+| s11 | binding | max -8 dB | -10.9 | -11 | -11.1 | -12.3 | -10.1 | 2.06 dB |
+| gain_code | binding | max 2 dB | 0.0187 | 0.6 | 0.721 | 0.341 | 0.111 | 1.28 dB |
+| gain_code_mismatch | binding | max 2 dB | 0.00522 to 1.02 (30 samples) |  |  |  |  | 0.979 dB |
+| iip3 | binding | min -12 dBm | 0.164 | -3.22 | -5.83 | 0.753 | 0.965 | 6.17 dB |
+| power | binding | max 20 mW | 19.5 |  |  |  |  | 0.481 mW |
+| model_gain | binding | max 0.5 dB | 0.00175 | 0.00515 | 0.00147 | 0.00414 | 0.00281 | 0.495 dB |
+| k_min | binding | min 1  | 5.27 | 5.68 | 4.88 | 4.65 | 5.54 | 3.65 |
+| nf_1g | stretch | max 3.5 dB | 3.17 | 4.2 | 2.29 | 2.17 | 4.19 | -0.703 dB |
+| gain_ripple | stretch | max 2 dB | 1.3 | 1.71 | 1.16 | 0.83 | 1.44 | 0.288 dB |
+| iip3_tran | own | max 1 dB | 0.166 |  |  |  |  | 0.834 dB |
+| seq_rtl | own | max 0  | 0 |  |  |  |  | 0 |
+| seq_flow_setup_slow | own | min 0 ns | 0.457 |  |  |  |  | 0.457 ns |
+| seq_flow_hold_slow | own | min 0 ns | 0.268 |  |  |  |  | 0.268 ns |
+| seq_flow_setup_fast | own | min 0 ns | 1.94 |  |  |  |  | 1.94 ns |
+| seq_flow_hold_fast | own | min 0 ns | 0.0958 |  |  |  |  | 0.0958 ns |
+| seq_flow_drc | own | max 0  | 0 |  |  |  |  | 0 |
+| seq_flow_antenna | own | max 0  | 0 |  |  |  |  | 0 |
+| seq_flow_antenna_pins | own | max 0  | 0 |  |  |  |  | 0 |
+| seq_flow_gate_slow | own | max 0  | 0 |  |  |  |  | 0 |
+| seq_flow_gate_fast | own | max 0  | 0 |  |  |  |  | 0 |
+<!-- rows end -->
+
+Supply power at tt is 19.52 mW for the amplifier, the test path and the 100 uA bias (the
+power row). The power bench runs gain_seq as an ideal d_cosim model. The routed sequencer
+adds 0.074 mW at 20 MHz, so the IP draws 19.59 mW in all (section The sequencer).
+
+## Gain, noise figure and input match over the band
+
+![gain, NF and S11 over the band at the five corners](ac_corners.png)
+
+(docs/ac_corners.png, made by `python3 docs/plot_ac.py` from the run's ac bench.)
+
+| Corner | Gain at 1 GHz | Gain at 2.4 GHz | NF at 1 GHz | S11 worst (at) | x capacitance at 2.4 GHz | Supply current |
+|---|---|---|---|---|---|---|
+| tt | 18.52 dB | 17.48 dB | 3.17 dB | -10.92 dB (2.4 GHz) | 0.63 pF | 10.89 mA |
+| ss_hot | 17.90 dB | 16.60 dB | 4.20 dB | -10.97 dB (2.4 GHz) | 0.59 pF | 10.74 mA |
+| ss_cold | 19.78 dB | 18.81 dB | 2.29 dB | -11.15 dB (2.4 GHz) | 0.54 pF | 10.73 mA |
+| ff_cold | 19.16 dB | 18.47 dB | 2.17 dB | -12.29 dB (0.4 GHz) | 0.61 pF | 11.19 mA |
+| ff_hot | 16.61 dB | 15.48 dB | 4.19 dB | -10.06 dB (2.4 GHz) | 0.76 pF | 11.23 mA |
+
+The supply current at tt, 10.9 mA, splits as follows:
+- M1: 3.5 mA;
+- M2: 6.8 mA (M3 about 3.0 mA plus the bleed's 3.7 mA);
+- the bias, the bleed's reference and the test path: about 0.6 mA.
+
+## Stability: K and mu
+
+![Rollett K, mu and mu' from 10 MHz to 10 GHz at the five corners](k_mu.png)
+
+(docs/k_mu.png, made by `python3 docs/plot_sp.py` from the run's sp bench: 50-ohm ports
+through ideal DC blocks, 10 MHz-10 GHz.)
+- K's least is 4.65 at ff_cold, at 5.25 GHz. K stays above 4.6 at every corner.
+- mu, the distance to unstable loads, is least 1.60 at ss_hot.
+- mu', the distance to unstable sources, tends to 1/|S11|, about 1.01, at 10 MHz. There
+  the input is a 29 pF coupling capacitor and S12 is near zero. This is not a loss of
+  stability.
+- S21 into 50 ohm at 1 GHz: 11.53 dB at tt, 9.64 dB at ff_hot, 13.09 dB at ss_cold.
+
+`make touchstone` runs the sp bench at each corner and writes its S-parameters, as
+build/touchstone/libnac_<corner>.s2p (50 ohm, 10 MHz-10 GHz, the run's netlist named in the
+header). scikit-rf reads them back in tests/test_touchstone.py.
+
+## Noise at 1 GHz
+
+These are shares of F - 1 from measure.shares, which groups the .noise contributions of the
+ac bench by the devices' nets in the run's netlist.
 
 | Corner | F - 1 | M2 | Rf | M3 | gate resistances | M1 after cancellation | bleed and mirror | M2c | rest |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.07 | 0.54 | 0.20 | 0.09 | 0.09 | 0.09 | 0.05 | 0.01 | 0.01 |
 | ff_hot | 1.62 | 0.83 | 0.27 | 0.17 | 0.12 | 0.11 | 0.09 | 0.03 | 0.02 |
 
+The stretch row nf_1g (3.5 dB) is missed at 85 C: 4.20 dB at ss_hot, 4.19 dB at ff_hot. Its
+three attempts are in docs/attempts/, and it is on signoff/pending.
+
+## Linearity
+
+The iip3 row is judged on the Verilog-A model (section The model). The model's third-order
+coefficient comes from a transistor compression run at the same corner.
+
+| Corner | IIP3, two tones on the model | Transistors' cubic intercept (1.5 GHz) | a3's phase against a1 | 1 dB point: transistors / model | Row's tones | IM3 slope (model) |
+|---|---|---|---|---|---|---|
+| tt | +0.16 dBm | +0.56 dBm | -146 deg | -11.02 / -11.00 dBm | -34.4 to -24.4 dBm | 3.07 |
+| ss_hot | -3.22 dBm | -2.69 dBm | -157 deg | -13.54 / -13.51 dBm | -37.7 to -27.7 dBm | 3.08 |
+| ss_cold | -5.83 dBm | -5.53 dBm | -143 deg | -15.59 / -15.58 dBm | -40.5 to -30.5 dBm | 3.04 |
+| ff_cold | +0.75 dBm | +0.99 dBm | -139 deg | -10.43 / -10.40 dBm | -34.0 to -24.0 dBm | 3.04 |
+| ff_hot | +0.96 dBm | +1.74 dBm | -150 deg | -9.64 / -9.57 dBm | -33.3 to -23.3 dBm | 3.13 |
+
+- The row's limit is -12 dBm. The worst corner, ss_cold, has 6.2 dB in hand.
+- The tones sit 25 to 35 dB below the intercept.
+- The IIP3 reading is the lowest over the three levels and both IM3 sides. It lies below the
+  cubic intercept because the fifth order is already felt at the top level.
+
+The transistors' own two tones at tt (bench iip3_tran, at the same three levels) read
+-0.00 dBm with an IM3 slope of 3.14. That is 0.17 dB from the model's +0.16 dBm; the
+project's own row allows 1 dB.
+
+![two-tone sweep on the model at tt](iip3_sweep.png)
+
+(docs/iip3_sweep.png, made by `make iip3-sweep`, 2026-12-24, on the card that `make model`
+fitted at tt: benches/iip3_sweep.sp, measure.lna_model sweep, docs/plot_sweep.py.)
+- Left panel: the tones are swept from -45 to -5 dBm in 1 dB steps. The fundamental
+  saturates without turning back. IM3 follows its slope-3 line from -45 dBm until the
+  compression, and the lines meet near +0.8 dBm.
+- Right panel: the tone pair is stepped over the band at -27 dBm. IIP3 falls from +1.9 dBm
+  at 0.4 GHz to -1.1 dBm at 2.4 GHz. It stays beside the transistors' cubic intercepts at
+  0.4, 1.5 and 2.4 GHz (+2.6, +0.6 and -1.4 dBm).
+
+## The model
+
+model/libnac_lna.va is a Verilog-A model of lna, from rfin to out, compiled by OpenVAF.
+- Pins: rfin, out, ibias, vdd, vss. They are lna's first five ports, so the model takes
+  lna's place in a bench that does not use vbd and vbt.
+- Its equations are the architecture's, one node each: the input network (Cin, the
+  capacitance at x, the shunt feedback Rf + Cf, M1's gate-drain capacitance), M1's
+  transconductance into y with its load (RL and the coil), the follower path (Csf, M3 with
+  its gate-source capacitance), the sensing path M2, and out's admittance into the load.
+- A third-order term is the cube of V(x) through a ladder of five lags. Its weights give the
+  transistors' complex a3 at 0.4, 1.5 and 2.4 GHz.
+- Two saturating terms are fitted through the transistors' 1 dB point and the top of their
+  compression run (-3 dBm): a bound on the cube's argument, and a limiter on the output
+  current that has no cubic term.
+
+`make model` runs the model bench at tt. It leaves the compiled model
+build/model/libnac_lna.osdi, its card build/model/libnac_lna_tt.mod (`.model
+libnac_lna_fit libnac_lna ...`) and the fit's figures build/model/fit_tt.txt. In ngspice:
+`pre_osdi build/model/libnac_lna.osdi` in .control, `.include` the card, and an instance
+`N1 rfin out ibias vdd vss libnac_lna_fit`. The model bench fits a card at every corner in
+its run folder.
+
+| Corner | 1 GHz gain: transistors / model | Difference (row model_gain, at most 0.5 dB) |
+|---|---|---|
+| tt | 18.559 / 18.561 dB | 0.002 dB |
+| ss_hot | 17.954 / 17.960 dB | 0.005 dB |
+| ss_cold | 19.818 / 19.819 dB | 0.001 dB |
+| ff_cold | 19.187 / 19.183 dB | 0.004 dB |
+| ff_hot | 16.650 / 16.653 dB | 0.003 dB |
+
+These gains are of lna alone, as the model bench simulates it. The ac bench's libnac adds
+the detector's coupling on out, about 0.04 dB at 1 GHz (18.52 dB at tt).
+
+## Self-test
+
+![code error at the five corners and over 30 mismatch samples](code_error.png)
+
+(docs/code_error.png, made by `python3 docs/plot_code.py` from the run's selftest bench.)
+
+How to use it:
+1. Hold rst_n low, then release it. The sequencer leaves reset on the second rising edge of
+   clk after rst_n rises (its reset synchroniser).
+2. Feed -27 dBm at 1 GHz into rfin and start clk at 20 MHz.
+3. Raise start, at least 3 ns away from a rising edge of clk. E0 is the first rising edge
+   that sees start high out of reset.
+4. From E0, SETTLE = 8 cycles pass. Then come four trials, each setting sel one full cycle
+   before its strobe on cmp_clk.
+5. done rises 15 cycles (750 ns) after E0. code[3:0] is then valid and sel rests on the
+   result's tap.
+6. Code k reads as a gain of 6.5 + k dB, the middle of its 1 dB step: 0 is 6-7 dB and 15 is
+   21-22 dB.
+
+The tester's sequence in the benches:
+- rst_n rises at 40 ns, start at 100 ns, clk rises at 25 + 50k ns;
+- reset is released at 125 ns and E0 falls at 175 ns;
+- done rises at 925 ns, and code is read at 0.99 us.
+
+| Corner | Code | Reads | 1 GHz gain | Error (row at most 2 dB) |
+|---|---|---|---|---|
+| tt | 12 | 18.5 dB | 18.52 dB | 0.02 dB |
+| ss_hot | 12 | 18.5 dB | 17.90 dB | 0.60 dB |
+| ss_cold | 14 | 20.5 dB | 19.78 dB | 0.72 dB |
+| ff_cold | 13 | 19.5 dB | 19.16 dB | 0.34 dB |
+| ff_hot | 10 | 16.5 dB | 16.61 dB | 0.11 dB |
+
+Over the 30 mismatch samples at tt the error is 0.005 to 1.02 dB (worst: sample 21, code
+13). No trim is used.
+
+## The sequencer
+
+gain_seq is placed and routed by the OpenROAD flow (flow/config.mk, sky130hd) in a
+90 x 90 um die: 157 cells after synthesis (38 flip-flops), a design area of 2,285 um2 and
+48 % utilisation. The seq_flow bench of the same run judged it:
+
+| Figure | Slow (ss, 1.60 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
+|---|---|---|
+| Setup slack, 20 MHz with the tester's port budgets | 0.457 ns | 1.939 ns |
+| Hold slack | 0.268 ns | 0.096 ns |
+| Testbench on the routed netlist with the corner's SDF: failures | 0 | 0 |
+
+- The router reports 0 DRC violations, and check_antennas finds 0 antenna violations.
+- The testbench checks the analog side's needs: the outputs reset within 5 ns of rst_n
+  falling, sel has settled at least 45 ns before each strobe, and sel does not change in the
+  first 40 ns of cmp_clk high.
+- The slowest path is start into the sequencer, with start taken 3 ns from a clock edge.
+
+Power at 20 MHz is 73.6 uW, with the gate-level testbench's own activity (self-test runs
+back to back). It comes from `make flow-power` after `make flow`, 2026-12-24, on the
+typical Liberty (tt, 1.80 V, 25 C), the routed design's parasitics and the SDC's output
+loads. Idle with the clock running it is 60.2 uW; leakage is about 1 nW.
+
 ## The drawn core
 
-Layout scripts layout/lna_match.tcl and layout/lna_cancel.tcl (Magic, the kit's device
-generators), built by `make gds`; DRC, LVS and extraction by `signoff run
+The layout scripts are layout/lna_match.tcl and layout/lna_cancel.tcl (Magic, the kit's
+device generators), built by `make gds`. DRC, LVS and extraction come from `signoff run
 signoff/core.toml`: SIGNOFF PASS.
 
 | Cell | Size | Area |
@@ -71,20 +292,25 @@ signoff/core.toml`: SIGNOFF PASS.
 ![lna_cancel](layout_lna_cancel.png)
 
 (docs/layout_*.png, made by `klayout -zz -r docs/plot_layout.py` from build/gds after
-`make gds`.) lna_cancel abuts lna_match's east edge, its bottom 112 um up, so that x, y and
-vbc meet across the edge; their routes and vbn's 45 um run are wire loads in
-spice/lna.spice.
+`make gds`.)
 
-The drawn stages alone (benches/stages.sp, ideal bias), 1 GHz gain into 300 fF: 16.06 dB
-(ff_hot) to 19.39 dB (ss_cold), row 11 dB (signoff/core.toml).
+lna_cancel abuts lna_match's east edge, with its bottom 112 um up, so that x, y and vbc
+meet across the edge. Their routes and vbn's 45 um run are wire loads in spice/lna.spice.
+
+The drawn stages alone (benches/stages.sp, with an ideal bias) give a 1 GHz gain into 300 fF
+of 16.06 dB (ff_hot) to 19.39 dB (ss_cold); the row is 11 dB (signoff/core.toml, 4966d61).
 
 ## Extraction against schematic
 
-`signoff sim signoff/libnac.toml ac --corner C --samples 0` on the schematic without wire
-loads (`--schematic`, 4966d61) and with the layout's allowances as wire loads (plates,
-routes, 40f54d5), against the extraction of the sign-off run above.
+Each cell below reads schematic / allowances / extracted:
+- schematic: `signoff sim signoff/libnac.toml ac --corner C --samples 0 --schematic` on
+  4966d61, with no wire loads;
+- allowances: the schematic with the layout's allowances (plates and routes) as wire loads,
+  on 40f54d5;
+- extracted: the extraction, from the sign-off run on 4966d61 (the same ac figures as
+  today's run).
 
-| Corner | gain_min_db: schematic / allowances / extracted | nf_max_db | s11_max_db | cx_pf |
+| Corner | gain_min_db | nf_max_db | s11_max_db | cx_pf |
 |---|---|---|---|---|
 | tt | 17.61 / 17.63 / 17.48 | 3.41 / 3.56 / 3.54 | -12.29 / -12.17 / -10.92 | 0.48 / 0.58 / 0.63 |
 | ss_hot | 16.67 / 16.74 / 16.60 | 4.45 / 4.58 / 4.56 | -12.61 / -12.42 / -10.97 | 0.40 / 0.54 / 0.59 |
@@ -92,5 +318,5 @@ routes, 40f54d5), against the extraction of the sign-off run above.
 | ff_cold | 18.43 / 18.54 / 18.47 | 2.51 / 2.53 / 2.45 | -11.76 / -12.03 / -12.29 | 0.59 / 0.58 / 0.61 |
 | ff_hot | 15.58 / 15.59 / 15.48 | 4.48 / 4.65 / 4.60 | -10.65 / -10.62 / -10.06 | 0.70 / 0.74 / 0.76 |
 
-The extraction draws 0.17 mA more at tt than the schematic (failure note 47) and reads its
-MIMs about 4.5 % high (failure note 48).
+The extraction draws 0.17 mA more than the schematic at tt (failure note 47), and it reads
+its MIMs about 4.5 % high (failure note 48).
