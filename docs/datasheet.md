@@ -180,7 +180,7 @@ project's own row allows 1 dB.
 fitted at tt: benches/iip3_sweep.sp, measure.lna_model sweep, docs/plot_sweep.py.)
 - Left panel: the tones are swept from -45 to -5 dBm in 1 dB steps. The fundamental
   saturates without turning back. IM3 follows its slope-3 line from -45 dBm until the
-  compression, and the lines meet near +0.8 dBm.
+  compression, and the lines meet at +0.5 dBm.
 - Right panel: the tone pair is stepped over the band at -27 dBm. IIP3 falls from +1.9 dBm
   at 0.4 GHz to -1.1 dBm at 2.4 GHz. It stays beside the transistors' cubic intercepts at
   0.4, 1.5 and 2.4 GHz (+2.6, +0.6 and -1.4 dBm).
