@@ -41,7 +41,7 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 ## Results
 
 The figures below come from `signoff run signoff/libnac.toml`, the run that `make test` and
-`make corners` make, on 2026-12-24, on RUNCOMMIT (build/signoff/libnac/spec/table.md).
+`make corners` make, on 2026-12-24, on 649eb7c (build/signoff/libnac/spec/table.md).
 - Corners: the five locked corners, and 30 mismatch samples at tt.
 - lna_match and lna_cancel were simulated from their extraction; lna_bias and the test path
   from their schematics with wire loads. signoff's table therefore says 'on the schematic';
