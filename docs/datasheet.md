@@ -204,8 +204,8 @@ model/libnac_lna.va is a Verilog-A model of lna, from rfin to out, compiled by O
   at ff_hot. At ss_hot and ss_cold it is within 0.72 and 0.76 dB, near -3 dBm; at the 1 dB
   point the model is within 0.07 dB everywhere.
 - It models the fundamental, the compression and IM3. It does not model even-order
-  products or the transistors' AM-PM: at -3 dBm the transistors turn 10 degrees at tt and
-  the model 0.5 degrees. It does not model noise.
+  products, noise, or the phase turn of the transistors' fundamental at large signal
+  (AM-PM): the model's saturating terms bend the magnitude only.
 
 `make model` runs the model bench at tt. It leaves the compiled model
 build/model/libnac_lna.osdi, its card build/model/libnac_lna_tt.mod (`.model
