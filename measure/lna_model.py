@@ -499,7 +499,7 @@ def two_tone(path, f1=F_IIP3, spacing=TONE_SPACING, t0=T_SETTLE, window=T_WINDOW
 
 def cmd_figures(run_dir):
     """The model's figures against the transistors' (the rows iip3 and model_gain)."""
-    params = read_card(os.path.join(run_dir, "libnac_lna.mod"))
+    read_card(os.path.join(run_dir, "libnac_lna.mod"))     # the runs' card must be whole
     fit = _read_values(os.path.join(run_dir, "fit.txt"))
     # gain at 1 GHz, model .ac (va_ac.raw) against the transistors' (fit.txt)
     pa = os.path.join(run_dir, "va_ac.raw")
@@ -529,7 +529,6 @@ def cmd_figures(run_dir):
                 "fit_runs_1g5", "imax_ma", "limiter_fits", "xc_mv", "drop_top_tran_db",
                 "drop_top_model_db", "comp_dev_max_db", "fit_rms"):
         _emit(key, fit[key])
-    del params
 
 
 def _im3_over_levels(run_dir, prefix, t0):
