@@ -279,8 +279,8 @@ gain_seq is placed and routed by the OpenROAD flow (flow/config.mk, sky130hd) in
 - The slowest path is start into the sequencer, with start taken 3 ns from a clock edge.
 
 Power at 20 MHz is 73.6 uW, with the gate-level testbench's own activity (self-test runs
-back to back). It comes from `make flow-power` after `make flow`, 2026-12-24, on the
-typical Liberty (tt, 1.80 V, 25 C), the routed design's parasitics and the SDC's output
+back to back). It comes from `make flow-power`, 2026-12-24, on the routed design that the
+seq_flow bench left in build/flow, with the typical Liberty (tt, 1.80 V, 25 C), the routed design's parasitics and the SDC's output
 loads. Idle with the clock running it is 60.2 uW; leakage is about 1 nW.
 
 ## The drawn core

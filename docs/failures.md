@@ -256,3 +256,10 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
 58. **rst_n released into every flip-flop asynchronously.** Fix: a two-flip-flop reset
     synchroniser in gain_seq (asynchronous assert, synchronous release); the tester's
     sequence now releases at 125 ns, starts at 175 ns and ends with done at 925 ns.
+59. **The long sweep's IM3 was ragged below -40 dBm** (bumps of 2-3 dB about the slope-3
+    line): at reltol 1e-6 the model's transient error was near IM3's level (-90 dBc). A
+    first try at reltol 1e-9 stopped the operating point ('source stepping failed',
+    'tran simulation(s) aborted'), and the run still wrote raw files of zeros, which the
+    bench's log check let through. Fix: reltol 1e-8 in the model's decks (IM3 on its line
+    from -45 dBm); the benches and `make iip3-sweep` fail on those two messages, and
+    measure.lna_model refuses a tone or product of zero amplitude.

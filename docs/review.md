@@ -44,7 +44,7 @@ synchroniser came in between, and none of them changed the transistor benches' f
 | R4 | nf at ff_hot with the drawn gate resistances in spice/lna.spice (Rg2 3.6, Rg3 10.5, Rg2c 6.7 ohm, from layout/lna_cancel.tcl's fingers, both-end contacts and bars); measure.shares prints share_rg | share_rg 0.12 of F - 1 at ff_hot and ss_hot, 0.09 at tt (nearly all M2's); NF 4.60 dB at ff_hot with it. M2's gates are contacted at both ends with two contacts per end (one end only would give 11.8 ohm, +0.28 on F - 1). |
 | R5 | ac and selftest at every corner on the extraction; tests/test_shares.py on a stored noise print of the extracted cells | The ac post and the selftest bench run at every corner on the extraction (one device per finger, layout names): I3 comes through Vd3 on lna_cancel's port d3, the shares from the devices' nets. The stored print (tests/cases/extracted_shares_1g.txt), read against a fresh `signoff extract` of the same layouts, groups into shares that sum to the F - 1 of measure.ac's nf_1g_db within 0.1 %. |
 | R6 | The model bench at every corner prints IM3's slope over the row's tones and the model's 1 dB point beside the transistors'; a3 is fitted at 0.4, 1.5 and 2.4 GHz; `make iip3-sweep` sweeps -45 to -5 dBm and steps the tone pair over the band | IM3's slope over the row's tones (25 to 35 dB below the intercept) is 3.04 to 3.13 (3 within 0.2). The model's 1 dB point against the transistors' is tt -11.00/-11.02, ss_hot -13.51/-13.54, ss_cold -15.58/-15.59, ff_cold -10.40/-10.43 and ff_hot -9.57/-9.64 dBm (within 0.07 dB). a3 stays complex as fitted (-139 to -157 degrees to a1 at 1.5 GHz). Two saturating terms hold the top of the sweep: a limiter with no cubic term, fitted through the 1 dB point, and a bound on the cube's argument, fitted through the transistors' compression at -3 dBm. By the fit's describing function (comp_dev_max_db, the most that the model's compression departs from any transistor run at 1.5 GHz, -42 to -3 dBm), the model follows the transistors within 0.04 dB at tt, 0.13 dB at ff_cold and 0.35 dB at ff_hot. At ss_hot and ss_cold it is within 0.72 and 0.76 dB, at the top of the run, where the two terms cannot meet both points. In the sweep the fundamental saturates without turning back (docs/iip3_sweep.png). Over the band the model's IIP3 at -27 dBm runs from +1.9 to -1.1 dBm, beside the transistors' cubic intercepts of +2.6, +0.6 and -1.4 dBm at 0.4, 1.5 and 2.4 GHz. |
-| R7 | seq_flow: rtl/gain_seq_tb.sv on the routed netlist with the flow's SDF at the slow and fast corners; seq_rtl on the RTL | Before the change, the old tolerances on the routed netlist gave 104 failures (slow) and 103 (fast): sel changed less than a whole cycle before every strobe, and the 0.1 ns and 1 ns reset checks failed. A zero-delay gate run gave 0, and checks no timing. The new tolerances come from the analog side's needs: outputs reset within 5 ns, sel settled at least 45 ns before each strobe, no sel change in the first 40 ns of cmp_clk high. With them gate_failures_slow and gate_failures_fast are 0, and seq_rtl is 0. On the routed netlist at the slow corner, clk to sel is about 2.6 ns and clk to cmp_clk about 2.0 ns (the flow's run, 2026-12-24). Icarus evaluates no timing checks; setup, hold, recovery and removal are OpenSTA's (slacks in the table below). |
+| R7 | seq_flow: rtl/gain_seq_tb.sv on the routed netlist with the flow's SDF at the slow and fast corners; seq_rtl on the RTL | In a working run of seq_flow's gate-level step with the old tolerances (2026-12-24, during the change; not repeated on the final tree) the routed netlist gave 104 failures (slow) and 103 (fast): sel changed less than a whole cycle before every strobe, and the 0.1 ns and 1 ns reset checks failed. A zero-delay gate run gave 0, and checks no timing. The new tolerances come from the analog side's needs: outputs reset within 5 ns, sel settled at least 45 ns before each strobe, no sel change in the first 40 ns of cmp_clk high. With them gate_failures_slow and gate_failures_fast are 0, and seq_rtl is 0. Icarus evaluates no timing checks; setup, hold, recovery and removal are OpenSTA's (slacks in the table below). |
 
 ## The model against the transistors
 
