@@ -25,7 +25,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := lna_match lna_cancel
 GDS      := $(DRAWN:%=build/gds/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+CORNERS  := tt ss_cold ff_cold ff_hot ff_hot_rh
 CONFIG   := signoff/libnac.toml
 CORE     := signoff/core.toml
 BENCHES  := ac sp power selftest model iip3_tran seq_rtl seq_flow
