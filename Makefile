@@ -103,22 +103,32 @@ flow-power:
 flow-clean:
 	rm -rf $(FLOW_WORK)
 
-# PyPI packages that measure/ and its tests import.
+# PyPI packages that measure/ and its tests import, installed once: every target that runs a
+# bench, a post script or a test depends on the stamp, so either README command works first on
+# a fresh machine. `make deps` installs again whatever the stamp says (CI calls it).
+PYPI       := scipy 'scikit-rf>=2.3' pytest matplotlib
+DEPS_STAMP := build/.pypi-installed
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check scipy 'scikit-rf>=2.3' pytest matplotlib
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYPI)
+	@touch $(DEPS_STAMP)
+$(DEPS_STAMP): Makefile
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYPI)
+	@touch $@
 
-typ: netlists gds rtl
-	@set -e; for b in $(BENCHES); do \
-	  echo "== $$b (tt)"; signoff sim $(CONFIG) $$b --corner tt --samples 0; done
+# One signoff sim call for every bench: it runs them side by side.
+typ: $(DEPS_STAMP) netlists gds rtl
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
-selftest: netlists gds rtl
+selftest: $(DEPS_STAMP) netlists gds rtl
 	signoff sim $(CONFIG) selftest --corner tt --samples 0
 
-corners: netlists gds rtl
+corners: $(DEPS_STAMP) netlists gds rtl
 	signoff run $(CONFIG)
 
 # The drawn core; then gain, S11 and NF of the whole amplifier on the extraction, every corner.
-core: netlists gds rtl
+core: $(DEPS_STAMP) netlists gds rtl
 	signoff run $(CORE)
 	@set -e; for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) ac --corner $$c --samples 0 --out build/core_ac/$$c > build/core_ac_$$c.log 2>&1 || \
@@ -129,7 +139,7 @@ core: netlists gds rtl
 
 # S-parameters of the amplifier for the datasheet: each corner's sp run (its own --out
 # folder, its log beside it), then its Touchstone file, 50-ohm ports, 10 MHz-10 GHz.
-touchstone: netlists gds
+touchstone: $(DEPS_STAMP) netlists gds
 	@mkdir -p build/touchstone/run
 	@set -e; for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) sp --corner $$c --samples 0 --out build/touchstone/run/$$c \
@@ -138,10 +148,10 @@ touchstone: netlists gds
 	    build/touchstone/libnac_$$c.s2p; \
 	done
 
-pytest: netlists gds
+pytest: $(DEPS_STAMP) netlists gds
 	$(PYTHON) -m pytest -q
 
-test: deps netlists gds rtl pytest
+test: $(DEPS_STAMP) netlists gds rtl pytest
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	signoff run $(CORE)
@@ -150,7 +160,7 @@ test: deps netlists gds rtl pytest
 # The amplifier's model at typical: the model bench (transistor runs, fit, model runs) at tt;
 # leaves the compiled model, the fitted card and the fit's figures in build/model/.
 MODEL_RUN := build/model/run/spec/model/tt
-model: netlists gds build/model/libnac_lna.osdi
+model: $(DEPS_STAMP) netlists gds build/model/libnac_lna.osdi
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/run
 	cp $(MODEL_RUN)/libnac_lna.mod build/model/libnac_lna_tt.mod
 	cp $(MODEL_RUN)/fit.txt build/model/fit_tt.txt
