@@ -18,16 +18,23 @@ import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BEGIN, END = "<!-- rows begin -->", "<!-- rows end -->"
 
 
-def rows():
+def locked():
     with open(os.path.join(ROOT, "signoff", "libnac.toml"), "rb") as fh:
         own = tomllib.load(fh)
     with open(os.path.join(ROOT, own["include"]), "rb") as fh:
-        locked = tomllib.load(fh)
-    return [(r, "specification") for r in locked["spec"]] + [(r, "own") for r in own.get("spec", [])]
+        return own, tomllib.load(fh)
+
+
+def rows():
+    own, lock = locked()
+    return [(r, "specification") for r in lock["spec"]] + [(r, "own") for r in own.get("spec", [])]
+
+
+# The corners, in the locked limits' order.
+CORNERS = [c["name"] for c in locked()[1]["corner"]]
 
 
 def fmt(v):

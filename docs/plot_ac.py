@@ -8,6 +8,7 @@ Reads RUN_FOLDER/<corner>/ac.raw and noise.raw (written by benches/ac.sp) with m
 """
 import os
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -19,13 +20,19 @@ from measure import figures, noise  # noqa: E402
 from measure.raw import find_plot, read_raw  # noqa: E402
 from measure.sparams import db20  # noqa: E402
 
-CORNERS = {"tt": 27.0, "ss_hot": 85.0, "ss_cold": -40.0, "ff_cold": -40.0, "ff_hot": 85.0}
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+def corners():
+    """{corner: temperature in C}, in the order of the locked limits (signoff/libnac.limits.toml)."""
+    with open(os.path.join(ROOT, "signoff", "libnac.limits.toml"), "rb") as fh:
+        return {c["name"]: float(c["temp"]) for c in tomllib.load(fh)["corner"]}
 
 
 def main(run=os.path.join("build", "signoff", "libnac", "spec", "ac"),
          out=os.path.join("docs", "ac_corners.png")):
     fig, ax = plt.subplots(1, 3, figsize=(11, 3.4))
-    for corner, temp in CORNERS.items():
+    for corner, temp in corners().items():
         ap = os.path.join(run, corner, "ac.raw")
         npth = os.path.join(run, corner, "noise.raw")
         a = find_plot(ap, read_raw(ap), ("frequency", "v(src)", "v(rfin)", "v(out)"))
