@@ -14,11 +14,13 @@ C {iopin.sym} -560 460 0 0 {name=p_vss lab=vss}
 T {lna_match: shunt-feedback common-source matching stage of the noise-cancelling LNA} -560 -460 0 0 0.4 0.4 {}
 T {Rin = (Rf + R')/(1 + gm1 R') = 50 ohm, R' = RL with M1 cascoded: gm1 about 41 mS, RL 200 ohm, Rf 305 ohm.} -560 -420 0 0 0.25 0.25 {}
 T {M1's channel noise is in phase at x and y while the signal is inverted between them; lna_cancel sums the two.} -560 -400 0 0 0.25 0.25 {}
+T {No capacitor on y beyond Cf's plate: y's load sets the input conductance at 2.4 GHz (R12).} -560 -360 0 0 0.25 0.25 {}
 T {Drawn in layout/lna_match.tcl; sign-off simulates its extraction (signoff/libnac.toml), so this schematic carries no wire loads (LVS compares devices only).} -560 -380 0 0 0.25 0.25 {}
 N -560 200 -430 200 {lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 200 1 0 {name=Cin W=30 L=30 MF=16 model=cap_mim_m3_1 spiceprefix=X}
-T {Cin 29 pF (16 units): S11 and NF at 0.4 GHz;
-bottom plate (c1, metal3) on rfin} -520 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -400 200 1 0 {name=Cin W=30 L=30 MF=16 model=cap_mim_m3_2 spiceprefix=X}
+T {Cin 29 pF (16 units): S11 and NF at 0.4 GHz; cap_mim_m3_2:
+bottom plate (c1) on metal4, a third less C to substrate
+on rfin than metal3 (S11 at 2.4 GHz, R12)} -520 240 0 0 0.2 0.2 {}
 N -370 200 -300 200 {lab=x}
 N -300 -300 -300 -200 {lab=x}
 N -300 -200 -300 200 {lab=x}
@@ -51,16 +53,12 @@ T {RL 200 ohm: y at 0.95 V typical; peaked by the off-core coil on ld} 60 -10 0 
 N 20 -120 20 -30 {lab=ld}
 N 20 60 300 60 {lab=y}
 N 300 60 560 60 {lab=y}
-N 300 60 300 120 {lab=y}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=Cy W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {Cy 0.1 pF: with the coil, Zin turns inductive
-at the band top (S11 at 2.4 GHz)} 340 140 0 0 0.2 0.2 {}
-N 300 180 300 460 {lab=vss}
 N 300 -200 300 60 {lab=y}
 N 300 -200 180 -200 {lab=y}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -200 3 0 {name=Cf W=30 L=30 MF=8 model=cap_mim_m3_1 spiceprefix=X}
-T {Cf 15 pF: Rf's phase at 0.4 GHz;
-bottom plate (c1) on y, off x (R3)} 100 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 150 -200 3 0 {name=Cf W=30 L=30 MF=8 model=cap_mim_m3_2 spiceprefix=X}
+T {Cf 15 pF (8 units): Rf's phase at 0.4 GHz; bottom plate (c1)
+on y, off x (R3); cap_mim_m3_2, its metal4 plate: y's C costs
+S11 at 2.4 GHz most, at 85 C with the poly high (R12)} 100 -280 0 0 0.2 0.2 {}
 N 120 -200 -70 -200 {lab=fx}
 C {lab_wire.sym} 30 -200 0 0 {name=l_fx sig_type=std_logic lab=fx}
 C {sky130_fd_pr/res_high_po.sym} -100 -200 1 0 {name=Rf W=5.73 L=4.1 model=res_high_po spiceprefix=X mult=1}
@@ -69,4 +67,3 @@ T {Rf 305 ohm: sets Rin with gm1 and the gain 2B Rf/Rs;
 1 GHz gain at most 20 dB at ss_cold} -250 -280 0 0 0.2 0.2 {}
 N -130 -200 -300 -200 {lab=x}
 N -560 460 20 460 {lab=vss}
-N 20 460 300 460 {lab=vss}

@@ -263,3 +263,18 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     bench's log check let through. Fix: reltol 1e-8 in the model's decks (IM3 on its line
     from -45 dBm); the benches and `make iip3-sweep` fail on those two messages, and
     measure.lna_model refuses a tone or product of zero amplitude.
+
+## lna_match redrawn for electromigration and the hot input match (design review R8, R12)
+
+60. **cap_mim_m3_2's top plates could not be joined over the array**: its generator draws each
+    unit column's bottom-plate contact as a metal5 strip the column's whole height, on the
+    top plate's own layer, so the metal5 bus that had joined cap_mim_m3_1's top plates (via4
+    over their metal4) would short them to the bottom plate. Fix: both arrays placed mirrored
+    (contact columns on the west, the east column's top plate facing M1's gate stack), and
+    the unit columns' top-plate strips joined by a metal5 bus beyond the contact columns'
+    ends, 1.6 um from them (x along Cin's north edge, fx along Cf's south edge, Rf between).
+61. **DRC after the redraw** (signoff run signoff/core.toml): the x bar on metal5, narrowed to
+    2.0 um, left the via4 of x's gate stack (2.8 um tall) with 1.2 um of metal5 (met5.1,
+    met5.3); and RL's 5.7 um metal2 riser made the y bus wide metal, with a y jumper 0.075 um
+    inside its edge (met2.3a). Fix: the bar 3.4 um tall over the stack; RL moved 0.24 um east
+    so that the riser's edges fall midway between y's jumpers, 0.35 um from each.
