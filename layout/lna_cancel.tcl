@@ -68,6 +68,22 @@ set xpg   55.0   ;# pg's metal2 riser under Cbf, to Mpr's gates
 set xpgf  76.0   ;# pgf's riser east of Mpr, to Cbf's top plate and Mb's gates
 set yspr  47.0   ;# spr's metal3 line above the bleed row
 
+# ---- electromigration (the kit's DC limits at a 90 C junction, tech LEF) ---------------
+# Every strap, bus and via stack that carries DC current is drawn with a limit at least 1.25
+# times its current at the corner of most current, designed for I(M2) 7.6 mA, I(M3) 4.3 mA,
+# I(bleed) 4.3 mA, I(vdd) 4.6 mA and I(vss) 7.9 mA (ff_cold reads 7.03, 3.22, 3.81, 4.03 and
+# 7.25 mA; ss_cold has I(M3) 3.73): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; mcon 0.36,
+# via 0.29, via2 and via3 0.48 mA a cut. So I(M2) needs 3.39 um of met1/met2, 1.40 um of
+# met3/met4 or 20 via2 cuts; I(M3) and the bleed 1.92 um, 0.79 um or 12 cuts.
+# Each such segment is written, as the script draws it, to CELL.em beside the GDS: path,
+# layer, box (um), flow (x or y for metal, cuts for a cut layer), current, share.
+set emlines {}
+proc em {path layer x1 y1 x2 y2 flow cur share} {
+    global emlines
+    lappend emlines [format "%-9s %-5s %8.3f %8.3f %8.3f %8.3f  %-4s  %-5s %s" \
+        $path $layer $x1 $y1 $x2 $y2 $flow $cur $share]
+}
+
 # ---- helpers: one generator call per device, and plain rectangles -------------------
 proc r {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -211,13 +227,62 @@ sdbus $vssS [expr {$Y2 - 3.0}] [expr {$Y2 - 0.3}] [expr {$X0 - 0.1}] [expr {$X1 
 foreach s [list $sA $sB $sC] {
     sdbus [odds $s] [expr {$Y2 + 0.3}] [expr {$Y2 + 3.0}] [expr {[lindex $s 0] - 0.13}] [expr {[lindex $s end] + 0.13}]
 }
+# EM: a strip takes two fingers, 2/70 of I(M2) (0.22 mA): 7 via1 (2.0 mA) on each; the vss
+# bus (met2 2.7 um, 7.6 mA) carries at most the strips between two of its eight drops, 1/8
+# of I(M2), taken as 0.25; each m2d bus (met2 2.7 um) at most its whole segment's current.
+foreach x $vssS {
+    em m2_source via [expr {$x - 0.13}] [expr {$Y2 - 3.0}] [expr {$x + 0.13}] [expr {$Y2 - 0.3}] cuts i_m2 0.03
+    em m2_source mcon [expr {$x - 0.12}] [expr {$Y2 - $hw}] [expr {$x + 0.12}] [expr {$Y2 + $hw}] cuts i_m2 0.03
+}
+em m2_source met2 [expr {$X0 - 0.1}] [expr {$Y2 - 3.0}] [expr {$X1 + 0.1}] [expr {$Y2 - 0.3}] x i_m2 0.25
+foreach s [list $sA $sB $sC] sh {0.26 0.49 0.26} {
+    foreach x [odds $s] {
+        em m2_drain via [expr {$x - 0.13}] [expr {$Y2 + 0.3}] [expr {$x + 0.13}] [expr {$Y2 + 3.0}] cuts i_m2 0.03
+        em m2_drain mcon [expr {$x - 0.12}] [expr {$Y2 - $hw}] [expr {$x + 0.12}] [expr {$Y2 + $hw}] cuts i_m2 0.03
+    }
+    em m2_drain met2 [expr {[lindex $s 0] - 0.13}] [expr {$Y2 + 0.3}] [expr {[lindex $s end] + 0.13}] [expr {$Y2 + 3.0}] x i_m2 $sh
+}
 # M2c: m2d on the outer strips (sources), out on the inner ones (drains, kept small)
 set sCw [strips $xCw $nCs $pf]; set sCm [strips $xB $nCm $pf]; set sCe [strips $xCe $nCs $pf]
-foreach s [list $sCw $sCm $sCe] {
+foreach s [list $sCw $sCm $sCe] sh {0.1 0.4 0.1} {
     sdbus [evens $s] [expr {$Y2c - 3.0}] [expr {$Y2c - 0.9}] [expr {[lindex $s 0] - 0.13}] [expr {[lindex $s end] + 0.13}]
+    # EM: two fingers a strip, 2/40 of I(M2) (0.38 mA): 6 via1 (1.74 mA); the bus (met2 2.1 um,
+    # 5.9 mA) carries its segment's share (M2cm's 0.8 comes in at five straps: at most 0.4 along it)
+    foreach x [evens $s] {
+        em m2_drain via [expr {$x - 0.13}] [expr {$Y2c - 3.0}] [expr {$x + 0.13}] [expr {$Y2c - 0.9}] cuts i_m2 0.05
+        em m2_drain mcon [expr {$x - 0.12}] [expr {$Y2c - $hw}] [expr {$x + 0.12}] [expr {$Y2c + $hw}] cuts i_m2 0.05
+    }
+    em m2_drain met2 [expr {[lindex $s 0] - 0.13}] [expr {$Y2c - 3.0}] [expr {[lindex $s end] + 0.13}] [expr {$Y2c - 0.9}] x i_m2 $sh
 }
 set outS [concat [odds $sCw] [odds $sCm] [odds $sCe]]
-sdbus $outS [expr {$Y2c + 0.7}] [expr {$Y2c + 3.0}] [expr {[lindex $sCw 0] - 0.13}] [expr {$xout + 1.0}]
+set xoe [expr {[lindex $sCe end] + 0.13}]          ;# east end of M2c's out bus
+sdbus $outS [expr {$Y2c + 0.7}] [expr {$Y2c + 3.0}] [expr {[lindex $sCw 0] - 0.13}] $xoe
+# out's current, all of I(M2), gathers along this bus (met2 2.3 um, 6.4 mA: too little alone).
+# met3 over it (2.3 um, 15.6 mA) joined by via2 arrays, in two pieces on either side of n's
+# metal3 riser at xr2 (west of xB - 4 the bus carries at most 0.3 of I(M2)); n's riser is crossed in
+# metal2 made 4.1 um tall there (11.5 mA, for 0.9 of I(M2); it reaches over M2c's top vbc bar,
+# 2.9 um2 of overlap), from 2.8 um west of the gap, the length over which the met3's current
+# comes down into the met2. East of M2c only met3 runs on to the out riser.
+set yo1 [expr {$Y2c + 0.7}]; set yo2 [expr {$Y2c + 3.0}]
+set xow1 [expr {$xB - 4.0}]; set xow2 [expr {$xr2 - 0.22 - 0.19 - 0.3}]   ;# met3 from where M2cw and M2cm's first 8 fingers (0.3) have joined
+set xoe1 [expr {$xr2 - 0.22 + 0.19 + 0.3}]
+set xrise1 46.9; set xrise2 48.5                   ;# out riser, lower part (all of I(M2))
+r m3 $xow1 $yo1 $xow2 $yo2
+via via2 [expr {$xow1 + 0.05}] [expr {$yo1 + 0.05}] [expr {$xow2 - 0.05}] [expr {$yo2 - 0.05}]
+r m2 [expr {$xow2 - 2.8}] $yo1 [expr {$xoe1 + 1.1}] [expr {$yo1 + 4.1}]
+r m3 $xoe1 $yo1 $xrise2 $yo2
+via via2 [expr {$xoe1 + 0.05}] [expr {$yo1 + 0.05}] [expr {$xoe - 0.05}] [expr {$yo2 - 0.05}]
+foreach x $outS {
+    em m2c_drain via [expr {$x - 0.13}] $yo1 [expr {$x + 0.13}] $yo2 cuts i_m2 0.05
+    em m2c_drain mcon [expr {$x - 0.12}] [expr {$Y2c - $hw}] [expr {$x + 0.12}] [expr {$Y2c + $hw}] cuts i_m2 0.05
+}
+em m2c_drain met2 [expr {[lindex $sCw 0] - 0.13}] $yo1 $xow1 $yo2 x i_m2 0.3                  ;# M2cw and 8 of M2cm's fingers
+em m2c_drain met2 $xow1 $yo1 [expr {$xow2 - 2.8}] $yo2 x i_m2 0.5                               ;# beside met3: 27 % by sheet, and the approach to the crossing
+em m2c_drain met3 $xow1 $yo1 $xow2 $yo2 x i_m2 0.9                                          ;# M2cw + M2cm, as if alone
+em m2c_drain via2 [expr {$xow2 - 2.8}] $yo1 $xow2 $yo2 cuts i_m2 0.9                        ;# where the met3 comes down
+em m2c_drain met2 [expr {$xow2 - 2.8}] $yo1 [expr {$xoe1 + 1.1}] [expr {$yo1 + 4.1}] x i_m2 1
+em m2c_drain via2 $xoe1 $yo1 $xoe $yo2 cuts i_m2 1
+em m2c_drain met3 $xoe1 $yo1 $xrise1 $yo2 x i_m2 1
 
 # Replica: m2rd straight up from M2r's drain to M2rc's source; n leaves M2rc northwards.
 foreach {xd xn} [list [expr {$xr1 - 0.22}] [expr {$xr1 + 0.22}] [expr {$xr2 + 0.22}] [expr {$xr2 - 0.22}]] {
@@ -247,16 +312,34 @@ foreach {a b} $m2dx {
     via via2 $a [expr {$Y2 + 0.5}] $b [expr {$Y2 + 2.8}]
     via via2 $a [expr {$Y2c - 2.8}] $b [expr {$Y2c - 1.1}]
     r m3 [expr {$a - 0.05}] [expr {$Y2 + 0.5}] [expr {$b + 0.05}] [expr {$Y2c - 1.1}]
-    via via3 $a 12.85 $b 13.55
+    via via3 $a 12.8 $b 13.7
 }
 # the three segments' m2d joined in metal4 between the rows (over vbc's bar, not over x's)
-r m4 [lindex $m2dx 0] 12.8 [lindex $m2dx 3] 13.6
+r m4 [lindex $m2dx 0] 12.75 [lindex $m2dx 3] 13.75
+# EM: A (18 of M2's 70 fingers, 0.26 of I(M2)) and C each have one strap; M2cw and M2ce above
+# them take 0.1, so 0.16 goes on in metal4 (1.0 um, 6.8 mA) to B's five straps, whose 34
+# fingers (0.49) and that 0.31 feed M2cm (0.8). Shares, twice the even split where uneven:
+# B's straps 0.2 at the bottom (0.1 even), 0.32 up the strap and into M2cm (0.16 even);
+# each via3 group the whole 0.16 that crosses. via2 24 cuts (A, C) or 18 (B) at the bottom,
+# 16 or 12 at the top; via3 8 or 6 (two rows, under the 1.0 um metal4).
+foreach {a b} $m2dx k {0 1 2 3 4 5 6} {
+    set sb [expr {$k < 2 ? 0.26 : 0.2}]; set st [expr {$k < 2 ? 0.26 : 0.32}]
+    em m2_drain via2 $a [expr {$Y2 + 0.5}] $b [expr {$Y2 + 2.8}] cuts i_m2 $sb
+    em m2_drain met3 [expr {$a - 0.05}] [expr {$Y2 + 0.5}] [expr {$b + 0.05}] [expr {$Y2c - 1.1}] y i_m2 $st
+    em m2_drain via2 $a [expr {$Y2c - 2.8}] $b [expr {$Y2c - 1.1}] cuts i_m2 $st
+    em m2_drain via3 $a 12.75 $b 13.75 cuts i_m2 0.16
+}
+em m2_drain met4 [lindex $m2dx 0] 12.75 [lindex $m2dx 3] 13.75 x i_m2 0.16
 # vss: metal3 drops from M2's source bus to the vss strap
 set vssx {}
 for {set k 0} {$k < 8} {incr k} {lappend vssx [expr {$X0 + 1.8 + $k * ($X1 - $X0 - 3.6) / 7.0}]}
 foreach c $vssx {
     via via2 [expr {$c - 0.6}] [expr {$Y2 - 2.8}] [expr {$c + 0.6}] [expr {$Y2 - 0.5}]
     r m3 [expr {$c - 0.65}] 0.2 [expr {$c + 0.65}] [expr {$Y2 - 0.5}]
+    # EM: eight drops evenly spaced on the bus, each about 1/8 of I(M2), taken as 0.25:
+    # 18 via2 (8.6 mA), met3 1.3 um (8.8 mA)
+    em m2_source via2 [expr {$c - 0.6}] [expr {$Y2 - 2.8}] [expr {$c + 0.6}] [expr {$Y2 - 0.5}] cuts i_m2 0.25
+    em m2_source met3 [expr {$c - 0.65}] 1.6 [expr {$c + 0.65}] [expr {$Y2 - 0.5}] y i_m2 0.25
 }
 # vbn: a metal1 line under M2's bottom bar, dropped to from the replica fingers' heads
 set yv1 2.85; set yv2 3.19
@@ -273,22 +356,51 @@ sky130::subconn_guard_draw
 
 # ---- M3: nfet_01v8_lvt in its own p-well (body = out) over deep n-well (ring on vdd) ----
 set h3 [expr {$W3 / 2.0}]
-dev lna_cancel_m3 sky130_fd_pr__nfet_01v8_lvt $X3 $Y3 l $L w $W3 nf $n3 guard 0 min_allc 0 viadrn -45 viasrc +45
+dev lna_cancel_m3 sky130_fd_pr__nfet_01v8_lvt $X3 $Y3 l $L w $W3 nf $n3 guard 0 min_allc 0 viadrn -65 viasrc +65
 set g3 [gates $X3 $n3 $pf]; set s3 [strips $X3 $n3 $pf]
 set d3h [expr {$n3 * $pf / 2 + 0.145}]
 set xg3 [expr {$X3 - $d3h - 3.2}]                 ;# ys strap, west of the deep n-well
 gbar $g3 [expr {$Y3 + $h3}] 1 $wbc $xg3
 gbar $g3 [expr {$Y3 - $h3}] -1 $wbc $xg3
 r m1 $xg3 [expr {$Y3 - $h3 - 0.76}] [expr {$xg3 + 0.6}] [expr {$Y3 + $h3 + 0.76}]
-sdbus [odds $s3]  [expr {$Y3 - 1.1}] [expr {$Y3 - 0.15}] [expr {[lindex $s3 0] - 0.25}] [expr {$xout + 1.0}]
-sdbus [evens $s3] [expr {$Y3 + 0.15}] [expr {$Y3 + 1.1}] [expr {[lindex $s3 0] - 0.25}] [expr {$xd3 + 1.6}]
+# M3's strips carry two fingers each, 2/12 of I(M3) (0.72 mA at 4.3 mA): each needs 3 via1
+# (0.87 mA) and 3 mcon; 4 of each are drawn. The source (out, odd strips) and drain (d3, even
+# strips) buses are two interleaved combs in metal2: a 2.5 um bar below the diffusion's middle
+# (source, 2.2 um: 6.2 mA) or above it (drain, 2.5 um: 7.0 mA), reaching out past the gate bar, and a 0.26 um tooth on
+# each strip of its net up into the other's half, with the strip's via1 column (1.5 um, 4
+# cuts) along bar and tooth. The metal1 of each strip covers 65 % of it (viasrc, viadrn) so
+# that source and drain metal1 face each other over the middle fifth only (M3's Cds is on out).
+# A tooth carries what its two upper via1 take: with the li bringing the far end's current to
+# them, taken as 0.7 of the strip's (0.12 of I(M3), 0.52 mA in 0.73 mA of metal2). The source bar goes down into metal3 at its east end (out riser), the
+# drain bar up into d3's metal4 riser through via2 and via3 arrays under it.
+set y3s1 [expr {$Y3 - 2.75}]; set y3s2 [expr {$Y3 - 0.55}]   ;# source bar 25.25..27.45
+set y3d1 [expr {$Y3 + 0.55}]; set y3d2 [expr {$Y3 + 3.05}]   ;# drain bar 28.55..31.05
+set xb1 [expr {[lindex $s3 0] - 0.25}]
+set xsb2 [expr {$X3 + 4.0}]                        ;# past the p-well ring's out tap
+r m2 $xb1 $y3s1 $xsb2 $y3s2
+r m2 $xb1 $y3d1 [expr {$xd3 + 1.63}] $y3d2
+foreach x [odds $s3] {
+    r via1 [expr {$x - 0.13}] [expr {$Y3 - 1.15}] [expr {$x + 0.13}] [expr {$Y3 + 0.35}]
+    em m3_source via [expr {$x - 0.13}] [expr {$Y3 - 1.25}] [expr {$x + 0.13}] [expr {$Y3 + 0.35}] cuts i_m3 0.17
+    em m3_source mcon [expr {$x - 0.12}] [expr {$Y3 - $h3}] [expr {$x + 0.12}] [expr {$Y3 + $h3}] cuts i_m3 0.17
+    em m3_source met2 [expr {$x - 0.13}] $y3s2 [expr {$x + 0.13}] [expr {$Y3 + 0.35}] y i_m3 0.12
+}
+foreach x [evens $s3] {
+    r via1 [expr {$x - 0.13}] [expr {$Y3 - 0.35}] [expr {$x + 0.13}] [expr {$Y3 + 1.15}]
+    set sh [expr {$x == [lindex $s3 0] || $x == [lindex $s3 end] ? 0.09 : 0.17}]   ;# the end strips have one finger
+    em m3_drain via [expr {$x - 0.13}] [expr {$Y3 - 0.35}] [expr {$x + 0.13}] [expr {$Y3 + 1.25}] cuts i_m3 $sh
+    em m3_drain mcon [expr {$x - 0.12}] [expr {$Y3 - $h3}] [expr {$x + 0.12}] [expr {$Y3 + $h3}] cuts i_m3 $sh
+    em m3_drain met2 [expr {$x - 0.13}] [expr {$Y3 - 0.35}] [expr {$x + 0.13}] $y3d1 y i_m3 [expr {$sh * 0.7}]
+}
+em m3_source met2 $xb1 $y3s1 $xsb2 $y3s2 x i_m3 1
+em m3_drain  met2 $xb1 $y3d1 $xd3 $y3d2 x i_m3 1
 # p-tap ring of M3's p-well, tied to out through metal1 and via1 on its east side
 set rx [expr {$d3h + 0.45}]; set ry [expr {$h3 + 1.05}]   ;# tight: the p-well/deep n-well junction is on out
 box values [expr {$X3 - $rx}]um [expr {$Y3 - $ry}]um [expr {$X3 + $rx}]um [expr {$Y3 + $ry}]um
 sky130::subconn_guard_draw
-r mcon [expr {$X3 + $rx - 0.085}] [expr {$Y3 - 1.1}] [expr {$X3 + $rx + 0.085}] [expr {$Y3 - 0.4}]
-r m1 [expr {$X3 + $rx - 0.115}] [expr {$Y3 - 1.16}] [expr {$X3 + $rx + 0.5}] [expr {$Y3 - 0.34}]
-r via1 [expr {$X3 + $rx + 0.1}] [expr {$Y3 - 1.05}] [expr {$X3 + $rx + 0.45}] [expr {$Y3 - 0.2}]
+r mcon [expr {$X3 + $rx - 0.085}] [expr {$Y3 - 1.7}] [expr {$X3 + $rx + 0.085}] [expr {$Y3 - 1.0}]
+r m1 [expr {$X3 + $rx - 0.115}] [expr {$Y3 - 1.76}] [expr {$X3 + $rx + 0.5}] [expr {$Y3 - 0.94}]
+r via1 [expr {$X3 + $rx + 0.1}] [expr {$Y3 - 1.65}] [expr {$X3 + $rx + 0.45}] [expr {$Y3 - 0.8}]
 # deep n-well with its n-well ring and n-taps (the kit's procedure on the well's box)
 set dx3 [expr {$rx + 1.3}]; set dy3 [expr {$ry + 1.3}]
 box values [expr {$X3 - $dx3}]um [expr {$Y3 - $dy3}]um [expr {$X3 + $dx3}]um [expr {$Y3 + $dy3}]um
@@ -371,6 +483,36 @@ set sbS  [concat [odds $sba] [evens $sbb] [evens $sbc]]
 set outB [concat [evens $sba] [odds $sbb] [odds $sbc]]
 sdbus $sbS [expr {$Yb + 1.0}] [expr {$Yb + 2.3}] [expr {[lindex $sba 0] - 0.25}] [expr {[lindex $sbc end] + 0.25}]
 sdbus $outB [expr {$Yb - 2.3}] [expr {$Yb - 1.0}] $xout $W
+# EM: a strip takes two of Mb's 36 fingers (0.24 mA at 4.3 mA): 3 via1 (0.87 mA) each.
+# sb: the bus goes on up over the pgf bar to 44.95 (2.95 um, 8.3 mA; not over 3 um, whose
+# wider spacing Mpr's spr pads lack) as far as pgf's via stack allows (x 75.5), with the two
+# sb risers' via arrays on it; should one riser take all the
+# bleed current, the bus past the other carries 2/3 of it (share 0.7); the 1.3 um tail east of
+# pgf's stack (3.6 mA) feeds 8 of the 36 fingers (0.25). out: from the out riser to n's
+# metal3 riser at Mpr1 the bus (metal2 1.3 um, 3.6 mA) has metal3 over it (2.05 um, 13.9 mA)
+# with a via2 array along; it passes n's riser in metal2 made 2.05 um tall (5.7 mA) for
+# Mbb and Mbc, 0.75 of the bleed current, as far as Mbb's third drain (x 66.5), past which
+# 21 of the 36 fingers remain (0.6: 1.3 um, 3.6 mA).
+set xsbw [expr {[lindex $sba 0] - 0.25}]; set xsbe [expr {[lindex $sbc end] + 0.25}]
+set xsbx 75.5; set ysbt [expr {$Yb + 3.95}]
+r m2 $xsbw [expr {$Yb + 1.0}] $xsbx $ysbt
+set ybo1 37.95; set ybo2 [expr {$Yb - 1.0}]
+set xbo3 [expr {$bx(mpr1) - 0.295 - 0.19 - 0.43}]  ;# metal3 ends 0.43 um short of n's riser
+set xbo4 66.5
+r m2 [expr {$xbo3 - 1.2}] $ybo1 $xbo4 $ybo2
+r m3 $xout $ybo1 $xbo3 $ybo2
+via via2 [expr {$xout + 0.05}] [expr {$Yb - 2.25}] [expr {$xbo3 - 0.05}] [expr {$ybo2 - 0.05}]
+foreach x [concat $sbS $outB] {
+    set y [expr {[lsearch $sbS $x] >= 0 ? $Yb + 1.0 : $Yb - 2.3}]
+    em bleed via [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 1.3}] cuts i_mb 0.06
+    em bleed mcon [expr {$x - 0.12}] [expr {$Yb - $hb}] [expr {$x + 0.12}] [expr {$Yb + $hb}] cuts i_mb 0.06
+}
+em bleed met2 $xsbw [expr {$Yb + 1.0}] $xsbx $ysbt x i_mb 0.7
+em bleed met2 [expr {$xsbx + 0.2}] [expr {$Yb + 1.0}] $xsbe [expr {$Yb + 2.3}] x i_mb 0.25
+em bleed met3 $xout $ybo1 $xbo3 $ybo2 x i_mb 1
+em bleed via2 $xout $ybo1 $xbo3 $ybo2 cuts i_mb 1
+em bleed met2 $xbo3 $ybo1 $xbo4 $ybo2 x i_mb 0.75
+em bleed met2 $xbo4 [expr {$Yb - 2.3}] [lindex $outB end] $ybo2 x i_mb 0.6
 # Mpr: n and spr on metal3 pads in the middle band (mirrored between the two)
 set xn1 [expr {$bx(mpr1) - 0.295}]; set xp1 [expr {$bx(mpr1) + 0.295}]
 set xn2 [expr {$bx(mpr2) + 0.295}]; set xp2 [expr {$bx(mpr2) - 0.295}]
@@ -417,15 +559,28 @@ foreach k {0 1 2 3 4 5 6 8 9 10 11 12} {          ;# tops to the vdd strap
 foreach k {0 12} {                                 ;# dummies: both ends on vdd
     r m1 [expr {[ux $k] - 1.0}] $yu1 [expr {[ux $k] + 1.0}] $yt2
 }
-set ysb1 [expr {$Yr - 3.65}]; set ysb2 [expr {$Yr - 2.95}]      ;# sb bus (metal3)
-r m3 [expr {[ux 1] - 2.0}] $ysb1 [expr {[ux 11] + 2.0}] $ysb2
+set ysb1 [expr {$Yr - 3.65}]; set ysb2 [expr {$Yr - 2.95}]      ;# the units' via stacks
+set ysb0 [expr {$Yr - 4.3}]                        ;# sb bus (metal3) bottom: 1.25 um off Csf's plate
+r m3 [expr {[ux 1] - 2.0}] $ysb0 [expr {[ux 11] + 2.0}] $ysb2
+# EM: the nine Rb units are matched 400 ohm in parallel (the bus's few ohm tip none of them
+# by 1 %): each carries 1/9 of the bleed current (0.48 mA at 4.3 mA), taken as 0.12. Each has
+# 96 mcon at either head, 12 via1 and 4 via2 at its bottom, a metal1 strap 2.0 um wide (5.6
+# mA) at its top. The bus (metal3 1.35 um, 9.2 mA) carries at most seven units' current
+# towards the risers, taken as all of it.
 foreach k {1 2 3 4 6 8 9 10 11} {
     foreach dx {-1.5 0.5} {
         set x [expr {[ux $k] + $dx}]
         via via1 $x [expr {$ysb1 + 0.02}] [expr {$x + 1.0}] [expr {$ysb2 - 0.02}]
         via via2 $x [expr {$ysb1 + 0.05}] [expr {$x + 1.0}] [expr {$ysb2 - 0.05}]
     }
+    set x [ux $k]
+    em bleed via [expr {$x - 1.5}] $ysb1 [expr {$x + 1.5}] $ysb2 cuts i_mb 0.12
+    em bleed via2 [expr {$x - 1.5}] $ysb1 [expr {$x + 1.5}] $ysb2 cuts i_mb 0.12
+    em bleed mcon [expr {$x - 2.9}] $yu1 [expr {$x + 2.9}] $yu2 cuts i_mb 0.12
+    em bleed mcon [expr {$x - 2.9}] $yt1 [expr {$x + 2.9}] $yt2 cuts i_mb 0.12
+    em bleed met1 [expr {$x - 1.0}] $yt2 [expr {$x + 1.0}] $ystr y i_mb 0.12
 }
+em bleed met3 [expr {[ux 1] - 2.0}] $ysb0 [expr {[ux 11] + 2.0}] $ysb2 x i_mb 1
 set yspm1 [expr {$Yr - 4.85}]; set yspm2 [expr {$Yr - 4.3}]     ;# spm: Rpr1 to Rpr2, metal2
 r m2 [expr {[ux 5] - 1.0}] $yspm1 [expr {[ux 7] + 1.0}] $yspm2
 foreach k {5 7} {via via1 [expr {[ux $k] - 0.9}] [expr {$yspm1 + 0.05}] [expr {[ux $k] + 0.9}] [expr {$yspm2 - 0.05}]}
@@ -437,12 +592,19 @@ via via3 [expr {$x7 - 0.5}] [expr {$yt1 + 0.3}] [expr {$x7 + 0.5}] [expr {$yt2 -
 r m4 [expr {$x7 - 0.6}] $yspr [expr {$x7 + 0.6}] [expr {$yt2 - 0.25}]
 r m3 [expr {$x7 - 0.6}] $yspr [expr {$xp2 + 0.19}] [expr {$yspr + 0.4}]
 via via3 [expr {$x7 - 0.5}] [expr {$yspr + 0.04}] [expr {$x7 + 0.5}] [expr {$yspr + 0.36}]
-# sb: metal4 risers from the bleed row's sb bus to the units' sb bus
-foreach x [list [expr {$bx(mbb) - 3.0}] [expr {$bx(mbb) + 2.0}]] {
-    via via2 $x [expr {$Yb + 1.1}] [expr {$x + 1.0}] [expr {$Yb + 2.2}]
-    via via3 $x [expr {$Yb + 1.1}] [expr {$x + 1.0}] [expr {$Yb + 2.2}]
-    via via3 $x [expr {$ysb1 + 0.05}] [expr {$x + 1.0}] [expr {$ysb2 - 0.05}]
-    r m4 $x [expr {$Yb + 1.1}] [expr {$x + 1.0}] $ysb2
+# sb: two metal4 risers from the bleed row's sb bus to the units' sb bus, each sized for all
+# of the bleed current: metal4 2.2 um (15 mA), 15 via3 at the top (7.2 mA), 35 via2 and 35
+# via3 on the row's bus (16.8 mA)
+foreach c [list [expr {$bx(mbb) - 2.5}] [expr {$bx(mbb) + 2.5}]] {
+    set x1 [expr {$c - 1.1}]; set x2 [expr {$c + 1.1}]
+    via via2 [expr {$x1 + 0.05}] [expr {$Yb + 1.1}] [expr {$x2 - 0.05}] [expr {$ysbt - 0.1}]
+    via via3 [expr {$x1 + 0.05}] [expr {$Yb + 1.1}] [expr {$x2 - 0.05}] [expr {$ysbt - 0.1}]
+    via via3 [expr {$x1 + 0.05}] [expr {$ysb0 + 0.05}] [expr {$x2 - 0.05}] [expr {$ysb2 - 0.05}]
+    r m4 $x1 [expr {$Yb + 1.05}] $x2 $ysb2
+    em bleed via2 $x1 [expr {$Yb + 1.0}] $x2 $ysbt cuts i_mb 1
+    em bleed via3 $x1 [expr {$Yb + 1.0}] $x2 $ysbt cuts i_mb 1
+    em bleed via3 $x1 $ysb0 $x2 $ysb2 cuts i_mb 1
+    em bleed met4 $x1 $ysbt $x2 $ysb0 y i_mb 1
 }
 
 # ---- Rsb (ys to vdd), three segments in the channel above M3, in its own p-tap ring -----
@@ -470,15 +632,27 @@ r mcon [expr {$x + 0.07}] [expr {$y1 - 0.085}] [expr {$x + 0.24}] [expr {$y1 + 0
 r mcon [expr {$x + 0.07}] [expr {$y2 - 0.085}] [expr {$x + 0.24}] [expr {$y2 + 0.085}]
 
 # ---- out, d3, vdd, vss, pg, pgf, n: the long wires -----------------------------------
-# out: one metal3 riser from M2c's drain bus past M3's source bus to the bleed row's drains
-r m3 $xout [expr {$Y2c + 0.7}] [expr {$xout + 1.0}] [expr {$Yb - 1.0}]
-foreach {y1 y2} [list [expr {$Y2c + 0.8}] [expr {$Y2c + 2.9}] [expr {$Y3 - 1.05}] [expr {$Y3 - 0.2}] [expr {$Yb - 2.2}] [expr {$Yb - 1.1}]] {
-    via via2 [expr {$xout + 0.05}] $y1 [expr {$xout + 0.95}] $y2
-}
-# d3: metal4 from M3's drain bus straight up to the top edge, beside vdd
-via via2 [expr {$xd3 + 0.1}] [expr {$Y3 + 0.2}] [expr {$xd3 + 1.5}] [expr {$Y3 + 1.05}]
-via via3 [expr {$xd3 + 0.1}] [expr {$Y3 + 0.2}] [expr {$xd3 + 1.5}] [expr {$Y3 + 1.05}]
-r m4 $xd3 [expr {$Y3 + 0.15}] [expr {$xd3 + 1.6}] $H
+# out: one metal3 riser from M2c's out bus past M3's source bar to the bleed row's drains.
+# Below M3's source (y 27.45) it carries all of I(M2): 1.6 um (10.9 mA); above, the bleed's
+# current: 1.0 um (6.8 mA). M3's source bar comes down into metal3 at its east end (2.0 x 2.2
+# um of via2, 25 cuts, 12 mA) and on in metal3 2.2 um wide (15 mA) into the riser.
+set ytop [expr {$Yb - 1.0}]                        ;# the bleed's out bus top
+r m3 $xrise1 $yo1 $xrise2 $y3s2
+r m3 $xout $y3s2 [expr {$xout + 1.0}] $ytop
+via via2 [expr {$xsb2 - 2.0}] [expr {$y3s1 + 0.05}] [expr {$xsb2 - 0.05}] [expr {$y3s2 - 0.05}]
+r m3 [expr {$xsb2 - 2.05}] $y3s1 $xrise1 $y3s2
+em m3_source via2 [expr {$xsb2 - 2.05}] $y3s1 $xsb2 $y3s2 cuts i_m3 1
+em m3_source met3 $xsb2 $y3s1 $xrise1 $y3s2 x i_m3 1
+em out met3 $xrise1 $yo1 $xrise2 $y3s2 y i_m2 1
+em out met3 $xout $y3s2 [expr {$xout + 1.0}] $ybo1 y i_mb 1
+# d3: metal4 from M3's drain bar straight up to the top edge, beside vdd; under it via2 and
+# via3 arrays (1.5 x 2.4 um: 24 via2, 11.5 mA; 18 via3, 8.6 mA) from the bar; metal4 1.6 um (10.9 mA).
+via via2 [expr {$xd3 + 0.05}] [expr {$y3d1 + 0.05}] [expr {$xd3 + 1.55}] [expr {$y3d2 - 0.05}]
+via via3 [expr {$xd3 + 0.05}] [expr {$y3d1 + 0.05}] [expr {$xd3 + 1.55}] [expr {$y3d2 - 0.05}]
+r m4 $xd3 $y3d1 [expr {$xd3 + 1.6}] $H
+em m3_drain via2 $xd3 $y3d1 [expr {$xd3 + 1.6}] $y3d2 cuts i_m3 1
+em m3_drain via3 $xd3 $y3d1 [expr {$xd3 + 1.6}] $y3d2 cuts i_m3 1
+em m3_drain met4 $xd3 $y3d2 [expr {$xd3 + 1.6}] $H y i_m3 1
 # vdd: metal4 riser in the channel (deep n-well ring, Rsb) and one on Cbf's contact strip
 # (Cbf's bottom plate, the bleed row's n-well ring, Mls's drain), both to the top strap
 set ydn [expr {$Y3 + $dy3 + 0.03}]                ;# the deep n-well's top n-tap line
@@ -530,9 +704,25 @@ foreach v {via1 via2 via3} {via $v [expr {$xpgf + 0.05}] [expr {$ybar1 + 0.02}] 
 # ---- straps: vss along the bottom edge, vdd along the top edge -------------------------
 r m1 0 0 $W 1.6
 r m2 0 0 $W 1.6
-r m3 0 0 [lindex $ring2 0] 1.6                    ;# metal3 only where no MIM plate is near (capm.2b)
+r m3 0 0 [lindex $ring2 0] 1.6                    ;# metal3 1.6 um only where no MIM plate is near (capm.2b)
+r m3 [expr {[lindex $ring2 0] - 0.2}] 0 $W 0.85    ;# under Cbf 0.85 um: 1.25 um off its bottom plate
+r m4 0 0 $W 1.6                                    ;# metal4 over the whole strap
 via via1 0.2 0.2 [expr {$W - 0.2}] 1.4
 via via2 0.2 0.25 [expr {[lindex $ring2 0] - 0.2}] 1.35
+via via2 [expr {[lindex $ring2 0] + 0.2}] 0.1 [expr {$W - 0.2}] 0.75
+via via3 0.2 0.25 [expr {[lindex $ring2 0] - 0.2}] 1.35
+via via3 [expr {[lindex $ring2 0] + 0.2}] 0.1 [expr {$W - 0.2}] 0.75
+# EM: the vss strap takes all of the cell's vss current (7.9 mA) wherever the pin is joined:
+# metal1, metal2, metal3 and metal4 in parallel, stitched by rows of via1, via2 and via3 along
+# it, share it by their sheet conductance (met1, met2 0.125 ohm/sq; met3, met4 0.047): west of
+# Cbf 0.14, 0.14, 0.36, 0.36; under Cbf (metal3 0.85 um) 0.17, 0.17, 0.23, 0.44. Taken as 0.2,
+# 0.2, 0.4 (west) or 0.3 (under Cbf) and 0.5.
+set xv3 [lindex $ring2 0]
+em vss met1 0 0 $W 1.6 x i_vss 0.2
+em vss met2 0 0 $W 1.6 x i_vss 0.2
+em vss met3 0 0 [expr {$xv3 - 0.2}] 1.6 x i_vss 0.4
+em vss met3 $xv3 0 $W 0.85 x i_vss 0.3
+em vss met4 0 0 $W 1.6 x i_vss 0.5
 r mcon [expr {[lindex $ring1 0] + 0.4}] 0.715 [expr {[lindex $ring1 2] - 0.4}] 0.885   ;# stage 1's ring onto the strap
 r mcon [expr {[lindex $ring2 0] + 0.4}] 1.115 [expr {[lindex $ring2 2] - 0.4}] 1.285   ;# the bias resistors' ring too
 r m1 0 $ystr $W $H
@@ -540,6 +730,16 @@ r m2 0 $ystr $W $H
 r m3 0 $ystr $W $H
 via via1 0.2 [expr {$ystr + 0.2}] [expr {$W - 0.2}] [expr {$H - 0.2}]
 via via2 0.2 [expr {$ystr + 0.25}] [expr {$W - 0.2}] [expr {$H - 0.25}]
+# EM: the vdd strap (2.0 um of metal1, metal2 and metal3, stitched by via1 and via2 rows)
+# takes the cell's vdd current (4.6 mA: the bleed, the reference, Mls); by sheet conductance
+# metal3 carries 0.57, metal1 and metal2 0.21 each: taken as 0.7 and 0.3. Rpr1's top strap
+# (metal1 2.0 um) carries the reference's current; Cbf's contact strip (metal4 0.48 um) only
+# Mls's drain current (Rls 40 kohm: under 50 uA, 0.01 of the vdd current; 0.02).
+em vdd met1 0 $ystr $W $H x i_vdd 0.3
+em vdd met2 0 $ystr $W $H x i_vdd 0.3
+em vdd met3 0 $ystr $W $H x i_vdd 0.7
+em vdd met1 [expr {[ux 5] - 1.0}] $yt2 [expr {[ux 5] + 1.0}] $ystr y i_mpr 1
+em vdd met4 $xcv [expr {$Yb + 1.2}] [expr {$xcv + 0.48}] $ystr y i_vdd 0.02
 
 # ---- pins: every port labelled on metal at the cell edge --------------------------------
 r m1 0 $yv1 0.6 $yv2
@@ -559,4 +759,10 @@ pin vss m2 0 0 $W 1.6
 pin d3  m4 $xd3 [expr {$H - 0.4}] [expr {$xd3 + 1.6}] $H
 
 gds write $out
+# the electromigration sidecar: one line a segment that carries DC current
+set f [open "[file rootname $out].em" w]
+puts $f "# lna_cancel: segments that carry DC current (layout/lna_cancel.tcl), um, top cell"
+puts $f "# path  layer  x1  y1  x2  y2  flow  current  share"
+foreach l $emlines {puts $f $l}
+close $f
 quit -noprompt

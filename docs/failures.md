@@ -263,3 +263,22 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     bench's log check let through. Fix: reltol 1e-8 in the model's decks (IM3 on its line
     from -45 dBm); the benches and `make iip3-sweep` fail on those two messages, and
     measure.lna_model refuses a tone or product of zero amplitude.
+
+## The drawn core's electromigration (lna_cancel)
+
+60. **lna_cancel's wiring was drawn for capacitance, not for current** (design review R8):
+    at ff_cold and ss_cold its out risers had 6, 4 and 10 via2 cuts for 3.7, 3.0 and
+    6.7 mA (0.48 mA a cut at 90 C); M2c's out bus (metal2 2.3 um, 6.4 mA) carried all of
+    I(M2); M3's buses were metal2 0.95 um (2.66 mA) for up to 3.7 mA, and the 0.95 um bus
+    left room for only two via1 on each of M3's strips (0.58 mA for 0.62 mA of two fingers).
+    Fix: every DC path redrawn for 1.25 times its design current (layout/lna_cancel.tcl,
+    each with its current and width or cuts): metal3 over M2c's out bus with via2 arrays,
+    a 1.6 um out riser, M3's buses as interleaved metal2 combs with four via1 on each strip,
+    the bleed's sb risers and buses widened, metal4 on the vss strap. The script writes
+    build/gds/lna_cancel.em; the worst segment is at 71 % of its limit at the design
+    currents, 65 % at the extraction's ff_cold/ss_cold currents. out's extracted
+    capacitance rose from 77.6 to 86.3 fF (gain_min -0.03 to -0.04 dB at tt, ff_hot, ff_hot_rh).
+61. **The widened buses broke two spacing rules**: the sb bus made 3.6 um tall counted as
+    wide metal2 (m2.3ab: 0.28 um) against Mpr's spr pads 0.2 um off, and the bleed's out bus
+    made taller came 0.1 um from pg's metal2 riser (m2.2). Fix: the sb bus 2.95 um tall, and
+    the out bus widened only across n's metal3 riser at Mpr1, where metal3 can't help.
