@@ -5,9 +5,11 @@
 *
 * Lpk is the lumped peaking coil, outside the drawn core (Magic extracts no inductance):
 * an ideal inductor with its series resistor for Q 8 at the band top,
-* Rpk = 2*pi*2.4 GHz*Lpk/8. 22 nH peaks RL against y's capacitance (Cy, Cf's bottom plate,
-* M1c's drain) near 1.7 GHz: the gain stays flat to 2.4 GHz and, above the peak, y's
-* capacitive load turns the input impedance inductive against x's capacitance (S11).
+* Rpk = 2*pi*2.4 GHz*Lpk/8. 22 nH peaks RL against y's capacitance (Cf's bottom plate,
+* M1c's drain, the y bus: 98.9 fF to vss in lna_match's extraction, with no capacitor of its
+* own since the redraw of design review R12, plus Csf into M3's gate): the gain holds
+* towards 2.4 GHz, and y's load stays small enough that the input impedance is not pulled
+* off 50 ohm at the band top (S11 at the hot, high-resistance corner).
 *
 * Gate resistance (design review R4): the kit's MOS cards have none (rgatemod 0) and a
 * C-only extraction adds none, so the drawn gates' poly resistance is put in here, in

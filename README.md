@@ -24,7 +24,6 @@ RFIN --Cin--+-- x ------------+--------------------------+
                                           |                               |
           VDD -- Lpk (coil, Q 8) -- RL ---+                               +-- pkdet: vpk, vrep
                                           +-- Cf -- Rf -- x (shunt feedback; Cf's plate on y)
-                                          +-- Cy (0.1 pF) to vss
                                           +-- Csf -- ys: M3 (lvt, body = out) from VDD (d3) to out
                                                    bleed PMOS Mb + Rb (mirror of M2r) from VDD to out
 lna_bias: ibias (100 uA from the bench) -> vbn, vbc, vbd, vbt
