@@ -297,3 +297,22 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     wide metal2 (m2.3ab: 0.28 um) against Mpr's spr pads 0.2 um off, and the bleed's out bus
     made taller came 0.1 um from pg's metal2 riser (m2.2). Fix: the sb bus 2.95 um tall, and
     the out bus widened only across n's metal3 riser at Mpr1, where metal3 can't help.
+
+## The hot, high-resistance corner and the em bench
+
+64. **S11 failed at the new locked corner ff_hot_rh** (`signoff run signoff/libnac.toml` in
+    CI on the commit that copied the lock, 2026-12-24): -6.88 dB at 2.4 GHz against -8 dB,
+    design review R12. Cause: y's capacitance (Cy's 0.1 pF, Cf's bottom plate on metal3, the
+    y bus; 230 fF in all) at the top of the band, with RL and Rf at the poly's high corner and
+    gm1 at its least (85 C): the feedback admittance through Rf takes a real part from y's
+    load that pulls the input conductance off 20 mS; more bias current, a smaller M1c and
+    another coil moved it by tenths of a dB on scratch decks. Fix: Cy removed and Cin, Cf
+    redrawn as cap_mim_m3_2 (metal4 bottom plates, a third less area capacitance to
+    substrate): y 98.9 fF, rfin 179.5 fF extracted; S11 -9.37 dB at ff_hot_rh (notes 60, 61
+    for the drawing's own failures).
+65. **The em bench's first cut drove the stages with the ideal bias** of benches/stages.sp:
+    100 uA into one finger and an ideal 0.35 V for vbc give M1 2.50 mA at tt against the
+    3.58 mA that lna_bias sets in the product, and less at ff_cold than at tt where lna_bias
+    gives more (2.06 against 3.66 mA): every use would have read about 30 % low. Fix: the
+    bench's operating point is lna (the extracted stages with lna_bias's schematic and 100 uA
+    into ibias, as libnac runs them); i_m1 3.51-3.66 mA over the five corners.
