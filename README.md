@@ -40,34 +40,37 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 ## Results
 
 The figures below come from `signoff run signoff/libnac.toml`, the run that `make test` and
-`make corners` make, on 2026-12-24, on 649eb7c (build/signoff/libnac/spec/table.md).
-- Corners: the five locked corners, and 30 mismatch samples at tt.
+`make corners` make, on 2026-12-24, on b66d0e4 (build/signoff/libnac/spec/table.md).
+- Corners: the five locked corners (tt; ss_cold; ff_cold; ff_hot, ff at 1.62 V and 85 C with
+  the resistors low; ff_hot_rh, the same with the resistors and capacitors high), and 30
+  mismatch samples at tt.
 - lna_match and lna_cancel were simulated from their extraction; lna_bias and the test path
   from their schematics with wire loads. signoff's table therefore says 'on the schematic';
   this table says 'met'.
-- Verdict: SIGNOFF PASS. The stretch row nf_1g is missed and gates nothing; it stays on
-  signoff/pending.
+- Verdict: SIGNOFF PASS. The stretch row nf_1g is missed (out of reach after three recorded
+  attempts) and gates nothing; it stays on signoff/pending.
 
-`signoff run signoff/core.toml` (4966d61, with the layouts unchanged since) also gave
-SIGNOFF PASS. It covers DRC and LVS of both drawn cells, their extraction, and the stages'
-own 1 GHz gain, 16.06-19.39 dB against 11.
+`signoff run signoff/core.toml`, in the same `make test` on b66d0e4, also gave SIGNOFF PASS.
+It covers DRC and LVS of both drawn cells, their extraction, the stages' own 1 GHz gain
+(15.69-19.26 dB against 11) and the electromigration of the drawn metal (row em_use: the
+most-used path at 64.6 % of the kit's DC limit at ff_cold, against 80 %).
 
 Curves and more figures are in docs/datasheet.md, and the review table is docs/review.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 15.478 | dB | ff_hot | 15.478 | 18.81 | met |
-| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.6013 | dB | ff_hot | 2.4451 | 4.6013 | met |
-| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -10.059 | dB | ff_hot | -12.294 | -10.059 | met |
-| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.72129 | dB | ss_cold | 0.018746 | 0.72129 | met |
-| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0213 | dB | tt sample 21 | 0.0052196 | 1.0213 | met |
-| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.8252 | dBm | ss_cold | -5.8252 | 0.96484 | met |
+| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.935 | dB | ff_hot | 14.935 | 18.776 | met |
+| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.7216 | dB | ff_hot | 2.4505 | 4.7216 | met |
+| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.3661 | dB | ff_hot_rh | -12.946 | -9.3661 | met |
+| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.85559 | dB | ss_cold | 0.095759 | 0.85559 | met |
+| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0331 | dB | tt sample 24 | 0.0032676 | 1.0331 | met |
+| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.2055 | dBm | ss_cold | -5.2055 | 1.2738 | met |
 | Supply power, amplifier and test path, bench bias current included | at most 20 | 19.519 | mW | tt | 19.519 | 19.519 | met |
-| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.0051463 | dB | ss_hot | 0.0014737 | 0.0051463 | met |
-| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.6462 |  | ff_cold | 4.6462 | 5.6842 | met |
-| Noise figure at 1 GHz | at most 3.5 | 4.2026 | dB | ss_hot | 2.1658 | 4.2026 | missed (stretch, pending) |
-| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.7117 | dB | ss_hot | 0.83012 | 1.7117 | met (stretch) |
-| Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt) | at most 1 | 0.16601 | dB | tt | 0.16601 | 0.16601 | met |
+| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.011968 | dB | ff_hot | 0.0019839 | 0.011968 | met |
+| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.4184 |  | ff_cold | 4.4184 | 5.0057 | met |
+| Noise figure at 1 GHz | at most 3.5 | 4.2608 | dB | ff_hot | 2.181 | 4.2608 | missed (stretch, pending) |
+| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.8535 | dB | ff_hot_rh | 0.97295 | 1.8535 | met (stretch) |
+| Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt and ss_cold) | at most 1 | 0.80252 | dB | ss_cold | 0.023049 | 0.80252 | met |
 | gain_seq's testbench: mismatches and timing violations over every code and the edge cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | gain_seq routed: worst setup slack, slow / fast corner (own rows) | at least 0 | 0.457 / 1.939 | ns | | | | met |
 | gain_seq routed: worst hold slack, slow / fast corner (own rows) | at least 0 | 0.268 / 0.0958 | ns | | | | met |
@@ -78,7 +81,8 @@ Curves and more figures are in docs/datasheet.md, and the review table is docs/r
 
 Two commands on a fresh machine. The tools are `signoff`, ngspice, xschem, Magic, KLayout,
 netgen, Icarus Verilog, yosys, OpenVAF, OpenROAD with its flow scripts at $FLOW_HOME, and
-the SKY130 kit under $PDK_ROOT. The Makefile installs the PyPI packages.
+the SKY130 kit under $PDK_ROOT. Every target that runs a bench, a post or a test first
+installs the PyPI packages (once, behind the stamp build/.pypi-installed; `make deps` again).
 
     make typ     # every bench at the typical corner
     make test    # Python tests, both sign-off runs (the drawn core; every corner, 30 mismatch samples)
@@ -117,8 +121,8 @@ that failed stands on signoff/pending.
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, sp, power, selftest (transient with d_cosim, and its .ac), stages (the drawn stages alone), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
-| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, the post scripts |
+| benches/ | ngspice decks and command benches: ac, sp, power, selftest (transient with d_cosim, and its .ac), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
-| docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot scripts and their PNGs |
+| docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot and table scripts and their PNGs |

@@ -1,31 +1,33 @@
 # Libnac review table
 
 The project's own review table. It holds each finding of the design review of the plan (DR1
-to DR9), each case of the second review, and each finding of the review of the first cut
-(R1 to R7), with the run or test that shows it and what it showed.
+to DR9), each case of the second review, each finding of the review of the first cut (R1 to
+R7) and of the review of the drawn core and the model (R8 to R12), with the run or test that
+shows it and what it showed.
 
-Unless a line names another run, figures are from `signoff run signoff/libnac.toml` on
-2026-12-24, on 649eb7c (build/signoff/libnac), verdict SIGNOFF PASS, and from `signoff run
-signoff/core.toml` on 4966d61 (build/signoff/core; the layouts are unchanged since). The runs
-covered five corners and 30 mismatch samples at tt. lna_match and lna_cancel were simulated
-from their extraction (capacitance only); lna_bias and the test path from their schematics
-with wire loads. The bench figures of DR1 to DR9 and R1 to R5 are the same in both runs of
-the libnac configuration (4966d61, 649eb7c): the model, the flow and the sequencer's reset
-synchroniser came in between, and none of them changed the transistor benches' figures.
+Unless a line names another run, figures are from `signoff run signoff/libnac.toml` and
+`signoff run signoff/core.toml` in one `make test` on 2026-12-24, on b66d0e4
+(build/signoff/libnac, build/signoff/core), both SIGNOFF PASS. The runs covered the five
+locked corners (tt, ss_cold, ff_cold, ff_hot at ff 1.62 V 85 C with the resistors low, and
+ff_hot_rh, the same with the resistors and capacitors high) and 30 mismatch samples at tt.
+lna_match and lna_cancel were simulated from their extraction (capacitance only); lna_bias
+and the test path from their schematics with wire loads. Lines that give figures of ss_hot,
+or of ff_hot at 1.98 V, come from the earlier runs they name (the lock then held those
+corners).
 
 ## Design review (DR1-DR9)
 
 | ID | Run or test | What it showed |
 |---|---|---|
-| DR1 | selftest prints i3_mod, M3's peak signal current over its mean (through Vd3, M3's drain port), at 400-500 ns under the -27 dBm tone, at each corner and sample | tt 0.26; ss_hot 0.23, ss_cold 0.24, ff_cold 0.28, ff_hot 0.23; 30 samples 0.24-0.29: under the 0.35 budget. I3 is about 3.0 mA at tt (M2 6.8 mA, bleed 3.7 mA; operating point of a scratch deck of lna on the schematic, 2026-12-24). The model bench's compression run at 1.5 GHz gives the transistors' 1 dB point at each corner: -11.02 dBm at tt, -9.64 to -15.59 dBm over the corners (ss_cold lowest). That is 16 dB or more above the -27 dBm test tone at tt and 11.4 dB above it at ss_cold. |
-| DR2 | ac: measure.shares groups the one-point .noise at 1 GHz by nets; share_bleed is every device on a net of the bleed and its mirror (Mb, Rb, Mpr, Rpr, Mls, M2r, M2rc, Rls, Rbf) | share_bleed 0.046 at tt (F - 1 = 1.07), 0.084 at ss_hot, 0.089 at ff_hot: under the 0.15 budget at every corner (the first cut read 0.24 at ff_hot, R2). |
-| DR3 | selftest prints zero_mv = vpk - vrep at the operating point, before the tone, at each corner and sample | tt -0.03 mV; ss_hot -0.12, ss_cold -0.11, ff_cold +0.01, ff_hot -0.00: within 1 mV. Under mismatch the pair's zero spreads -2.6 to +3.2 mV over the 30 samples (sigma 1.46 mV): the random part of the pair, see the budget lines below. |
-| DR4 | selftest prints kick_mv, the most differential step of vpk - vtap in the 5 ns after each strobe | tt 0.59 mV; ss_hot 0.45, ss_cold 0.51, ff_cold 0.84, ff_hot 0.69; 30 samples 0.54-0.83: within the 1 mV budget everywhere (the first cut read 1.002 mV at ff_cold). sel changes one full cycle before each strobe (seq_rtl: failures = 0). |
-| DR5 | ac prints s11_max_db and where, and cx_pf, the capacitance that x shows at 2.4 GHz | s11_max_db -10.9 dB at tt, worst -10.06 dB at ff_hot (2.4 GHz), row -8 dB; cx_pf 0.54-0.76 pF over the corners (0.63 at tt), under the 0.85 pF budget. The Miller and plate capacitance is still there: y's capacitive load above the coil's peak turns the input impedance inductive at the band top (failure note 31). |
-| DR6 | ac prints gain_2g4_db and gain_ripple_db at every corner | 2.4 GHz gain 17.5 dB at tt, 15.5 dB at ff_hot (row 11 dB); ripple 1.30 dB at tt, at most 1.71 dB (ss_hot): the stretch row gain_ripple is met at every corner. |
-| DR7 | sp prints idd_ma beside ac's (both ports through 1 F DC blocks) | equal in both benches at every corner (10.89 mA at tt, 10.73-11.23 mA over the corners). |
-| DR8 | selftest prints ripple_mv, vpk's peak to peak over the 2 ns before each strobe | tt 0.62 mV; ss_hot 0.50, ss_cold 0.58, ff_cold 0.77, ff_hot 0.60; 30 samples 0.54-0.73: within 1 mV. |
-| DR9 | gain_code at the five corners and gain_code_mismatch over 30 samples | code_error_db 0.02 dB at tt, 0.02-0.72 dB over the corners (ss_cold worst, code 14 for 19.78 dB); 30 samples 0.005-1.02 dB (sample 21 worst): within 2 dB with no trim. |
+| DR1 | selftest prints i3_mod, M3's peak signal current over its mean (through Vd3, M3's drain port), at 400-500 ns under the -27 dBm tone, at each corner and sample | tt 0.26; ss_cold 0.25, ff_cold 0.28, ff_hot 0.22, ff_hot_rh 0.23; 30 samples 0.23-0.30: under the 0.35 budget. I3 is 3.12 mA at tt (M2 6.85 mA, bleed 3.74 mA; the em bench's operating point in the core run). The model bench's compression run at 1.5 GHz gives the transistors' 1 dB point at each corner: -10.63 dBm at tt, -9.99 to -15.02 dBm over the corners (ss_cold lowest). That is 16 dB or more above the -27 dBm test tone at tt and 12.0 dB above it at ss_cold. |
+| DR2 | ac: measure.shares groups the one-point .noise at 1 GHz by nets; share_bleed is every device on a net of the bleed and its mirror (Mb, Rb, Mpr, Rpr, Mls, M2r, M2rc, Rls, Rbf) | share_bleed 0.047 at tt (F - 1 = 1.09), 0.094 at ff_hot, 0.058 at ff_hot_rh, 0.02 at the cold corners: under the 0.15 budget at every corner (the first cut read 0.24 at ff_hot, R2). |
+| DR3 | selftest prints zero_mv = vpk - vrep at the operating point, before the tone, at each corner and sample | tt -0.03 mV; ss_cold -0.11, ff_cold +0.01, ff_hot -0.05, ff_hot_rh +0.00: within 1 mV. Under mismatch the pair's zero spreads -3.6 to +4.6 mV over the 30 samples (sigma 1.58 mV): the random part of the pair, see the budget lines below. |
+| DR4 | selftest prints kick_mv, the most differential step of vpk - vtap in the 5 ns after each strobe | tt 0.60 mV; ss_cold 0.50, ff_cold 0.84, ff_hot 0.49, ff_hot_rh 0.50; 30 samples 0.53-0.78: within the 1 mV budget everywhere (the first cut read 1.002 mV at ff_cold). sel changes one full cycle before each strobe (seq_rtl: failures = 0). |
+| DR5 | ac prints s11_max_db and where, and cx_pf, the capacitance that x shows at 2.4 GHz | s11_max_db -11.81 dB at tt, worst -9.37 dB at ff_hot_rh (2.4 GHz), row -8 dB; cx_pf 0.48-0.83 pF over the corners (0.63 at tt, 0.83 at ff_hot), under the 0.85 pF budget. The Miller and plate capacitance is still there: y's capacitive load above the coil's peak turns the input impedance inductive at the band top (failure note 31), and at 85 C with the resistors high it pulls the input conductance off 50 ohm (R12). |
+| DR6 | ac prints gain_2g4_db and gain_ripple_db at every corner | 2.4 GHz gain 17.37 dB at tt, 14.94 dB at ff_hot (row 11 dB); ripple 1.38 dB at tt, at most 1.85 dB (ff_hot_rh): the stretch row gain_ripple is met at every corner. |
+| DR7 | sp prints idd_ma beside ac's (both ports through 1 F DC blocks) | equal in both benches at every corner (10.89 mA at tt, 10.68-11.19 mA over the corners). |
+| DR8 | selftest prints ripple_mv, vpk's peak to peak over the 2 ns before each strobe | tt 0.61 mV; ss_cold 0.57, ff_cold 0.76, ff_hot 0.54, ff_hot_rh 0.51; 30 samples 0.53-0.73: within 1 mV. |
+| DR9 | gain_code at the five corners and gain_code_mismatch over 30 samples | code_error_db 0.10 dB at tt, 0.29-0.86 dB over the corners (ss_cold worst, code 14 for 19.64 dB); 30 samples 0.003-1.03 dB (sample 24 worst): within 2 dB with no trim. |
 
 ## Second review of the plan
 
@@ -38,31 +40,68 @@ synchroniser came in between, and none of them changed the transistor benches' f
 
 | ID | Run or test | What it showed |
 |---|---|---|
-| R1 | every row at ff_hot, the fifth locked corner, in `signoff run` | ff_hot is now the worst corner of four rows: gain 15.48 dB (row 11), NF 4.60 dB (row 5), S11 -10.06 dB (row -8), and the drawn stages' own gain 16.06 dB (core). On the first cut it read 14.48, 4.87 and -9.11 (`signoff sim signoff/libnac.toml ac --corner ff_hot`, 03d01c5). |
-| R2 | measure.shares at ff_hot and ss_hot, 1 GHz, before (first cut, 03d01c5, its ac bench run with today's net-grouped measure.shares) and after (this run, extraction) | ff_hot: F - 1 1.89 -> 1.62 (M2 1.13 -> 0.83, bleed 0.24 -> 0.09, M3 0.20 -> 0.17, Rf 0.24 -> 0.27, M1's residue 0.04 -> 0.11, gate resistances 0 -> 0.12, M2c 0.03 -> 0.03); ss_hot: 1.77 -> 1.63 (M2 1.17 -> 0.89, bleed 0.13 -> 0.08, M3 0.16 -> 0.14, Rf 0.23 -> 0.26, M1 0.05 -> 0.10, gate resistances 0 -> 0.12). NF over the band at 85 C: 4.87 -> 4.60 dB (ff_hot), 4.68 -> 4.56 dB (ss_hot), with the gate resistances and every plate now in. The schematic aim of 4.5 dB was reached by the schematic without wire loads (4.48 dB at ff_hot, `signoff sim ... ac --schematic`) and missed by 0.1 dB with the layout's allowances and on the extraction. |
-| R3 | cx_pf and s11 at ff_hot on the schematic with the plates as wire loads (40f54d5), then on the extraction | Schematic with Cin's 0.21 pF on rfin and Cf's 0.11 pF on y: S11 -10.62 dB, cx_pf 0.74 pF at ff_hot; extraction (rfin 0.231 pF, y 0.130 pF, x 0.041 pF in lna_match and 0.040 pF to vss in lna_cancel): S11 -10.06 dB, cx_pf 0.76 pF. Cf's bottom plate faces y (y-Cf-Rf-x), where it helps S11 (failure note 31). |
-| R4 | nf at ff_hot with the drawn gate resistances in spice/lna.spice (Rg2 3.6, Rg3 10.5, Rg2c 6.7 ohm, from layout/lna_cancel.tcl's fingers, both-end contacts and bars); measure.shares prints share_rg | share_rg 0.12 of F - 1 at ff_hot and ss_hot, 0.09 at tt (nearly all M2's); NF 4.60 dB at ff_hot with it. M2's gates are contacted at both ends with two contacts per end (one end only would give 11.8 ohm, +0.28 on F - 1). |
+| R1 | every row at the hot corners in `signoff run` | ff_hot (ff, 1.62 V, 85 C, resistors low) is the worst corner of three rows: gain 14.94 dB (row 11), NF 4.72 dB (row 5) and the drawn stages' own gain 15.69 dB (core); ff_hot_rh (the same with the resistors and capacitors high) of S11, -9.37 dB (row -8, R12). On the first cut, with ff_hot at 1.98 V, gain, NF and S11 read 14.48, 4.87 and -9.11 (`signoff sim signoff/libnac.toml ac --corner ff_hot`, 03d01c5). |
+| R2 | measure.shares at ff_hot and ss_hot, 1 GHz, before (first cut, 03d01c5, its ac bench run with today's net-grouped measure.shares) and after (the sign-off run on 649eb7c, extraction; ff_hot then at 1.98 V) | ff_hot: F - 1 1.89 -> 1.62 (M2 1.13 -> 0.83, bleed 0.24 -> 0.09, M3 0.20 -> 0.17, Rf 0.24 -> 0.27, M1's residue 0.04 -> 0.11, gate resistances 0 -> 0.12, M2c 0.03 -> 0.03); ss_hot: 1.77 -> 1.63 (M2 1.17 -> 0.89, bleed 0.13 -> 0.08, M3 0.16 -> 0.14, Rf 0.23 -> 0.26, M1 0.05 -> 0.10, gate resistances 0 -> 0.12). NF over the band at 85 C: 4.87 -> 4.60 dB (ff_hot), 4.68 -> 4.56 dB (ss_hot), with the gate resistances and every plate now in. The schematic aim of 4.5 dB was reached by the schematic without wire loads (4.48 dB at ff_hot, `signoff sim ... ac --schematic`) and missed by 0.1 dB with the layout's allowances and on the extraction. Today, with ff_hot at 1.62 V: F - 1 1.67 at ff_hot (M2 0.85, Rf 0.27, M3 0.18, gate resistances 0.12, M1 0.11, bleed 0.09, M2c 0.03) and 1.29 at ff_hot_rh; NF over the band 4.72 and 4.21 dB. |
+| R3 | cx_pf and s11 at ff_hot (then 1.98 V) on the schematic with the plates as wire loads (40f54d5), then on the extraction (4966d61) | Schematic with Cin's 0.21 pF on rfin and Cf's 0.11 pF on y: S11 -10.62 dB, cx_pf 0.74 pF at ff_hot; extraction (rfin 0.231 pF, y 0.130 pF, x 0.041 pF in lna_match and 0.040 pF to vss in lna_cancel): S11 -10.06 dB, cx_pf 0.76 pF. Cf's bottom plate faces y (y-Cf-Rf-x), where it helps S11 (failure note 31). |
+| R4 | nf at ff_hot with the drawn gate resistances in spice/lna.spice (Rg2 3.6, Rg3 10.5, Rg2c 6.7 ohm, from layout/lna_cancel.tcl's fingers, both-end contacts and bars); measure.shares prints share_rg | share_rg 0.12 of F - 1 at ff_hot, 0.09 at ff_hot_rh and at tt (nearly all M2's); NF 4.72 dB at ff_hot with it. M2's gates are contacted at both ends with two contacts per end (one end only would give 11.8 ohm, +0.28 on F - 1). |
 | R5 | ac and selftest at every corner on the extraction; tests/test_shares.py on a stored noise print of the extracted cells | The ac post and the selftest bench run at every corner on the extraction (one device per finger, layout names): I3 comes through Vd3 on lna_cancel's port d3, the shares from the devices' nets. The stored print (tests/cases/extracted_shares_1g.txt), read against a fresh `signoff extract` of the same layouts, groups into shares that sum to the F - 1 of measure.ac's nf_1g_db within 0.1 %. |
-| R6 | The model bench at every corner prints IM3's slope over the row's tones and the model's 1 dB point beside the transistors'; a3 is fitted at 0.4, 1.5 and 2.4 GHz; `make iip3-sweep` sweeps -45 to -5 dBm and steps the tone pair over the band | IM3's slope over the row's tones (25 to 35 dB below the intercept) is 3.04 to 3.13 (3 within 0.2). The model's 1 dB point against the transistors' is tt -11.00/-11.02, ss_hot -13.51/-13.54, ss_cold -15.58/-15.59, ff_cold -10.40/-10.43 and ff_hot -9.57/-9.64 dBm (within 0.07 dB). a3 stays complex as fitted (-139 to -157 degrees to a1 at 1.5 GHz). Two saturating terms hold the top of the sweep: a limiter with no cubic term, fitted through the 1 dB point, and a bound on the cube's argument, fitted through the transistors' compression at -3 dBm. By the fit's describing function (comp_dev_max_db, the most that the model's compression departs from any transistor run at 1.5 GHz, -42 to -3 dBm), the model follows the transistors within 0.04 dB at tt, 0.13 dB at ff_cold and 0.35 dB at ff_hot. At ss_hot and ss_cold it is within 0.72 and 0.76 dB, at the top of the run, where the two terms cannot meet both points. In the sweep the fundamental saturates without turning back (docs/iip3_sweep.png). Over the band the model's IIP3 at -27 dBm runs from +1.9 to -1.1 dBm, beside the transistors' cubic intercepts of +2.6, +0.6 and -1.4 dBm at 0.4, 1.5 and 2.4 GHz. |
+| R6 | The model bench at every corner prints IM3's slope over the row's tones and the model's 1 dB point beside the transistors'; a3 is fitted at 0.4, 1.5 and 2.4 GHz; `make iip3-sweep` sweeps -45 to -5 dBm and steps the tone pair over the band | IM3's slope over the row's tones (25 to 35 dB below the intercept) is 3.05 to 3.14 at four corners and 3.36 at ff_hot_rh, where the fifth order is felt at the top tone and the row's reading (-0.85 dBm) lies 2.1 dB under the cubic intercept (+1.29 dBm). The model's 1 dB point against the transistors' is tt -10.60/-10.63, ss_cold -14.95/-15.02, ff_cold -9.95/-9.99, ff_hot -10.28/-10.35 and ff_hot_rh -11.89/-11.96 dBm (within 0.08 dB). a3 stays complex as fitted (-136 to -148 degrees to a1 at 1.5 GHz). Two saturating terms hold the top of the sweep: a limiter with no cubic term, fitted through the 1 dB point, and a bound on the cube's argument, fitted through the transistors' compression at -3 dBm. By the fit's describing function (comp_dev_max_db, the most that the model's compression departs from any transistor run at 1.5 GHz, -42 to -3 dBm), the model follows the transistors within 0.05 dB at tt, 0.11 dB at ff_cold, 0.19 dB at ff_hot and 0.43 dB at ff_hot_rh; at ss_cold within 0.83 dB, at the top of the run, where the two terms cannot meet both points. @SWEEP@ |
 | R7 | seq_flow: rtl/gain_seq_tb.sv on the routed netlist with the flow's SDF at the slow and fast corners; seq_rtl on the RTL | In a working run of seq_flow's gate-level step with the old tolerances (2026-12-24, during the change; not repeated on the final tree) the routed netlist gave 104 failures (slow) and 103 (fast): sel changed less than a whole cycle before every strobe, and the 0.1 ns and 1 ns reset checks failed. A zero-delay gate run gave 0, and checks no timing. The new tolerances come from the analog side's needs: outputs reset within 5 ns, sel settled at least 45 ns before each strobe, no sel change in the first 40 ns of cmp_clk high. With them gate_failures_slow and gate_failures_fast are 0, and seq_rtl is 0. Icarus evaluates no timing checks; setup, hold, recovery and removal are OpenSTA's (slacks in the table below). |
+
+## Review of the drawn core and the model (R8-R12)
+
+| ID | Run or test | What it showed |
+|---|---|---|
+| R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). |
+| R9 | not built yet (the self-test's issue) | Open: on signoff/pending. |
+| R10 | not built yet (the self-test's issue) | Open: on signoff/pending. |
+| R11 | not built yet (the self-test's issue) | Open: on signoff/pending. |
+| R12 | ac at the five corners before (the landed extraction, `signoff sim signoff/libnac.toml ac --corner C --samples 0` on fe18e6e, 2026-12-24) and after (the sign-off run); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on the redrawn core); scratch corners at 85 C with the resistors high (a scratch copy of signoff/libnac.toml with those corners added) | The change: Cy (0.1 pF on y) removed, and Cin and Cf redrawn as cap_mim_m3_2 (metal4 bottom plates): y to vss 129.8 fF plus Cy becomes 98.9 fF, rfin to vss 231 becomes 179.5 fF (lna_match's extraction; layout/lna_match.tcl says why beside the plates). S11 at ff_hot_rh -6.88 -> -9.37 dB (2.4 GHz); cx_pf 0.85 -> 0.81 pF; NF 4.25 -> 4.21 dB; F - 1 at 1 GHz 1.285 -> 1.295, shares M2 0.587 -> 0.600, Rf 0.239 -> 0.234, M1 0.161 -> 0.156, M3 0.122 -> 0.125, gate resistances 0.084 -> 0.087, bleed 0.056 -> 0.058, M2c 0.018 -> 0.018, rest 0.018 -> 0.018. Over temperature at ff, 1.62 V, resistors and capacitors high: -11.48 / -8.58 / -6.88 dB before (the review's run), -11.76 / -11.00 / -9.37 dB after, at -40 / 27 / 85 C. At 85 C with the resistors high outside the lock: -9.14 dB (ff 1.62 V, capacitors low), -10.00 (ff 1.98 V), -11.04 (tt), -11.91 (ss 1.62 V). Every other row holds at the five corners (before -> after): gain tt 17.48 -> 17.37, ss_cold 18.81 -> 18.78, ff_cold 18.47 -> 18.29, ff_hot 15.03 -> 14.94, ff_hot_rh 15.99 -> 16.27 dB (row 11); NF ff_hot 4.70 -> 4.72 dB (0.02 dB lost to this change, at most 0.1 allowed; row 5); power 19.52 mW at tt (row 20); K at least 4.42 (ff_cold). gain_ripple (stretch): 1.58 -> 1.65 dB at ff_hot, 2.17 -> 1.85 dB at ff_hot_rh, met at every corner (2.04 dB at a scratch corner outside the lock, ss 1.62 V 85 C resistors and capacitors high). Tried and not kept: Cf of 6 units (S11 -9.55 dB at ff_hot_rh but -10.07 dB and NF 4.75 dB at ff_hot; layout/lna_match.tcl). The bias whose gm tracks the poly was not needed for the row and was not built. |
+
+<!-- em begins -->
+Electromigration, each path's most-used segment over the five corners, from `signoff run signoff/core.toml` in `make test` on b66d0e4, 2026-12-24 (em bench; generated by docs/make_em_table.py). Current: the path's named current x the segment's share of it.
+
+| Cell | Path | Worst corner | Current (mA) | Layer | Least width or cuts | Limit (mA) | Use (%) |
+|---|---|---|---|---|---|---|---|
+| lna_match | m1_drain | ff_cold | 0.209 (i_m1 3.659 x 0.0571) | met2 | 0.260 um | 0.728 | 28.7 |
+| lna_match | vss | ff_cold | 3.659 (i_m1) | met2 | 2.500 um | 7.000 | 52.3 |
+| lna_match | y | ff_cold | 1.255 (i_m1 3.659 x 0.3429) | met2 | 0.800 um | 2.240 | 56.0 |
+| lna_match | ld | ff_cold | 3.659 (i_m1) | met4 | 1.000 um | 6.800 | 53.8 |
+| lna_cancel | m2_source | ff_cold | 1.758 (i_m2 7.031 x 0.25) | met2 | 2.700 um | 7.560 | 23.3 |
+| lna_cancel | m2_drain | ff_cold | 2.812 (i_m2 7.031 x 0.4) | met2 | 2.100 um | 5.880 | 47.8 |
+| lna_cancel | m2c_drain | ff_cold | 7.031 (i_m2) | met2 | 4.100 um | 11.480 | 61.2 |
+| lna_cancel | m3_source | ss_cold | 0.448 (i_m3 3.729 x 0.12) | met2 | 0.260 um | 0.728 | 61.5 |
+| lna_cancel | m3_drain | ss_cold | 0.444 (i_m3 3.729 x 0.119) | met2 | 0.260 um | 0.728 | 61.0 |
+| lna_cancel | bleed | ff_cold | 2.288 (i_mb 3.814 x 0.6) | met2 | 1.300 um | 3.640 | 62.9 |
+| lna_cancel | out | ff_cold | 7.031 (i_m2) | met3 | 1.600 um | 10.880 | 64.6 |
+| lna_cancel | vss | ff_cold | 2.175 (i_vss 7.249 x 0.3) | met3 | 0.850 um | 5.780 | 37.6 |
+| lna_cancel | vdd | ff_cold | 1.210 (i_vdd 4.032 x 0.3) | met1 | 2.000 um | 5.600 | 21.6 |
+
+Most used: lna_cancel out, 64.6 % at ff_cold (row em_use, at most 80 %).
+<!-- em ends -->
 
 ## The model against the transistors
 
 IIP3 at 1.5 GHz (dBm). The model's figure is two tones on the model (the iip3 row). The
 transistors' cubic intercept is (4/3)abs(a1/a3) from their compression run. The transistors'
-two tones come from bench iip3_tran, at tt only, at the model bench's three levels.
+two tones come from bench iip3_tran, at tt and at ss_cold (the corner of the least IIP3), at
+the model bench's three levels.
 
 | Corner | Model, two tones | Transistors, cubic intercept | Transistors, two tones | Model's 1 GHz gain error |
 |---|---|---|---|---|
-| tt | +0.16 | +0.56 | -0.00 (IM3 slope 3.14) | 0.002 dB |
-| ss_hot | -3.22 | -2.69 | not run | 0.005 dB |
-| ss_cold | -5.83 | -5.53 | not run | 0.001 dB |
-| ff_cold | +0.75 | +0.99 | not run | 0.004 dB |
-| ff_hot | +0.96 | +1.74 | not run | 0.003 dB |
+| tt | +0.49 | +1.06 | +0.47 (IM3 slope 3.14) | 0.009 dB |
+| ss_cold | -5.21 | -4.90 | -6.01 (IM3 slope 3.24) | 0.004 dB |
+| ff_cold | +1.27 | +1.62 | not run | 0.002 dB |
+| ff_hot | +0.30 | +1.12 | not run | 0.012 dB |
+| ff_hot_rh | -0.85 | +1.29 | not run | 0.009 dB |
 
-At tt the model reads 0.17 dB above the transistors' own two tones (row iip3_tran: at most
-1 dB). Both read below the cubic intercept, because the fifth order is already felt at the
-top level, 25 dB below it.
+Row iip3_tran (the model against the transistors' own two tones, at most 1 dB): 0.02 dB at
+tt and 0.80 dB at ss_cold, where the model reads above the transistors. The fit was left as
+it is: the gap is within the row. Both read below the cubic intercept, because the fifth
+order is already felt at the top level, 25 dB below it; at ss_cold the transistors' own
+slope of 3.24 shows it most. Before the redraw of R12 the same row at ss_cold read 0.70 dB
+(transistors -6.52, model -5.83 dBm; `signoff sim signoff/libnac.toml iip3_tran --corner
+ss_cold --samples 0` on the layouts of fe18e6e, 2026-12-24).
 
 tests/test_lna_model.py checks the following:
 - the compiled model's .ac equals the model's equations in measure.lna_model to 1e-6;
@@ -73,20 +112,20 @@ tests/test_lna_model.py checks the following:
 
 | Budget | Now | Row it serves, margin at the worst corner, and why it no longer binds |
 |---|---|---|
-| out headroom, out at least 0.65 V at ss_cold | out 0.57 V at ss_cold on the schematic (40f54d5, `signoff sim ... ac --corner ss_cold`): M2 VDS 0.28 V (Vdsat 0.09 V), M2c VDS 0.27 V (Vdsat 0.11 V) | Serves gain and nf: both devices stay saturated with 0.16-0.19 V to spare, gain at ss_cold 18.8 dB (row 11), NF 2.6 dB (row 5). The budget assumed 0.3 V for each device's VDS; the simulated Vdsat is a third of that. |
-| kick, at most 1 mV | 0.84 mV worst (ff_cold), 0.83 mV over the samples | Met. |
-| detector pair's random sigma, at most 1 mV | 1.46 mV over the 30 samples | Serves gain_code_mismatch: 1.02 dB worst (sample 21) against 2 dB, 0.98 dB to spare; the 1 mV sigma came from the plan's error budget (random 3 sigma 0.4 dB), and at the detector's 5.4-6.2 mV/dB the pair's 3 sigma is 0.8 dB, which the row holds with the other terms smaller than budgeted. |
-| detector's load on out, at most 30 fF | about 40 fF (pkdet's coupling, unchanged since the first cut) | Serves gain (2.4 GHz) and gain_ripple: gain 15.48 dB at ff_hot against 11 dB, ripple 1.71 dB against 2 dB (stretch); out's whole extracted wiring is 78 fF, and the band's gain holds with it. |
-| x capacitance, at most 0.85 pF | cx_pf 0.76 pF worst (ff_hot) | Met. |
+| out headroom, out at least 0.65 V at ss_cold | out 0.58 V at ss_cold on the extraction (the em bench's operating point with a print of v(out), a scratch copy of the core run's ss_cold folder, b66d0e4); on the schematic 0.57 V (40f54d5, `signoff sim ... ac --corner ss_cold`): M2 VDS 0.28 V (Vdsat 0.09 V), M2c VDS 0.27 V (Vdsat 0.11 V) | Serves gain and nf: both devices stay saturated with 0.16-0.19 V to spare, gain at ss_cold 18.8 dB (row 11), NF 2.6 dB (row 5). The budget assumed 0.3 V for each device's VDS; the simulated Vdsat is a third of that. |
+| kick, at most 1 mV | 0.84 mV worst (ff_cold), 0.78 mV over the samples | Met. |
+| detector pair's random sigma, at most 1 mV | 1.58 mV over the 30 samples | Serves gain_code_mismatch: 1.03 dB worst (sample 24) against 2 dB, 0.97 dB to spare; the 1 mV sigma came from the plan's error budget (random 3 sigma 0.4 dB), and at the detector's 5.4-6.2 mV/dB the pair's 3 sigma is 0.8 dB, which the row holds with the other terms smaller than budgeted. |
+| detector's load on out, at most 30 fF | about 40 fF (pkdet's coupling, unchanged since the first cut) | Serves gain (2.4 GHz) and gain_ripple: gain 14.94 dB at ff_hot against 11 dB, ripple 1.85 dB at ff_hot_rh against 2 dB (stretch); out's whole extracted wiring is 86 fF in lna_cancel's extraction since its metal was widened for electromigration (78 fF before), and the band's gain holds with it. |
+| x capacitance, at most 0.85 pF | cx_pf 0.83 pF worst (ff_hot), 0.81 pF at ff_hot_rh | Met, with 0.02 pF to spare. The budget served S11; S11 is now set at ff_hot_rh by y's load rather than by x's capacitance (R12), and reads -10.41 dB at ff_hot. |
 
 ## Other checks of this issue
 
 | What | Run or test | What it showed |
 |---|---|---|
-| Drawn core | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen against the xschem netlists) clean for both cells, extraction written; lna_match 160.5 x 209.0 um (33,544 um2), lna_cancel 84.0 x 70.2 um (5,897 um2); stages_gain 16.06 dB (ff_hot) to 19.39 dB (ss_cold), row 11 dB. |
-| Noise cancellation on the drawing | planted fault open_csf (Csf left out of layout/lna_cancel.tcl) | The nf row fails: 9.97 dB at ff_cold (`signoff sim signoff/libnac.toml ac --corner ff_cold` on a patched copy); `signoff run`'s faults check, which reruns the row at every corner on a patched copy: passed. |
+| Drawn core | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen against the xschem netlists) clean for both cells, extraction written; lna_match 169.5 x 211.2 um (35,805 um2), lna_cancel 84.0 x 70.2 um (5,897 um2); stages_gain 15.69 dB (ff_hot) to 19.26 dB (ss_cold), row 11 dB; em_use 61.6-64.6 % over the corners, row 80 % (R8). |
+| Noise cancellation on the drawing | planted fault open_csf (Csf left out of layout/lna_cancel.tcl) | `signoff run`'s faults check reruns the nf row at every corner on a patched copy: the row fails at all five, 9.77 to 12.37 dB (worst ff_hot) against 5 dB, and the check passed. |
 | measure/ against scikit-rf | tests/test_sparams.py, tests/test_noise.py (pytest) | S, K and mu of four networks within 1e-6 of scikit-rf; the 6.0206 dB pad's S21 and NF within 0.01 dB (NF 6.0206 dB at 290 K). |
 | Port swap | tests/test_sparams.py, and the planted fault swap_ports | The swapped run follows scikit-rf's port flip; with S12 and S21 exchanged the test fails ('S21 does not follow the port swap'). |
 | Truncated raw file | tests/test_raw.py | Binary and ASCII files cut at 20-97 % and one byte short raise RawError. |
 | Sequencer | seq_rtl (rtl/run_tb.sh); seq_flow (benches/seq_flow.sh: the OpenROAD flow, OpenSTA at each corner, check_antennas, the gate-level testbench) | seq_rtl: failures = 0 over every code 0..15 and the edge cases, run once, not once a corner. seq_flow: setup slack 0.457 ns (slow, ss 1.60 V -40 C) and 1.939 ns (fast, ff 1.95 V -40 C); hold 0.268 and 0.096 ns; router DRC 0, antenna 0; gate-level failures 0 at both corners. |
-| Stretch row nf_1g | docs/attempts/nf_1g-1.md to -3.md | Three attempts; best 4.20 dB (ss_hot), 4.19 dB (ff_hot) on the extraction against 3.5 dB; out of reach by analysis within the 20 mW supply row (attempt 3's note). On signoff/pending. |
+| Stretch row nf_1g | docs/attempts/nf_1g-1.md to -3.md | Three attempts (their runs had ss_hot and ff_hot at 1.98 V); the locked limits now mark the row out of reach. Today 4.26 dB at ff_hot and 3.61 dB at ff_hot_rh on the extraction against 3.5 dB (tt 3.19, the cold corners 2.18-2.32 dB); out of reach by analysis within the 20 mW supply row (attempt 3's note). On signoff/pending. |
