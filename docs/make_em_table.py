@@ -18,6 +18,8 @@ import re
 import sys
 import tomllib
 
+from make_rows import write_block   # docs/make_rows.py, beside this script
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BEGIN, END = "<!-- em begins -->", "<!-- em ends -->"
 # | cell | path | segment | layer | width or cuts | limit | current x share | use |
@@ -81,18 +83,8 @@ def table(folder, run_name):
 
 def main(folder=os.path.join(ROOT, "build", "signoff", "core", "spec", "em"),
          run_name="the sign-off run"):
-    path = os.path.join(ROOT, "docs", "review.md")
-    with open(path) as fh:
-        text = fh.read().split("\n")
-    try:
-        i, j = text.index(BEGIN), text.index(END)
-    except ValueError:
-        raise SystemExit(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    new = table(folder, run_name)
-    text[i + 1:j] = new
-    with open(path, "w") as fh:
-        fh.write("\n".join(text))
-    print(f"{os.path.normpath(path)}: the electromigration table, {len(new)} lines")
+    write_block(os.path.join(ROOT, "docs", "review.md"), BEGIN, END, table(folder, run_name),
+                "the electromigration table")
 
 
 if __name__ == "__main__":

@@ -84,20 +84,24 @@ def table(spec_folder, run_name):
     return out
 
 
-def main(spec_folder=os.path.join(ROOT, "build", "signoff", "libnac", "spec"),
-         run_name="the sign-off run"):
-    path = os.path.join(ROOT, "docs", "datasheet.md")
+def write_block(path, begin, end, new, what):
+    """Replace the lines between the markers begin and end of the file with new."""
     with open(path) as fh:
         text = fh.read().split("\n")
     try:
-        i, j = text.index(BEGIN), text.index(END)
+        i, j = text.index(begin), text.index(end)
     except ValueError:
-        raise SystemExit(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    new = table(spec_folder, run_name)
+        raise SystemExit(f"{path}: no '{begin}' ... '{end}' markers")
     text[i + 1:j] = new
     with open(path, "w") as fh:
         fh.write("\n".join(text))
-    print(f"{os.path.normpath(path)}: the table of rows, {len(new)} lines")
+    print(f"{os.path.normpath(path)}: {what}, {len(new)} lines")
+
+
+def main(spec_folder=os.path.join(ROOT, "build", "signoff", "libnac", "spec"),
+         run_name="the sign-off run"):
+    write_block(os.path.join(ROOT, "docs", "datasheet.md"), BEGIN, END,
+                table(spec_folder, run_name), "the table of rows")
 
 
 if __name__ == "__main__":

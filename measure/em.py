@@ -72,6 +72,8 @@ import os
 import re
 import sys
 
+from measure.netlist import logical_lines
+
 ROOT_GDS = os.path.join("build", "gds")
 LNA_SPICE = os.path.join("spice", "lna.spice")
 TEMPLATE = os.path.join("benches", "em_op.sp")
@@ -321,21 +323,6 @@ class Gds:
 
 
 # ---- the operating point ------------------------------------------------------------------
-
-def logical_lines(path):
-    """SPICE lines with '+' continuations joined, comments and blank lines dropped."""
-    out = []
-    with open(path, encoding="ascii", errors="replace") as f:
-        for raw in f:
-            line = raw.strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and out:
-                out[-1] += " " + line[1:]
-            else:
-                out.append(line)
-    return out
-
 
 def read_subckts(path):
     """{name: (ports, {device: (model, nodes)})} of each .subckt of a netlist, lower case.

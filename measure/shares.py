@@ -37,6 +37,7 @@ import re
 import sys
 
 from . import post
+from .netlist import logical_lines
 
 LINE = re.compile(r"^(onoise\S*)\s*=\s*(\S+)$")
 # a MOSFET's total line has its parts below it (.id, .rbpb, .1overf, ...); a line ending in
@@ -67,27 +68,13 @@ def read_contributions(path):
     return vals
 
 
-def _logical_lines(path):
-    """SPICE lines with '+' continuations joined, comments and blank lines dropped."""
-    out = []
-    for raw in open(path, encoding="ascii", errors="replace"):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
 def read_cells(path):
     """{subcircuit: {device: (model, [nodes])}} of every .subckt in a netlist, lower case.
 
     An X line's nodes are its words up to the first 'name=value', the last of them being
     the model or subcircuit; R and C lines have two nodes."""
     cells, current = {}, None
-    for line in _logical_lines(path):
+    for line in logical_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt":
             current = cells.setdefault(words[1], {})
@@ -112,7 +99,7 @@ def read_instances(path):
     """{instance: cell} of the X lines of every .subckt in spice/lna.spice (lna_stages
     holds xmatch and xcancel, lna holds xstages and xbias)."""
     inst, inside = {}, False
-    for line in _logical_lines(path):
+    for line in logical_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt":
             inside = True

@@ -316,3 +316,8 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     gives more (2.06 against 3.66 mA): every use would have read about 30 % low. Fix: the
     bench's operating point is lna (the extracted stages with lna_bias's schematic and 100 uA
     into ibias, as libnac runs them); i_m1 3.51-3.66 mA over the five corners.
+66. **tests/test_shares.py failed after the redraw** (`make test`, 2026-12-24): the stored
+    noise print was written again from the redrawn cells' tt run, but the test's
+    EXTRACTED_NF_1G_DB still held the old run's 3.16631 dB, so the shares summed to an F - 1
+    1.1 % away. Cause: the case has two parts from one run and only one was renewed. Fix: the
+    figure taken from the same run's post (nf_1g_db = 3.19102).
