@@ -194,14 +194,15 @@ project's own row iip3_tran allows 1 dB at both.
 
 ![two-tone sweep on the model at tt](iip3_sweep.png)
 
-(docs/iip3_sweep.png, made by `make iip3-sweep`, 2026-12-24, on the card that `make model`
-fitted at tt: benches/iip3_sweep.sp, measure.lna_model sweep, docs/plot_sweep.py.)
+(docs/iip3_sweep.png, made by `make iip3-sweep`, 2026-12-24, on 3cba56e's tree, on the card
+that `make model` fitted at tt: benches/iip3_sweep.sp, measure.lna_model sweep,
+docs/plot_sweep.py.)
 - Left panel: the tones are swept from -45 to -5 dBm in 1 dB steps. The fundamental
   saturates without turning back. IM3 follows its slope-3 line from -45 dBm until the
-  compression, and the lines meet at +0.5 dBm.
-- Right panel: the tone pair is stepped over the band at -27 dBm. IIP3 falls from +1.9 dBm
-  at 0.4 GHz to -1.1 dBm at 2.4 GHz. It stays beside the transistors' cubic intercepts at
-  0.4, 1.5 and 2.4 GHz (+2.6, +0.6 and -1.4 dBm).
+  compression, and the lines meet at +1.0 dBm.
+- Right panel: the tone pair is stepped over the band at -27 dBm. IIP3 falls from +2.0 dBm
+  at 0.4 GHz to -0.3 dBm at 2.4 GHz. It stays beside the transistors' cubic intercepts at
+  0.4, 1.5 and 2.4 GHz (+2.6, +1.1 and -0.2 dBm).
 
 ## The model
 

@@ -45,7 +45,7 @@ corners).
 | R3 | cx_pf and s11 at ff_hot (then 1.98 V) on the schematic with the plates as wire loads (40f54d5), then on the extraction (4966d61) | Schematic with Cin's 0.21 pF on rfin and Cf's 0.11 pF on y: S11 -10.62 dB, cx_pf 0.74 pF at ff_hot; extraction (rfin 0.231 pF, y 0.130 pF, x 0.041 pF in lna_match and 0.040 pF to vss in lna_cancel): S11 -10.06 dB, cx_pf 0.76 pF. Cf's bottom plate faces y (y-Cf-Rf-x), where it helps S11 (failure note 31). |
 | R4 | nf at ff_hot with the drawn gate resistances in spice/lna.spice (Rg2 3.6, Rg3 10.5, Rg2c 6.7 ohm, from layout/lna_cancel.tcl's fingers, both-end contacts and bars); measure.shares prints share_rg | share_rg 0.12 of F - 1 at ff_hot, 0.09 at ff_hot_rh and at tt (nearly all M2's); NF 4.72 dB at ff_hot with it. M2's gates are contacted at both ends with two contacts per end (one end only would give 11.8 ohm, +0.28 on F - 1). |
 | R5 | ac and selftest at every corner on the extraction; tests/test_shares.py on a stored noise print of the extracted cells | The ac post and the selftest bench run at every corner on the extraction (one device per finger, layout names): I3 comes through Vd3 on lna_cancel's port d3, the shares from the devices' nets. The stored print (tests/cases/extracted_shares_1g.txt), read against a fresh `signoff extract` of the same layouts, groups into shares that sum to the F - 1 of measure.ac's nf_1g_db within 0.1 %. |
-| R6 | The model bench at every corner prints IM3's slope over the row's tones and the model's 1 dB point beside the transistors'; a3 is fitted at 0.4, 1.5 and 2.4 GHz; `make iip3-sweep` sweeps -45 to -5 dBm and steps the tone pair over the band | IM3's slope over the row's tones (25 to 35 dB below the intercept) is 3.05 to 3.14 at four corners and 3.36 at ff_hot_rh, where the fifth order is felt at the top tone and the row's reading (-0.85 dBm) lies 2.1 dB under the cubic intercept (+1.29 dBm). The model's 1 dB point against the transistors' is tt -10.60/-10.63, ss_cold -14.95/-15.02, ff_cold -9.95/-9.99, ff_hot -10.28/-10.35 and ff_hot_rh -11.89/-11.96 dBm (within 0.08 dB). a3 stays complex as fitted (-136 to -148 degrees to a1 at 1.5 GHz). Two saturating terms hold the top of the sweep: a limiter with no cubic term, fitted through the 1 dB point, and a bound on the cube's argument, fitted through the transistors' compression at -3 dBm. By the fit's describing function (comp_dev_max_db, the most that the model's compression departs from any transistor run at 1.5 GHz, -42 to -3 dBm), the model follows the transistors within 0.05 dB at tt, 0.11 dB at ff_cold, 0.19 dB at ff_hot and 0.43 dB at ff_hot_rh; at ss_cold within 0.83 dB, at the top of the run, where the two terms cannot meet both points. @SWEEP@ |
+| R6 | The model bench at every corner prints IM3's slope over the row's tones and the model's 1 dB point beside the transistors'; a3 is fitted at 0.4, 1.5 and 2.4 GHz; `make iip3-sweep` sweeps -45 to -5 dBm and steps the tone pair over the band | IM3's slope over the row's tones (25 to 35 dB below the intercept) is 3.05 to 3.14 at four corners and 3.36 at ff_hot_rh, where the fifth order is felt at the top tone and the row's reading (-0.85 dBm) lies 2.1 dB under the cubic intercept (+1.29 dBm). The model's 1 dB point against the transistors' is tt -10.60/-10.63, ss_cold -14.95/-15.02, ff_cold -9.95/-9.99, ff_hot -10.28/-10.35 and ff_hot_rh -11.89/-11.96 dBm (within 0.08 dB). a3 stays complex as fitted (-136 to -148 degrees to a1 at 1.5 GHz). Two saturating terms hold the top of the sweep: a limiter with no cubic term, fitted through the 1 dB point, and a bound on the cube's argument, fitted through the transistors' compression at -3 dBm. By the fit's describing function (comp_dev_max_db, the most that the model's compression departs from any transistor run at 1.5 GHz, -42 to -3 dBm), the model follows the transistors within 0.05 dB at tt, 0.11 dB at ff_cold, 0.19 dB at ff_hot and 0.43 dB at ff_hot_rh; at ss_cold within 0.83 dB, at the top of the run, where the two terms cannot meet both points. In the sweep (`make iip3-sweep` at tt, 2026-12-24) the fundamental saturates without turning back (docs/iip3_sweep.png). Over the band the model's IIP3 at -27 dBm runs from +2.0 to -0.3 dBm, beside the transistors' cubic intercepts of +2.6, +1.1 and -0.2 dBm at 0.4, 1.5 and 2.4 GHz. |
 | R7 | seq_flow: rtl/gain_seq_tb.sv on the routed netlist with the flow's SDF at the slow and fast corners; seq_rtl on the RTL | In a working run of seq_flow's gate-level step with the old tolerances (2026-12-24, during the change; not repeated on the final tree) the routed netlist gave 104 failures (slow) and 103 (fast): sel changed less than a whole cycle before every strobe, and the 0.1 ns and 1 ns reset checks failed. A zero-delay gate run gave 0, and checks no timing. The new tolerances come from the analog side's needs: outputs reset within 5 ns, sel settled at least 45 ns before each strobe, no sel change in the first 40 ns of cmp_clk high. With them gate_failures_slow and gate_failures_fast are 0, and seq_rtl is 0. Icarus evaluates no timing checks; setup, hold, recovery and removal are OpenSTA's (slacks in the table below). |
 
 ## Review of the drawn core and the model (R8-R12)
@@ -124,6 +124,7 @@ tests/test_lna_model.py checks the following:
 |---|---|---|
 | Drawn core | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen against the xschem netlists) clean for both cells, extraction written; lna_match 169.5 x 211.2 um (35,805 um2), lna_cancel 84.0 x 70.2 um (5,897 um2); stages_gain 15.69 dB (ff_hot) to 19.26 dB (ss_cold), row 11 dB; em_use 61.6-64.6 % over the corners, row 80 % (R8). |
 | Noise cancellation on the drawing | planted fault open_csf (Csf left out of layout/lna_cancel.tcl) | `signoff run`'s faults check reruns the nf row at every corner on a patched copy: the row fails at all five, 9.77 to 12.37 dB (worst ff_hot) against 5 dB, and the check passed. |
+| A fresh machine | a clean clone of 0a30c40 with a Python virtual environment holding numpy alone first on PATH and an empty HOME: `make typ`, 2026-12-24 | Exit 0 in 7 min 34 s: the PyPI packages installed once (the stamp build/.pypi-installed), the netlists, the GDS and the sequencer's RTL built, then one `signoff sim signoff/libnac.toml` call with all eight benches at tt. Every row's figure at tt equals the sign-off run's (gain 17.3701 dB, NF 3.58019 dB, S11 -11.8095 dB, power 19.519 mW). |
 | measure/ against scikit-rf | tests/test_sparams.py, tests/test_noise.py (pytest) | S, K and mu of four networks within 1e-6 of scikit-rf; the 6.0206 dB pad's S21 and NF within 0.01 dB (NF 6.0206 dB at 290 K). |
 | Port swap | tests/test_sparams.py, and the planted fault swap_ports | The swapped run follows scikit-rf's port flip; with S12 and S21 exchanged the test fails ('S21 does not follow the port swap'). |
 | Truncated raw file | tests/test_raw.py | Binary and ASCII files cut at 20-97 % and one byte short raise RawError. |
