@@ -109,9 +109,8 @@ flow-clean:
 PYPI       := scipy 'scikit-rf>=2.3' pytest matplotlib
 DEPS_STAMP := build/.pypi-installed
 deps:
-	@mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYPI)
-	@touch $(DEPS_STAMP)
+	@rm -f $(DEPS_STAMP)
+	@$(MAKE) --no-print-directory $(DEPS_STAMP)
 $(DEPS_STAMP): Makefile
 	@mkdir -p build
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYPI)

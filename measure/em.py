@@ -72,7 +72,8 @@ import os
 import re
 import sys
 
-from measure.netlist import logical_lines
+from measure.netlist import NetlistError
+from measure.netlist import read_subckts as _read_subckts
 
 ROOT_GDS = os.path.join("build", "gds")
 LNA_SPICE = os.path.join("spice", "lna.spice")
@@ -325,50 +326,29 @@ class Gds:
 # ---- the operating point ------------------------------------------------------------------
 
 def read_subckts(path):
-    """{name: (ports, {device: (model, nodes)})} of each .subckt of a netlist, lower case.
-    An X line's nodes are its words up to the first 'name=value', the last being the model."""
-    cells, cur = {}, None
-    for line in logical_lines(path):
-        w = line.lower().split()
-        if w[0] == ".subckt":
-            ports = [p for p in w[2:] if "=" not in p]
-            cur = cells.setdefault(w[1], (ports, {}))[1]
-        elif w[0] == ".ends":
-            cur = None
-        elif cur is not None and w[0][0] == "x":
-            plain = []
-            for t in w[1:]:
-                if "=" in t:
-                    break
-                plain.append(t)
-            cur[w[0]] = (plain[-1], plain[:-1], [t for t in w[1:] if "=" in t])
-    return cells
+    """measure.netlist.read_subckts, its failure as EmError."""
+    try:
+        return _read_subckts(path)
+    except NetlistError as exc:
+        raise EmError(str(exc)) from None
 
 
 def instance_paths(lna_spice):
     """{cell: instance path below the deck's Xdut}: the deck's Xdut is an lna, whose one
     lna_stages instance holds each drawn cell once (spice/lna.spice)."""
-    inst, cur = {}, None
-    for line in logical_lines(lna_spice):
-        w = line.lower().split()
-        if w[0] == ".subckt":
-            cur = inst.setdefault(w[1], [])
-        elif w[0] == ".ends":
-            cur = None
-        elif cur is not None and w[0].startswith("x"):
-            cur.append((w[0], [t for t in w[1:] if "=" not in t][-1]))
-    stages = [i for i, c in inst.get("lna", []) if c == "lna_stages"]
+    cells = read_subckts(lna_spice)
+
+    def holds(parent, child):
+        return [d for d, (m, _, _) in cells.get(parent, ([], {}))[1].items() if m == child]
+    stages = holds("lna", "lna_stages")
     if len(stages) != 1:
         raise EmError(f"{lna_spice}: lna holds {len(stages)} lna_stages, not one")
     found = {}
-    for i, c in inst.get("lna_stages", []):
-        if c in CELLS:
-            if c in found:
-                raise EmError(f"{lna_spice}: lna_stages holds {c} twice")
-            found[c] = i
     for c in CELLS:
-        if c not in found:
-            raise EmError(f"{lna_spice}: lna_stages holds no {c}")
+        inst = holds("lna_stages", c)
+        if len(inst) != 1:
+            raise EmError(f"{lna_spice}: lna_stages holds {len(inst)} {c}, not one")
+        found[c] = inst[0]
     return {c: f"xdut.{stages[0]}.{found[c]}" for c in CELLS}
 
 

@@ -37,7 +37,7 @@ import re
 import sys
 
 from . import post
-from .netlist import logical_lines
+from .netlist import NetlistError, read_subckts
 
 LINE = re.compile(r"^(onoise\S*)\s*=\s*(\S+)$")
 # a MOSFET's total line has its parts below it (.id, .rbpb, .1overf, ...); a line ending in
@@ -69,45 +69,27 @@ def read_contributions(path):
 
 
 def read_cells(path):
-    """{subcircuit: {device: (model, [nodes])}} of every .subckt in a netlist, lower case.
-
-    An X line's nodes are its words up to the first 'name=value', the last of them being
-    the model or subcircuit; R and C lines have two nodes."""
-    cells, current = {}, None
-    for line in logical_lines(path):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = cells.setdefault(words[1], {})
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xrc":
-            if words[0][0] == "x":
-                plain = []
-                for w in words[1:]:
-                    if "=" in w:
-                        break
-                    plain.append(w)
-                if len(plain) < 2:
-                    raise post.PostError(f"{path}: can't read the instance '{line}'")
-                current[words[0]] = (plain[-1], plain[:-1])
-            else:
-                current[words[0]] = ("r" if words[0][0] == "r" else "c", words[1:3])
-    return cells
+    """{subcircuit: {device: (model, [nodes])}} of every .subckt in a netlist, lower case
+    (measure.netlist.read_subckts: an X line's nodes are its words up to the first
+    'name=value', the last of them being the model or subcircuit; R and C lines have two
+    nodes)."""
+    try:
+        cells = read_subckts(path)
+    except NetlistError as exc:
+        raise post.PostError(str(exc)) from None
+    return {name: {dev: (model, nodes) for dev, (model, nodes, _) in devices.items()}
+            for name, (_, devices) in cells.items()}
 
 
 def read_instances(path):
     """{instance: cell} of the X lines of every .subckt in spice/lna.spice (lna_stages
     holds xmatch and xcancel, lna holds xstages and xbias)."""
-    inst, inside = {}, False
-    for line in logical_lines(path):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            inside = True
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            plain = [w for w in words[1:] if "=" not in w]
-            inst[words[0]] = plain[-1]
+    try:
+        cells = read_subckts(path)
+    except NetlistError as exc:
+        raise post.PostError(str(exc)) from None
+    inst = {dev: model for _, devices in cells.values()
+            for dev, (model, _, _) in devices.items() if dev.startswith("x")}
     if "xmatch" not in inst or "xcancel" not in inst:
         raise post.PostError(f"{path}: no instances xmatch and xcancel of the drawn cells")
     return inst

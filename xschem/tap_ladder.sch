@@ -6,7 +6,7 @@ S {}
 E {}
 T {tap_ladder: taps t0..t15 above vrep; tap current I = Vref/Rref, Vref = Vgs of the diode MD2 at 5 uA} -600 -1250 0 0 0.35 0.35 {}
 T {t_k - vrep = I * R_k = Vref * R_k / Rref: resistor ratios of one width (1.41 um) set the detector law shape (segments minimax-fitted over the four corners).} -600 -1200 0 0 0.2 0.2 {}
-T {Vref = Vgs(MD2, W16/L1, 5 uA) falls with temperature and tracks the detector shift: tap scale ss_cold 1.10, ff_cold 1.06 of tt, the detector 1.11, 1.06 (at 85 C the code error at ff_hot and ff_hot_rh shows the tracking).} -600 -1175 0 0 0.2 0.2 {}
+T {Vref = Vgs(MD2, W16/L1, 5 uA) falls with temperature and tracks the detector shift: tap scale ss_cold 1.10, ff_cold 1.06 of tt, the detector 1.11, 1.06 (figures of an earlier run; the 85 C corners of the present lock were not measured this way).} -600 -1175 0 0 0.2 0.2 {}
 T {No PMOS diode sits on top of Vref (pfet |Vgs| is 1.1-1.3 V at ss_cold, 1.62 V): MA senses x as a common gate, MF shifts y to the PMOS gate w, CY (to vdd) is the one dominant pole.} -600 -1150 0 0 0.2 0.2 {}
 T {MP1 feeds the string top and MNC takes the same current out at vrep, so the replica follower carries only its own sink (DR3). Supply current 33-35 uA.} -600 -1125 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -1000 0 0 {name=p_vrep lab=vrep}

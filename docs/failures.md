@@ -313,7 +313,8 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
 65. **The em bench's first cut drove the stages with the ideal bias** of benches/stages.sp:
     100 uA into one finger and an ideal 0.35 V for vbc give M1 2.50 mA at tt against the
     3.58 mA that lna_bias sets in the product, and less at ff_cold than at tt where lna_bias
-    gives more (2.06 against 3.66 mA): every use would have read about 30 % low. Fix: the
+    gives more (2.06 against 3.66 mA; `signoff sim signoff/core.toml em` at tt and ff_cold with each
+    bias, 2026-12-24): every use would have read about 30 % low. Fix: the
     bench's operating point is lna (the extracted stages with lna_bias's schematic and 100 uA
     into ibias, as libnac runs them); i_m1 3.51-3.66 mA over the five corners.
 66. **tests/test_shares.py failed after the redraw** (`make test`, 2026-12-24): the stored
