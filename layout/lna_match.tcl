@@ -6,20 +6,24 @@
 # It writes the GDS and, beside it, lna_match.em: the segments that carry DC current, for the
 # electromigration bench (one line a segment: path layer x1 y1 x2 y2 flow current share).
 # Ports (order of the schematic xschem/lna_match.sch): rfin x y ld vbn vbc vss.
-# Floor plan (um, origin at the lower left): Cin (4 x 4 units) fills the lower left, Cf (4 x 2)
-# the upper left, both cap_mim_m3_2 arrays drawn mirrored (bottom-plate contact columns on the
-# west of each unit column). x's metal5 bus runs along Cin's north edge, fx's along Cf's south
-# edge, and Rf stands between the two buses. The east column holds the M1/M1c stack beside
-# Cin's top row (x short), RL above it (y short), Rgb below it, and a wide vss line from the
-# stack down to the vss strap.
+# Floor plan (um; the cell's lower left is at (0, yb), the vss strap's edge): Cin (4 x 2
+# stacked sites) on the left, Cf (4 x 2 units of cap_mim_m3_2, drawn mirrored: bottom-plate
+# contact columns on the west of each unit column) above it. x's metal5 bus runs along Cin's
+# north edge, fx's along Cf's south edge, and Rf stands between the two buses. The east column
+# holds the M1/M1c stack beside Cin's top row (x short), RL above it (y short), Rgb below it,
+# and a wide vss line from the stack down to the vss strap.
 #
-# Plates (design review R12): S11 at 2.4 GHz at ff_hot_rh is set by y's capacitance above
-# all, then rfin's. Cin and Cf are cap_mim_m3_2 (metal4 bottom plate, capm2, metal5 top):
-# the same fF/um2 as cap_mim_m3_1, but the bottom plate's area capacitance to substrate is
-# 8.42 aF/um2 on metal4 against 12.37 on metal3. The former Cy (0.1 pF on y) is gone.
-# Extracted: y to vss 98.9 fF (was 129.8 fF and Cy), rfin to vss 179.5 fF (was 231 fF); the ac
-# bench on the extraction (signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0,
-# 2026-12-24) reads S11 -9.36 dB at 2.4 GHz at ff_hot_rh (was -6.88 dB).
+# Plates (design reviews R12, R13): S11 at 2.4 GHz at ff_hot_rh is set by y's capacitance
+# above all, then rfin's. Cf is cap_mim_m3_2 (metal4 bottom plate on y, 8.42 aF/um2 to
+# substrate against 12.37 on metal3). Cin is the specification's cap_mim_m3_1 (metal3 bottom
+# plate on rfin, its capm top plate on x through metal4) with a cap_mim_m3_2 stacked over it in
+# the same footprint and in parallel (metal4 bottom plate on x, metal5 top plate on rfin): x's
+# metal4 lies between rfin's metal3 and metal5, and rfin's metal3 per pF is half that of one
+# layer of MIM. Each stacked site is one cell (lna_match_cin), the two generators' output
+# flattened together: Magic refuses a MIM contact of one subcell under the other's plate.
+# Extracted (signoff sim signoff/libnac.toml ac --corner C --samples 0, 2026-12-24): rfin to vss
+# 135.5 fF (179.5 fF with Cin of cap_mim_m3_2 alone), x to vss 45.0 fF (38.7), y 98.9 fF as
+# before; S11 at ff_hot_rh -9.68 dB (-9.37), NF at ff_hot 4.68 dB (4.72).
 #
 # Electromigration (design review R8): every strap, bus and via stack that carries DC is
 # drawn at no more than 80 % of the kit's limit at 90 C (met1, met2 2.8 mA/um; met3, met4
@@ -35,6 +39,10 @@ set wf    6.5    ;# finger width of M1 and M1c (35 x 6.5 = 227.5 um each, as the
 set nf    35     ;# fingers: gm1 35 mS at 3.5 mA with L 0.15 (architecture budget)
 set lg    0.15   ;# gate length, minimum: least Cgs on x for the gm
 set cu    30     ;# MIM unit side: the kit's largest, least perimeter per pF
+set cu2w  28     ;# Cin2's width: its capm2 edge 1.36 um from Cin's bottom-plate contact
+                 ;#   column (metal4 on rfin; cap2m.11 wants 1.34 um to unrelated metal4)
+set cov   45     ;# percent of each top plate under its contact: Cin's (via3) on the east,
+                 ;#   Cin2's (via4) on the west, so the two never cross (cap2m.8)
 set rl_l  2.25   ;# RL 5.73 x 2.25 um res_high_po, about 200 ohm with its heads
 set rf_l  4.1    ;# Rf 5.73 x 4.1 um, about 305 ohm
 set rgb_l 41.3   ;# Rgb 0.69 x 41.3 um, 20 kohm: its noise under 1% of the source's
@@ -46,9 +54,21 @@ set sdm   "40"   ;# percent of a signal strip's length under metal1 (m1d, y): le
 # about the column centre, the top plate (metal5) +-14.92 um with a 1.6 um metal5 strip down
 # the column, the bottom-plate contact column (metal5) at -18.2 .. -16.6 um; both strips end
 # 16 um beyond the outer rows' centres, the metal4 15.4 um.
-set x0    5.0    ;# west edge of the arrays: 4.4 um from the ring, out of most of its fringe
-set cinx  [expr $x0+70.09]    ;# centre of both arrays in x
-set ex    [expr $cinx+69.98]  ;# east edge of the metal4 plates
+set x0    5.0    ;# west edge of Cf's array: 4.4 um from the ring, out of most of its fringe
+set cinx  [expr $x0+70.09]    ;# reference for Cf's columns (Cin's former centre)
+set ex    [expr $cinx+69.98]  ;# east edge of the metal4 plates (Cin's x, Cf's y)
+# Cin's stacked sites (lna_match_cin, in its own coordinates): rfin's metal3 -15.93 .. 15.93,
+# its metal4 contact column -15.91 .. -15.43; x's metal4 -14.47 .. 17.02 with its metal5
+# contact column 15.53 .. 17.13; rfin's metal5 top plate -13.99 .. -1.33; capm -14.27 .. 15.73,
+# capm2 -14.07 .. 13.93; in y +-15.2 (metal3), +-15.4 (metal4), +-15.405 (metal5 columns).
+# Sites at a pitch of 34 um (x's metal4 of one site 1.07 um from the next site's rfin column)
+# and 32 um in y; the east site's x metal4 ends at ex, beside the stack as before.
+set sp    34.0
+set sites {}
+for {set k 3} {$k >= 0} {incr k -1} {lappend sites [expr $ex-17.02-$sp*$k]}
+set yr0   83.9   ;# Cin's rows: the upper one where the former array's top row was
+set yr1   115.9
+set yb    60.0   ;# the cell's south edge: the vss strap, under Rgb's lower head (67.7)
 # Cf's unit columns (2 rows each), aligned on Cin's east columns. 3 (6 units, 11 pF, 22 fF less
 # on y) read S11 -9.55 dB at ff_hot_rh but -10.07 dB at ff_hot (1.5 GHz, from -10.41) and NF
 # 4.75 dB there (from 4.72), on the same bench: kept at 4 (8 units, 15 pF).
@@ -60,21 +80,19 @@ proc mimcols {nx} {
     for {set k [expr $nx-1]} {$k >= 0} {incr k -1} {lappend l [expr -(($k-($nx-1)/2.0)*35.49-1.345)]}
     return $l
 }
-set cols  [mimcols 4]                 ;# Cin's columns from cinx: -51.89 -16.4 19.09 54.58
 set cfx   [expr $cinx+54.58-[lindex [mimcols $cf_nx] end]]  ;# Cf centre in x
 set fcols {}                          ;# Cf's columns from cinx
 foreach c [mimcols $cf_nx] {lappend fcols [expr $cfx-$cinx+$c]}
 set cfw   [expr $cinx+[lindex $fcols 0]-18.09]  ;# west edge of Cf's metal4
 set col3  [expr $cinx+54.58]          ;# east column: Rf between the x and fx buses
-set ciny  67.9   ;# Cin centre: its metal4 runs y 4.5 .. 131.3, its strips end at 131.9
-set xb1   [expr $ciny+64+1.6]         ;# x bus (metal5) 133.5 .. 135.1: 1.6 um (met5 space)
-set xb2   [expr $xb1+1.6]             ;# clear of the contact columns' ends, 1.6 um wide
+set xb1   133.5  ;# x bus (metal5) 133.5 .. 135.1: 2.2 um above the top row's x columns
+set xb2   [expr $xb1+1.6]
 set cfy   174.8  ;# Cf centre: its strips start at 142.8, its metal4 runs 143.4 .. 206.2
 set fb2   [expr $cfy-32-1.6]          ;# fx bus (metal5) 139.6 .. 141.2
 set fb1   [expr $fb2-1.6]
 set rfy   [expr ($xb1+$xb2+$fb1+$fb2)/4.0]  ;# Rf centre: its heads (+-3.05) under the buses
 set H     [expr $cfy+32+4.4]          ;# cell height: Cf's strips + 4.4 um to the ring + the ring
-set Xs    [expr $ex+12.96]  ;# stack centre: its x via column 2 um clear of Cin's rfin plate
+set Xs    [expr $ex+12.96]  ;# stack centre: its x via column 2.1 um clear of Cin
 set Y1    120.0  ;# M1 centre: its gate strap level meets x's metal5 over Cin's top row
 set Y2    128.08 ;# M1c centre: M1's half height 3.69 + 0.70 gap + 3.69
 set W     [expr $Xs+11.5]   ;# cell width: the stack, its gate links and the east pins
@@ -151,10 +169,19 @@ proc em {path layer x1 y1 x2 y2 flow cur share} {
 set mos [list w $wf l $lg nf $nf guard 0]                     ;# one ring is drawn around both
 dev lna_match_m1  nfet_01v8 [concat $mos viadrn -$sdm viasrc 100]
 dev lna_match_m1c nfet_01v8 [concat $mos viadrn +$sdm viasrc -$sdm]
-# Cin 16 units, 29 pF; Cf 8 units, 15 pF: cap_mim_m3_2, bottom plate on metal4 (R12). Cin's
-# bottom plate is on rfin, Cf's on y (y-Cf-fx-Rf-x, design review R3): the plates' substrate
-# capacitance falls by about a third against metal3, and y loses the most per fF in S11.
-dev lna_match_cin cap_mim_m3_2 [list w $cu l $cu nx 4 ny 4]
+# Cin 28 pF: 8 stacked sites, each cap_mim_m3_1 30 x 30 um (1.82 pF) with cap_mim_m3_2
+# 28 x 30 um (1.70 pF) over it; S11 and NF at 0.4 GHz as the former 29 pF. Cin's capm is drawn
+# mirrored, its bottom-plate contact column on the west; Cin2 unmirrored, 1.275 um east, its
+# bottom-plate contact column (x) on the east: neither column crosses the other's plate.
+dev lna_match_cin1 cap_mim_m3_1 [list w $cu l $cu ccov -$cov]
+dev lna_match_cin2 cap_mim_m3_2 [list w $cu2w l $cu ccov +$cov]
+load lna_match_cins
+getcell lna_match_cin1 h child 0 0 parent 0um 0um
+getcell lna_match_cin2 child 0 0 parent 1.275um 0um
+flatten lna_match_cin
+# Cf 8 units, 15 pF: cap_mim_m3_2, its bottom plate on y (y-Cf-fx-Rf-x, design review R3):
+# metal4's substrate capacitance is a third less than metal3's, and y loses the most per fF
+# in S11 (R12).
 dev lna_match_cf  cap_mim_m3_2 [list w $cu l $cu nx $cf_nx ny 2]
 dev lna_match_rl  res_high_po_5p73 [list l $rl_l]
 dev lna_match_rf  res_high_po_5p73 [list l $rf_l]
@@ -163,7 +190,7 @@ dev lna_match_rgb res_high_po_0p69 [list l $rgb_l]
 load lna_match
 # mirrored ('h'): the bottom-plate contact columns on the west of each unit column, so the
 # east column's top plate faces the stack (x short) with no contact column between
-place lna_match_cin $cinx $ciny h
+foreach sx $sites {foreach sy [list $yr0 $yr1] {place lna_match_cin $sx $sy}}
 place lna_match_cf  $cfx $cfy h
 place lna_match_m1  $Xs $Y1
 place lna_match_m1c $Xs $Y2
@@ -172,24 +199,39 @@ place lna_match_rl  $rlx $rly
 place lna_match_rgb $rgbx $rgby
 
 # ---- wiring ----------------------------------------------------------------------------------
-# Bottom plates: one metal4 sheet per array, gaps filled (less edge, less C to substrate)
-r metal4 [expr $cinx-69.98] [expr $ciny-63.4] $ex [expr $ciny+63.4]   ;# Cin bottom plate: rfin
-r metal4 $cfw [expr $cfy-31.4] $ex [expr $cfy+31.4]                   ;# Cf bottom plate: y
-r metal4 0 66.6 [expr $cinx-69.98] 67.6                               ;# rfin to the west edge
+# Cf's bottom plate (y): one metal4 sheet, gaps filled (less edge, less C to substrate)
+r metal4 $cfw [expr $cfy-31.4] $ex [expr $cfy+31.4]
 
-# Top plates (metal5): each unit column's strip reaches a bus beyond the contact columns' ends,
-# x's along Cin's north edge, fx's along Cf's south edge, 1.6 um from them (met5 spacing).
-foreach c $cols {
-    set cx [expr $cinx+$c]
-    r metal5 [expr $cx-0.8] [expr $ciny+63.9] [expr $cx+0.8] [expr $xb1+0.1]
+# Cin: rfin's metal3 one sheet under all eight sites, down to the via pads below the lower row
+# and out to the west edge by a 1 um strip (the rfin pin); the gap between the two rows filled
+# on each layer and net: x's metal4 and metal5 column, rfin's metal4 column and metal5 plate.
+# x's metal5 columns run north to the x bus, 1.6 um above their ends; rfin's top plates come
+# down to it through a 4 um metal5 strip each, onto a via4 + via3 pad below the lower row
+# (rfin's metal3 there, 1.7 um south of x's metal4), so rfin's two layers meet with no x
+# between them.
+set c3w [expr [lindex $sites 0]-15.93]; set c3e [expr [lindex $sites end]+15.93]
+r metal3 $c3w 64.8 $c3e [expr $yr1+15.2]
+r metal3 0 [expr $yr0-0.5] $c3w [expr $yr0+0.5]
+foreach sx $sites {
+    r metal4 [expr $sx-14.47] [expr $yr0+15.0] [expr $sx+17.02] [expr $yr1-15.0]    ;# x
+    r metal4 [expr $sx-15.91] [expr $yr0+15.0] [expr $sx-15.43] [expr $yr1-15.0]    ;# rfin
+    r metal5 [expr $sx+15.53] [expr $yr0+15.0] [expr $sx+17.13] [expr $xb1+0.1]     ;# x
+    r metal5 [expr $sx-13.99] [expr $yr0+14.5] [expr $sx-1.33] [expr $yr1-14.5]     ;# rfin
+    r metal5 [expr $sx-9.0] 64.8 [expr $sx-5.0] [expr $yr0-14.5]                    ;# rfin
+    r metal4 [expr $sx-9.0] 64.8 [expr $sx-5.0] 66.8
+    r via4 [expr $sx-8.7] 65.1 [expr $sx-5.3] 66.5
+    r via3 [expr $sx-8.8] 65.0 [expr $sx-5.2] 66.6
 }
+
+# Cf's top plates (metal5): each unit column's strip reaches the fx bus along Cf's south edge,
+# 1.6 um beyond the contact columns' ends (met5 spacing).
 foreach c $fcols {
     set cx [expr $cinx+$c]
     r metal5 [expr $cx-0.8] [expr $fb2-0.1] [expr $cx+0.8] [expr $cfy-31.9]
 }
-set bw [expr $cinx+[lindex $cols 0]-0.8]; set be [expr $cinx+[lindex $cols end]+0.8]
+set bw [expr [lindex $sites 0]+15.53]; set be [expr [lindex $sites end]+17.13]
 r metal5 $bw $xb1 $be $xb2                                       ;# x bus over Cin's top edge
-r metal5 [expr $cinx+[lindex $fcols 0]-0.8] $fb1 $be $fb2                                       ;# fx bus under Cf's bottom edge
+r metal5 [expr $cinx+[lindex $fcols 0]-0.8] $fb1 [expr $col3+0.8] $fb2  ;# fx bus under Cf
 # x from the east column's top plate over the stack to the east pin: M2's gate (lna_cancel)
 # sees no gate strap in series.
 r metal5 [expr $ex-2.0] [expr $Y1-1.7] [expr $Xs-9.0] [expr $Y1+1.7]
@@ -304,27 +346,28 @@ em ld met4 [expr $rlx-0.5] $uh2 [expr $rlx+0.5] $H y i_m1 1
 # above takes vss: its metal2 alone holds 7.0 mA (57 %). The wide line, 13 um of metal2,
 # metal3 and metal4 (36 mA on metal2 alone, 11 %), joins the vss bus through 150 via2 and
 # 150 via3 cuts above and the strap through 60 and 60 below (29 mA, 14 %).
-r metal1 0 0 $W 2.5
-r metal2 0 0 $W 2.5
-r via1 0.8 0.6 [expr $W-0.8] 1.9
-ring 0.4 0.4 [expr $W-0.4] [expr $H-0.4] 1                       ;# around the whole stage
+set ys [expr $yb+2.5]                ;# the strap's north edge
+r metal1 0 $yb $W $ys
+r metal2 0 $yb $W $ys
+r via1 0.8 [expr $yb+0.6] [expr $W-0.8] [expr $yb+1.9]
+ring 0.4 [expr $yb+0.4] [expr $W-0.4] [expr $H-0.4] 1                      ;# around the whole stage
 ring [expr $Xs-9.085] [expr $Y1-4.4] [expr $Xs+9.085] [expr $Y2+4.92] 0  ;# around M1/M1c
 r viali [expr $Xs-8.0] [expr $Y1-4.4] [expr $Xs+8.0] [expr $Y1-4.23]     ;# its lower side
 r metal1 [expr $Xs-8.0] [expr $Y1-4.6] [expr $Xs+8.0] [expr $Y1-4.05]    ;# tied to the bus
 r via1 [expr $Xs-7.9] [expr $Y1-4.45] [expr $Xs+7.9] [expr $Y1-4.15]
-foreach m {metal2 metal3 metal4} {r $m [expr $Xs-7.5] 0 [expr $Xs+5.5] [expr $Y1-5.0]}
+foreach m {metal2 metal3 metal4} {r $m [expr $Xs-7.5] $yb [expr $Xs+5.5] [expr $Y1-5.0]}
 foreach v {via2 via3} {
-    r $v [expr $Xs-7.0] 0.6 [expr $Xs+5.0] 1.6
+    r $v [expr $Xs-7.0] [expr $yb+0.6] [expr $Xs+5.0] [expr $yb+1.6]
     r $v [expr $Xs-7.0] [expr $Y1-7.4] [expr $Xs+5.0] [expr $Y1-5.4]
 }
 foreach m {met2 met3 met4} {
-    em vss $m [expr $Xs-7.5] 2.5 [expr $Xs+5.5] [expr $Y1-7.4] y i_m1 1
+    em vss $m [expr $Xs-7.5] $ys [expr $Xs+5.5] [expr $Y1-7.4] y i_m1 1
 }
 foreach v {via2 via3} {
     em vss $v [expr $Xs-7.5] [expr $Y1-7.6] [expr $Xs+5.5] [expr $Y1-5.2] cuts i_m1 1
-    em vss $v [expr $Xs-7.5] 0.4 [expr $Xs+5.5] 1.8 cuts i_m1 1
+    em vss $v [expr $Xs-7.5] [expr $yb+0.4] [expr $Xs+5.5] [expr $yb+1.8] cuts i_m1 1
 }
-em vss met2 0 0 $W 2.5 x i_m1 1
+em vss met2 0 $yb $W $ys x i_m1 1
 
 # east pins on metal2: vbn (Rgb's lower head), y (the bus above), vbc; x is on metal5
 r metal1 [expr $rgbx-0.3] 69.3 [expr $ke+0.5] 69.9
@@ -334,13 +377,13 @@ foreach {y1 y2} [list 69.3 69.9 133.2 133.8] {
 }
 
 # ---- labels: every port on metal in the top cell, at the cell edge ---------------------------
-pin rfin metal4 0 66.6 0.4 67.6 1
+pin rfin metal3 0 [expr $yr0-0.5] 0.4 [expr $yr0+0.5] 1
 pin x    metal5 [expr $W-0.4] [expr $Y1-1.0] $W [expr $Y1+1.0] 2
 pin y    metal2 [expr $W-0.4] [expr $Y2+4.0] $W [expr $Y2+4.6] 3
 pin ld   metal4 [expr $rlx-0.5] [expr $H-0.4] [expr $rlx+0.5] $H 4
 pin vbn  metal2 [expr $W-0.4] 69.3 $W 69.9 5
 pin vbc  metal2 [expr $W-0.4] 133.2 $W 133.8 6
-pin vss  metal2 0 0 $W 2.5 7
+pin vss  metal2 0 $yb $W $ys 7
 
 select top cell
 puts "lna_match: bounding box [box values] (internal units of 5 nm)"

@@ -74,7 +74,7 @@ TAU3 = 1 / (2 * math.pi * 1.5e9)            # the ladder's lag: z spreads over t
 LPK = 22e-9
 FIXED = {"lpk": LPK, "rpk": 2 * math.pi * 2.4e9 * LPK / 8, "rbx": 20e3, "rsb": 20e3}
 # Fitted linear parameters and their starting values (the design's hand figures).
-LINEAR = {"cin": 29e-12, "cx": 0.5e-12, "rf": 305.0, "cf": 14.4e-12, "cm": 0.05e-12,
+LINEAR = {"cin": 28e-12, "cx": 0.5e-12, "rf": 305.0, "cf": 14.4e-12, "cm": 0.05e-12,
           "gm1": 0.035, "tau1": 10e-12, "rl": 150.0, "cy": 0.2e-12, "csf": 2e-12,
           "gm3": 0.02, "cgs3": 0.05e-12, "gm2": 0.06, "tau2": 10e-12, "go": 2e-3,
           "cout": 0.3e-12}

@@ -30,7 +30,8 @@
 * cancelled with M1's channel noise.
 *
 * Wire loads between the two drawn cells. They abut, lna_cancel on lna_match's east edge
-* with its bottom 112 um above lna_match's, so that the x pins (lna_match metal5 at
+* with its bottom at y 112 um of lna_match's coordinates (lna_match spans y 60-211.2 since
+* its Cin was stacked, design review R13), so that the x pins (lna_match metal5 at
 * y 120.0, lna_cancel metal2 at 112 + 8.0) face each other: x takes a metal5-to-metal2
 * via stack and 2 um of metal (Cw_xc 1 fF); y a 1.4 um metal3 jog and a via (Cw_yc
 * 0.5 fF); vbc a 0.8 um metal1 jog (negligible, no load); vbn (lna_match 69.6, lna_cancel

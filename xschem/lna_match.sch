@@ -17,10 +17,17 @@ T {M1's channel noise is in phase at x and y while the signal is inverted betwee
 T {No capacitor on y beyond Cf's plate: y's load sets the input conductance at 2.4 GHz (R12).} -560 -360 0 0 0.25 0.25 {}
 T {Drawn in layout/lna_match.tcl; sign-off simulates its extraction (signoff/libnac.toml), so this schematic carries no wire loads (LVS compares devices only).} -560 -380 0 0 0.25 0.25 {}
 N -560 200 -430 200 {lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_2.sym} -400 200 1 0 {name=Cin W=30 L=30 MF=16 model=cap_mim_m3_2 spiceprefix=X}
-T {Cin 29 pF (16 units): S11 and NF at 0.4 GHz; cap_mim_m3_2:
-bottom plate (c1) on metal4, a third less C to substrate
-on rfin than metal3 (S11 at 2.4 GHz, R12)} -520 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 200 1 0 {name=Cin W=30 L=30 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -400 260 3 0 {name=Cin2 W=28 L=30 MF=8 model=cap_mim_m3_2 spiceprefix=X}
+N -430 200 -430 260 {lab=rfin}
+N -370 200 -370 260 {lab=x}
+T {Cin 28 pF: cap_mim_m3_1, the specification's coupling device
+(8 units, bottom plate c1 on rfin in metal3, top on x in metal4),
+with cap_mim_m3_2 stacked over it in the same footprint and in
+parallel (Cin2, bottom plate c1 on x in metal4, top on rfin in
+metal5): half the metal3 plate per pF on rfin (S11 at 2.4 GHz,
+R13); 28 pF keeps S11 and NF at 0.4 GHz. Cin2 is 28 um wide:
+its edge 1.34 um clear of Cin's bottom-plate contact (cap2m.11)} -960 230 0 0 0.2 0.2 {}
 N -370 200 -300 200 {lab=x}
 N -300 -300 -300 -200 {lab=x}
 N -300 -200 -300 200 {lab=x}
