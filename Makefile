@@ -3,6 +3,7 @@
 #   make test      CI's job: Python tests, the whole sign-off run, the pending list
 #   make corners   the whole sign-off run: every corner and the mismatch samples
 #   make selftest  the tester sequence at typical
+#   make selftest-probe  the same through the production probe's 250 fF pad, five corners
 #   make netlists  the xschem leaves as SPICE subcircuits in build/xschem
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
 #   make model     the amplifier's Verilog-A model fitted at typical (build/model/)
@@ -31,7 +32,7 @@ CORE     := signoff/core.toml
 BENCHES  := ac sp power selftest model iip3_tran seq_rtl seq_flow
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest test netlists gds rtl deps pytest core touchstone model iip3-sweep \
+.PHONY: all typ corners selftest selftest-probe test netlists gds rtl deps pytest core touchstone model iip3-sweep \
         clean flow flow-power flow-clean
 all: typ
 
@@ -155,6 +156,25 @@ test: $(DEPS_STAMP) netlists gds rtl pytest
 	@cat signoff/pending
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+
+# The self-test as the production tester meets the bare die: its probe on rfin's pad, whose
+# pad and ESD pair load rfin with 250 fF (benches/probe_pad.inc, the input network that
+# benches/selftest.sh takes in place of its source resistor), at the five corners, no
+# mismatch. A scratch configuration in build/selftest_probe includes signoff/libnac.toml
+# and adds the bench; nothing of it gates sign-off. Figures: build/selftest_probe/CORNER.log.
+PROBE := build/selftest_probe
+selftest-probe: $(DEPS_STAMP) netlists gds rtl
+	@mkdir -p $(PROBE)
+	@printf '%s\n' '# Scratch configuration written by make selftest-probe: the project'"'"'s, plus the probe run.' \
+	  'include = "signoff/libnac.toml"' '[[bench]]' 'name = "selftest_probe"' \
+	  'command = "bash benches/selftest.sh benches/probe_pad.inc"' \
+	  'cell = ["lna_match", "lna_cancel", "lna_bias", "pkdet", "tap_ladder", "tap_mux", "sa_comp"]' \
+	  'minutes = 10' > $(PROBE)/probe.toml
+	@for c in $(CORNERS); do \
+	  signoff sim $(PROBE)/probe.toml selftest_probe --corner $$c --samples 0 --out $(PROBE)/$$c \
+	    > $(PROBE)/$$c.log 2>&1 & done; wait
+	@for c in $(CORNERS); do grep -m1 '^selftest_probe ' $(PROBE)/$$c.log || \
+	  { echo "selftest-probe: no figures at $$c, see $(PROBE)/$$c.log"; exit 1; }; done
 
 # The amplifier's model at typical: the model bench (transistor runs, fit, model runs) at tt;
 # leaves the compiled model, the fitted card and the fit's figures in build/model/.

@@ -11,14 +11,28 @@
 # pair's zero), and prints code_gain_db and code_error_db.
 # Prints every figure of both decks as 'name = number'; exits non-zero when a simulation
 # fails or prints an error.
+#
+#   bash benches/selftest.sh [INPUT]
+# INPUT, a file of SPICE lines relative to the project's root, stands in both decks for their
+# source resistor (the line 'Rs src rfin 50'): what lies between the tester's 50-ohm source at
+# node src and the IP's rfin, e.g. a probe pad's capacitance or an attenuator. It must join
+# src to rfin; the .ac's gain stays the gain from the source's available voltage to out.
 set -euo pipefail
 root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+input=""
+if [ $# -gt 0 ]; then
+  input="$root/$1"
+  test -s "$input" || { echo "selftest.sh: no input network file $1" >&2; exit 1; }
+fi
 test -s "$root/build/rtl/gain_seq.vvp" || { echo "build/rtl/gain_seq.vvp is missing (make rtl)" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 rm -f selftest.txt
 for part in tran ac; do
   deck="$root/benches/selftest_$part.sp"
+  if [ -n "$input" ] && ! grep -qxF "Rs src rfin 50" "$deck"; then
+    echo "selftest.sh: $deck has no line 'Rs src rfin 50' for the input network to replace" >&2; exit 1
+  fi
   {
     head -n 1 "$deck"
     echo ".include $SIGNOFF_HEADER"
@@ -28,6 +42,7 @@ for part in tran ac; do
       case "$line" in
         .include\ benches/*) sed "s|\\\$ROOT|$root|g" "$root/${line#.include }" ;;
         .include\ spice/*) echo ".include $root/${line#.include }" ;;
+        "Rs src rfin 50") if [ -n "$input" ]; then cat "$input"; else printf '%s\n' "$line"; fi ;;
         *) printf '%s\n' "$line" ;;
       esac
     done
