@@ -71,10 +71,12 @@ set yspr  47.0   ;# spr's metal3 line above the bleed row
 # ---- electromigration (the kit's DC limits at a 90 C junction, tech LEF) ---------------
 # Every strap, bus and via stack that carries DC current is drawn with a limit at least 1.25
 # times its current at the corner of most current, designed for I(M2) 7.6 mA, I(M3) 4.3 mA,
-# I(bleed) 4.3 mA, I(vdd) 4.6 mA and I(vss) 7.9 mA (ff_cold reads 7.03, 3.22, 3.81, 4.03 and
-# 7.25 mA; ss_cold has I(M3) 3.73): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; mcon 0.36,
-# via 0.29, via2 and via3 0.48 mA a cut. So I(M2) needs 3.39 um of met1/met2, 1.40 um of
-# met3/met4 or 20 via2 cuts; I(M3) and the bleed 1.92 um, 0.79 um or 12 cuts.
+# I(bleed) 4.3 mA, I(vdd) 4.6 mA, I(vss) 7.9 mA, the replica branch 0.23 mA and the level
+# shifter 0.01 mA (ff_cold reads 7.03, 3.22, 3.81, 4.03, 7.25, 0.21 and 0.007 mA; ss_cold
+# has I(M3) 3.73): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; mcon 0.36, via 0.29, via2 and
+# via3 0.48 mA a cut. So I(M2) needs 3.39 um of met1/met2, 1.40 um of met3/met4 or 20 via2
+# cuts; I(M3) and the bleed 1.92 um, 0.79 um or 12 cuts; the replica one via2 or via3 cut,
+# or two via1 (one via1 for one finger's half).
 # Each such segment is written, as the script draws it, to CELL.em beside the GDS: path,
 # layer, box (um), flow (x or y for metal, cuts for a cut layer), current, share.
 set emlines {}
@@ -229,8 +231,10 @@ foreach s [list $sA $sB $sC] {
 }
 # EM: a strip takes two fingers, 2/70 of I(M2) (0.22 mA): 7 via1 (2.0 mA) on each; the vss
 # bus (met2 2.7 um, 7.6 mA) carries at most the strips between two of its eight drops, 1/8
-# of I(M2), taken as 0.25; each m2d bus (met2 2.7 um) at most its whole segment's current.
-foreach x $vssS {
+# of I(M2), taken as 0.25 (M2r's two source strips add I(M2r), 0.03 of I(M2): 1/8 + 0.03 is
+# still under 0.25); each m2d bus (met2 2.7 um) at most its whole segment's current. M2r's
+# strips (the last two of vssS) are the replica path's, below.
+foreach x [lrange $vssS 0 end-2] {
     em m2_source via [expr {$x - 0.13}] [expr {$Y2 - 3.0}] [expr {$x + 0.13}] [expr {$Y2 - 0.3}] cuts i_m2 0.03
     em m2_source mcon [expr {$x - 0.12}] [expr {$Y2 - $hw}] [expr {$x + 0.12}] [expr {$Y2 + $hw}] cuts i_m2 0.03
 }
@@ -687,6 +691,13 @@ set a [hd 0 1]
 set yt [lindex $ring2 3]
 r m1 [lindex $a 0] [lindex $a 1] [lindex $a 2] [expr {$yt + 0.15}]
 r mcon [expr {$xs0 - 0.085}] [expr {$yt - 0.085}] [expr {$xs0 + 0.085}] [expr {$yt + 0.085}]
+# Rls's DC (Mls's current) goes on to the vss strap in metal1 over the ring's top and west
+# sides (0.3 um): through the ring's li1 alone it met about 1.2 kohm (12.8 ohm/sq over the
+# drawn lengths), unextracted, in series with Rls's 40 kohm, and the contract keeps DC off
+# li1 (failure note 67).
+set xw2 [lindex $ring2 0]
+r m1 [expr {$xw2 - 0.15}] [expr {$yt - 0.15}] [lindex $a 0] [expr {$yt + 0.15}]
+r m1 [expr {$xw2 - 0.15}] 1.0 [expr {$xw2 + 0.15}] [expr {$yt + 0.15}]
 r m1 $xvss [expr {$yt - 0.15}] [expr {$xvss + 0.6}] [expr {$Yr - 5.385}]
 r mcon [expr {$xvss + 0.215}] [expr {$yt - 0.085}] [expr {$xvss + 0.385}] [expr {$yt + 0.085}]
 r mcon [expr {$xvss + 0.215}] [expr {$Yr - 5.62}] [expr {$xvss + 0.385}] [expr {$Yr - 5.45}]
@@ -700,6 +711,99 @@ via via2 [expr {$xpgf + 0.05}] [expr {$yn3 + 0.05}] [expr {$xpgf + 0.55}] [expr 
 via via3 [expr {$xpgf + 0.05}] [expr {$yn3 + 0.05}] [expr {$xpgf + 0.55}] [expr {$yn3 + 0.75}]
 r m4 [expr {$xpgf - 0.1}] [expr {$ycb + 15.2}] [expr {$xpgf + 0.7}] [expr {$ybar2 + 0.1}]
 foreach v {via1 via2 via3} {via $v [expr {$xpgf + 0.05}] [expr {$ybar1 + 0.02}] [expr {$xpgf + 0.55}] [expr {$ybar2 - 0.02}]}
+
+# ---- the replica branch and the level shifter: their DC paths --------------------------
+# Replica: vdd, Rpr1, spm, Rpr2, spr, Mpr (two fingers, mpr1 and mpr2), n, M2rc and M2r (one
+# finger each at xr1 and xr2), vss: I(Mpr) = I(M2r), 0.23 mA at the design's I(M2) 7.6 mA
+# (2 of M2's 70 fingers; ff_cold reads 0.21 mA), so a limit of 0.29 mA for the whole of it
+# or 0.15 mA for one finger's half. Named i_mpr from Rpr1 to n's metal4 line, i_m2r from
+# n's via3 down. The least: one via3 from n's metal3 line to its metal4 riser at xnv (0.48
+# mA, all of it); one via3 and two via1 at each M2rc's n, one via2 at each Mpr pad (half).
+# The metal4 bar joining the two m2rd straps carries no DC (the halves are alike).
+foreach k {5 7} {
+    set x [ux $k]
+    em replica mcon [expr {$x - 2.9}] $yt1 [expr {$x + 2.9}] $yt2 cuts i_mpr 1
+    em replica mcon [expr {$x - 2.9}] $yu1 [expr {$x + 2.9}] $yu2 cuts i_mpr 1
+    em replica via [expr {$x - 1.0}] $yspm1 [expr {$x + 1.0}] $yspm2 cuts i_mpr 1
+}
+em replica met1 [expr {[ux 5] - 1.0}] $yt2 [expr {[ux 5] + 1.0}] $ystr y i_mpr 1    ;# Rpr1 to the vdd strap
+em replica met2 [expr {[ux 5] + 1.0}] $yspm1 [expr {$x7 - 1.0}] $yspm2 x i_mpr 1   ;# spm
+foreach v {via via2 via3} {
+    em replica $v [expr {$x7 - 0.6}] $yt1 [expr {$x7 + 0.6}] $yt2 cuts i_mpr 1      ;# spr's stack on Rpr2
+}
+em replica met4 [expr {$x7 - 0.6}] [expr {$yspr + 0.4}] [expr {$x7 + 0.6}] $yt1 y i_mpr 1
+em replica via3 [expr {$x7 - 0.6}] $yspr [expr {$x7 + 0.6}] [expr {$yspr + 0.4}] cuts i_mpr 1
+em replica met3 [expr {$x7 + 0.6}] $yspr [expr {$xp1 - 0.19}] [expr {$yspr + 0.4}] x i_mpr 1
+em replica met3 [expr {$xp1 + 0.19}] $yspr [expr {$xp2 - 0.19}] [expr {$yspr + 0.4}] x i_mpr 0.5
+foreach xp [list $xp1 $xp2] xn [list $xn1 $xn2] {
+    em replica met3 [expr {$xp - 0.19}] [expr {$Yb + 0.75}] [expr {$xp + 0.19}] $yspr y i_mpr 0.5
+    em replica met3 [expr {$xn - 0.19}] [expr {$yn3 + 0.4}] [expr {$xn + 0.19}] [expr {$Yb - 0.75}] y i_mpr 0.5
+    foreach v {via via2} {
+        em replica $v [expr {$xp - 0.2}] [expr {$Yb + 0.1}] [expr {$xp + 0.2}] [expr {$Yb + 0.8}] cuts i_mpr 0.5
+        em replica $v [expr {$xn - 0.2}] [expr {$Yb - 0.8}] [expr {$xn + 0.2}] [expr {$Yb - 0.1}] cuts i_mpr 0.5
+    }
+    foreach x [list $xp $xn] {
+        em replica mcon [expr {$x - 0.12}] [expr {$Yb - $hb}] [expr {$x + 0.12}] [expr {$Yb + $hb}] cuts i_mpr 0.5
+    }
+}
+em replica met3 [expr {$xnv + 0.5}] $yn3 [expr {$xn1 - 0.19}] [expr {$yn3 + 0.4}] x i_mpr 1
+em replica met3 [expr {$xn1 + 0.19}] $yn3 [expr {$xn2 - 0.19}] [expr {$yn3 + 0.4}] x i_mpr 0.5
+em replica via3 $xnv $yn3 [expr {$xnv + 0.5}] [expr {$yn3 + 0.4}] cuts i_mpr 1
+em replica met4 $xnv $yn2 [expr {$xnv + 0.5}] $yn3 y i_mpr 1
+em replica met4 [expr {$xr2 - 0.06}] $yn1 $xnv $yn2 x i_mpr 1
+em replica met4 [expr {$xr1 + 0.38}] $yn1 [expr {$xr2 - 0.38}] $yn2 x i_mpr 0.5
+foreach xd [list [expr {$xr1 - 0.22}] [expr {$xr2 + 0.22}]] xn [list [expr {$xr1 + 0.22}] [expr {$xr2 - 0.22}]] {
+    # n down to M2rc's drain; m2rd from M2rc's source to M2r's drain; M2r's source (xn) into
+    # M2's vss bus
+    em replica via3 [expr {$xn - 0.2}] $yn1 [expr {$xn + 0.2}] $yn2 cuts i_m2r 0.5
+    em replica met3 [expr {$xn - 0.19}] [expr {$Y2c + 0.35}] [expr {$xn + 0.19}] $yn1 y i_m2r 0.5
+    foreach v {via via2} {
+        em replica $v [expr {$xn - 0.2}] [expr {$Y2c - 0.5}] [expr {$xn + 0.2}] [expr {$Y2c + 0.4}] cuts i_m2r 0.5
+        em replica $v [expr {$xd - 0.2}] [expr {$Y2c - 2.85}] [expr {$xd + 0.2}] [expr {$Y2c - 1.15}] cuts i_m2r 0.5
+        em replica $v [expr {$xd - 0.2}] [expr {$Y2 + 0.85}] [expr {$xd + 0.2}] [expr {$Y2 + 2.65}] cuts i_m2r 0.5
+    }
+    em replica met3 [expr {$xd - 0.19}] [expr {$Y2 + 2.65}] [expr {$xd + 0.19}] [expr {$Y2c - 2.85}] y i_m2r 0.5
+    em replica via [expr {$xn - 0.2}] [expr {$Y2 - 3.0}] [expr {$xn + 0.2}] [expr {$Y2 - 0.3}] cuts i_m2r 0.5
+    foreach x [list $xd $xn] {
+        foreach yc [list $Y2 $Y2c] {
+            em replica mcon [expr {$x - 0.12}] [expr {$yc - $hw}] [expr {$x + 0.12}] [expr {$yc + $hw}] cuts i_m2r 0.5
+        }
+    }
+}
+# Level shifter: vdd, Cbf's contact strip (metal4) and its via3 column onto Cbf's bottom
+# plate (metal3), via2 under the column, metal2 to Mls's drain, Mls, pg (metal2 to Rls's last
+# segment), Rls's six segments, vss. I(Mls) = I(Rls), the gate-source drop of Mls over 40
+# kohm: under 0.01 mA (ff_cold 0.007 mA; none at ss_cold, where Mls is cut off); the least
+# is one via1 (0.29 mA) onto pg's bar.
+em shifter via3 $xcv [expr {$ystr + 0.1}] [expr {$xcv + 0.48}] [expr {$H - 0.1}] cuts i_mls 1
+em shifter met4 $xcv $Ym [expr {$xcv + 0.48}] $ystr y i_mls 1
+em shifter via3 $xcv [expr {$ycb - 16.6}] [expr {$xcv + 0.48}] [expr {$ycb + 15.4}] cuts i_mls 1
+em shifter via2 $xcv [expr {$Ym - 0.8}] [expr {$xcv + 0.48}] $Ym cuts i_mls 1
+em shifter met2 [expr {$xmd + 0.2}] [expr {$Ym - 0.8}] $xcv $Ym x i_mls 1
+em shifter via [expr {$xmd - 0.2}] [expr {$Ym - 0.8}] [expr {$xmd + 0.2}] $Ym cuts i_mls 1
+em shifter via [expr {$xms - 0.2}] [expr {$Ym + 0.2}] [expr {$xms + 0.2}] [expr {$Ym + 1.0}] cuts i_mls 1
+foreach x [list $xmd $xms] {
+    em shifter mcon [expr {$x - 0.12}] [expr {$Ym - 1.0}] [expr {$x + 0.12}] [expr {$Ym + 1.0}] cuts i_mls 1
+}
+em shifter met2 [expr {$xms + 0.2}] [expr {$Ym + 0.2}] $xpg [expr {$Ym + 1.0}] x i_mls 1
+set a [hd 5 1]
+em shifter met2 $xpg [expr {$Ym + 1.0}] [expr {$xpg + 0.6}] [lindex $a 1] y i_mls 1
+em shifter via $xpg [lindex $a 1] [expr {$xpg + 0.6}] [lindex $a 3] cuts i_mls 1
+em shifter met1 [lindex $a 2] [lindex $a 1] $xpg [lindex $a 3] x i_mls 1
+set bh [expr {($lrl - 0.16) / 2}]
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {$xs0 + $k * $prh}]
+    em shifter mcon [expr {$x - 0.35}] [expr {$Yh + $bh - 0.1}] [expr {$x + 0.35}] [expr {$Yh + $bh + 2.2}] cuts i_mls 1
+    em shifter mcon [expr {$x - 0.35}] [expr {$Yh - $bh - 2.2}] [expr {$x + 0.35}] [expr {$Yh - $bh + 0.1}] cuts i_mls 1
+}
+foreach {k top} {0 0 1 1 2 0 3 1 4 0} {
+    set a [hd $k $top]
+    em shifter met1 [lindex $a 2] [lindex $a 1] [expr {[lindex $a 2] + $prh - 0.59}] [lindex $a 3] x i_mls 1
+}
+set a [hd 0 1]
+em shifter met1 [lindex $a 0] 21.0 [lindex $a 2] 21.85 y i_mls 1
+em shifter met1 [expr {[lindex $ring2 0] + 0.15}] 21.85 [lindex $a 0] 22.15 x i_mls 1
+em shifter met1 [expr {[lindex $ring2 0] - 0.15}] 1.6 [expr {[lindex $ring2 0] + 0.15}] 21.85 y i_mls 1
 
 # ---- straps: vss along the bottom edge, vdd along the top edge -------------------------
 r m1 0 0 $W 1.6
@@ -733,13 +837,10 @@ via via2 0.2 [expr {$ystr + 0.25}] [expr {$W - 0.2}] [expr {$H - 0.25}]
 # EM: the vdd strap (2.0 um of metal1, metal2 and metal3, stitched by via1 and via2 rows)
 # takes the cell's vdd current (4.6 mA: the bleed, the reference, Mls); by sheet conductance
 # metal3 carries 0.57, metal1 and metal2 0.21 each: taken as 0.7 and 0.3. Rpr1's top strap
-# (metal1 2.0 um) carries the reference's current; Cbf's contact strip (metal4 0.48 um) only
-# Mls's drain current (Rls 40 kohm: under 50 uA, 0.01 of the vdd current; 0.02).
+# and Cbf's contact strip are the replica's and the level shifter's paths, above.
 em vdd met1 0 $ystr $W $H x i_vdd 0.3
 em vdd met2 0 $ystr $W $H x i_vdd 0.3
 em vdd met3 0 $ystr $W $H x i_vdd 0.7
-em vdd met1 [expr {[ux 5] - 1.0}] $yt2 [expr {[ux 5] + 1.0}] $ystr y i_mpr 1
-em vdd met4 $xcv [expr {$Yb + 1.2}] [expr {$xcv + 0.48}] $ystr y i_vdd 0.02
 
 # ---- pins: every port labelled on metal at the cell edge --------------------------------
 r m1 0 $yv1 0.6 $yv2

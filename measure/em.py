@@ -30,6 +30,8 @@ contract, so they are no layer of a segment.
        i_m3    lna_cancel nfet_01v8_lvt with gate ys, from d3 to out    (M3)
        i_mb    lna_cancel pfet_01v8 with gate pgf, from sb to out       (the bleed Mb)
        i_mpr   lna_cancel pfet_01v8 with gate pg, from spr to n         (the bleed's reference)
+       i_m2r   lna_cancel nfet_01v8 with gate vbn, from m2rd to vss     (M2r, also M2rc's)
+       i_mls   lna_cancel nfet_01v8 with gate n, from vdd to pg         (Mls, also Rls's)
        i_vdd   lna_cancel: into its vdd port
        i_vss   lna_cancel: out of its vss port
 
@@ -38,8 +40,12 @@ contract, so they are no layer of a segment.
    finger's drain and source (seen on this kit: x0 and x14 of lna_match, written
    m1d-x-vss and vss-x-m1d, both read +71.5 uA). Kirchhoff checks each sum within 1 %, so
    a device counted twice or missed fails: i_m1 against the current into lna_match's port
-   ld, i_m3 against lna_cancel's port d3, i_m2 against i_m3 + i_mb + lna_cancel's port out
-   (M2c's drains, M3's source and the bleed's drains meet on out). Then, for
+   ld and against its port vss, i_m3 against lna_cancel's port d3, i_m2 against i_m3 + i_mb +
+   lna_cancel's port out (M2c's drains, M3's source and the bleed's drains meet on out),
+   i_m2r against i_mpr (the replica branch: n joins Mpr's drain, M2rc's drain and Mls's
+   gate only), i_mb + i_mpr + i_mls against lna_cancel's port vdd and i_m2 + i_m2r + i_mls
+   against its port vss. The last two and lna_match's vss show that the named currents are
+   every DC current of the two cells: a DC path with no named current fails. Then, for
    each cell, build/gds/CELL.gds (flattened top cell) and the sidecar CELL.em that the
    layout script writes beside it (folder $EM_SIDECAR_DIR, default build/gds; the variable
    is for trying the bench with a sidecar of one's own). One line a segment:
@@ -61,7 +67,8 @@ contract, so they are no layer of a segment.
 Anything that can't be measured stops the bench with a message on stderr and exit 1: a
 missing GDS or sidecar, a line that does not parse, an unknown layer, path or current name,
 a path with no segment, a box with no metal or no cut of its layer, metal that does not
-cross its box, a failed operating point, a current that is zero, negative or not finite.
+cross its box, a failed operating point, a current that is zero (but those of MAY_BE_ZERO),
+negative or not finite, a sum of device currents that a port's current does not match.
 """
 
 from __future__ import annotations
@@ -94,11 +101,11 @@ CUT_SIDE = {"mcon": 0.17, "via": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
 PATHS = {
     "lna_match": ("m1_drain", "y", "ld", "vss"),
     "lna_cancel": ("m2_drain", "m2_source", "m2c_drain", "out", "m3_drain", "m3_source",
-                   "bleed", "vdd", "vss"),
+                   "bleed", "replica", "shifter", "vdd", "vss"),
 }
 CURRENTS = {
     "lna_match": ("i_m1",),
-    "lna_cancel": ("i_m2", "i_m3", "i_mb", "i_mpr", "i_vdd", "i_vss"),
+    "lna_cancel": ("i_m2", "i_m3", "i_mb", "i_mpr", "i_m2r", "i_mls", "i_vdd", "i_vss"),
 }
 # device currents: cell, model, gate net, channel from, channel to
 DEVICE_CURRENTS = {
@@ -107,12 +114,17 @@ DEVICE_CURRENTS = {
     "i_m3": ("lna_cancel", "sky130_fd_pr__nfet_01v8_lvt", "ys", "d3", "out"),
     "i_mb": ("lna_cancel", "sky130_fd_pr__pfet_01v8", "pgf", "sb", "out"),
     "i_mpr": ("lna_cancel", "sky130_fd_pr__pfet_01v8", "pg", "spr", "n"),
+    "i_m2r": ("lna_cancel", "sky130_fd_pr__nfet_01v8", "vbn", "m2rd", "vss"),
+    "i_mls": ("lna_cancel", "sky130_fd_pr__nfet_01v8", "n", "vdd", "pg"),
 }
 # port currents: cell, port, sign (+1: into the cell's port, -1: out of it)
 PORT_CURRENTS = {"i_vdd": ("lna_cancel", "vdd", 1), "i_vss": ("lna_cancel", "vss", -1)}
 # a device sum must equal what the ports give within 1 %
 CROSS_RTOL = 0.01
 ZERO_A = 1e-9   # a current below 1 nA counts as none
+# currents that may read none: Mls is cut off at ss_cold (its gate n at 0.22 V, pg at 0 V:
+# the bleed's reference loop at its rail), which the port sums on vdd and vss still check
+MAY_BE_ZERO = ("i_mls",)
 
 DEVICES_JSON = "em_devices.json"
 OP_DECK = "em_op.sp"
@@ -486,14 +498,20 @@ def currents(run_dir):
             raise EmError(f"{name}: {c} has no port {p}")
         out[name] = sign * ports[(c, p)]
     for name, v in out.items():
-        if not math.isfinite(v) or v < ZERO_A:
+        if not math.isfinite(v) or (v < ZERO_A and name not in MAY_BE_ZERO):
             raise EmError(f"{name} = {v:g} A: zero, negative or not finite (the operating "
                           f"point or the device selection is wrong)")
     # Kirchhoff on the nets that a port reaches: a device counted twice or missed fails
     checks = [("i_m1", out["i_m1"], "lna_match's port ld", ports[("lna_match", "ld")]),
+              ("i_m1", out["i_m1"], "lna_match's port vss", -ports[("lna_match", "vss")]),
               ("i_m3", out["i_m3"], "lna_cancel's port d3", ports[("lna_cancel", "d3")]),
               ("i_m2", out["i_m2"], "i_m3 + i_mb + lna_cancel's port out",
-               out["i_m3"] + out["i_mb"] + ports[("lna_cancel", "out")])]
+               out["i_m3"] + out["i_mb"] + ports[("lna_cancel", "out")]),
+              ("i_m2r", out["i_m2r"], "i_mpr", out["i_mpr"]),
+              ("i_mb + i_mpr + i_mls", out["i_mb"] + out["i_mpr"] + out["i_mls"],
+               "lna_cancel's port vdd", ports[("lna_cancel", "vdd")]),
+              ("i_m2 + i_m2r + i_mls", out["i_m2"] + out["i_m2r"] + out["i_mls"],
+               "lna_cancel's port vss", -ports[("lna_cancel", "vss")])]
     for name, v, what, ref in checks:
         if abs(v - ref) > CROSS_RTOL * abs(v):
             raise EmError(f"{name} = {v * 1e3:.4g} mA from its devices, but {what} gives "
@@ -548,7 +566,7 @@ def table(rows_by_cell, amps, sidecar_dir):
         for s, amount, at, lim, load, use in rows_by_cell[cell]:
             seg = (f"({s.box[0]:g}, {s.box[1]:g})-({s.box[2]:g}, {s.box[3]:g}) "
                    f"line {s.where.rsplit(':', 1)[1]}")
-            amt = f"{amount} cuts" if is_cut(s.layer) else \
+            amt = f"{amount} cut{'' if amount == 1 else 's'}" if is_cut(s.layer) else \
                 f"{amount:.3f} (at {s.flow} = {at:.3f})"
             lines.append(f"| {cell} | {s.path} | {seg} | {s.layer} | {amt} | {lim:.3f} | "
                          f"{amps[s.current] * 1e3:.3f} x {s.share:g} = {load:.3f} "

@@ -239,6 +239,9 @@ X2 out vbc m2d vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 X3 d3 ys out out sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
 X4 out pgf sb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3
 X5 n pg spr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3
+X6 vss vbn m2rd vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+X7 pg n vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X8 n vbc m2rd vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 .ends lna_cancel
 """
 
@@ -254,8 +257,11 @@ def _run_dir(tmp_path, values, ports=None, extra=""):
     lines = []
     for v, d in meta["devices"].items():
         lines.append(f"{v} = {values[(d['cell'], d['device'])]:.10e}")
-    p = {("lna_match", "ld"): 2e-3, ("lna_cancel", "d3"): 1e-3, ("lna_cancel", "out"): 0.0,
-         ("lna_cancel", "vdd"): 2.5e-3, ("lna_cancel", "vss"): -4e-3}
+    # the ports as Kirchhoff has them with GOOD: vdd = i_mb + i_mpr + i_mls,
+    # vss = -(i_m2 + i_m2r + i_mls), lna_match's vss = -ld
+    p = {("lna_match", "ld"): 2e-3, ("lna_match", "vss"): -2e-3, ("lna_cancel", "d3"): 1e-3,
+         ("lna_cancel", "out"): 0.0, ("lna_cancel", "vdd"): 3.11e-3,
+         ("lna_cancel", "vss"): -4.11e-3}
     p.update(ports or {})
     for c, plist in meta["ports"].items():
         for q in plist:
@@ -266,7 +272,8 @@ def _run_dir(tmp_path, values, ports=None, extra=""):
 
 GOOD = {("lna_match", "x0"): 1e-3, ("lna_match", "x1"): 1e-3,
         ("lna_cancel", "x0"): 2e-3, ("lna_cancel", "x1"): 2e-3,
-        ("lna_cancel", "x3"): 1e-3, ("lna_cancel", "x4"): 3e-3, ("lna_cancel", "x5"): 1e-4}
+        ("lna_cancel", "x3"): 1e-3, ("lna_cancel", "x4"): 3e-3, ("lna_cancel", "x5"): 1e-4,
+        ("lna_cancel", "x6"): -1e-4, ("lna_cancel", "x7"): 1e-5}
 
 
 def test_deck_and_currents(tmp_path):
@@ -279,6 +286,10 @@ def test_deck_and_currents(tmp_path):
     assert "@m.xdut.xstages.xmatch.xc.x0.msky130_fd_pr__nfet_01v8[id]" in deck
     assert "@m.xdut.xstages.xmatch.xc.x2." not in deck
     assert "@m.xdut.xstages.xcancel.xc.x3.msky130_fd_pr__nfet_01v8_lvt[id]" in deck
+    # M2r by its gate vbn, Mls by its gate n; M2rc (gate vbc, like M2c) is no device current
+    assert "@m.xdut.xstages.xcancel.xc.x6.msky130_fd_pr__nfet_01v8[id]" in deck
+    assert "@m.xdut.xstages.xcancel.xc.x7.msky130_fd_pr__nfet_01v8[id]" in deck
+    assert "@m.xdut.xstages.xcancel.xc.x8." not in deck
     assert "i(v.xdut.xstages.xcancel.vem_vdd)" in deck
     assert deck.count("\nop\n") == 1 and "\ntran " not in deck
     amps = em.currents(run)
@@ -287,8 +298,10 @@ def test_deck_and_currents(tmp_path):
     assert amps["i_m3"] == pytest.approx(1e-3)
     assert amps["i_mb"] == pytest.approx(3e-3)
     assert amps["i_mpr"] == pytest.approx(1e-4)
-    assert amps["i_vdd"] == pytest.approx(2.5e-3)
-    assert amps["i_vss"] == pytest.approx(4e-3)
+    assert amps["i_m2r"] == pytest.approx(1e-4)
+    assert amps["i_mls"] == pytest.approx(1e-5)
+    assert amps["i_vdd"] == pytest.approx(3.11e-3)
+    assert amps["i_vss"] == pytest.approx(4.11e-3)
 
 
 def test_currents_sign_free(tmp_path):
@@ -303,6 +316,12 @@ def test_currents_sign_free(tmp_path):
     ({("lna_cancel", "x4"): 2e-3}, {}, "i_m3 + i_mb"),          # the bleed wrong
     ({}, {("lna_cancel", "vdd"): 0.0}, "i_vdd = 0"),            # a zero current
     ({("lna_cancel", "x5"): float("nan")}, {}, "not finite"),
+    ({("lna_cancel", "x5"): 0.0}, {}, "i_mpr = 0"),             # only i_mls may be none
+    ({("lna_cancel", "x6"): 0.5e-4}, {}, "i_m2r"),              # the replica's two ends differ
+    # a DC path that no named current holds: 0.1 mA more at a supply port
+    ({}, {("lna_cancel", "vdd"): 3.21e-3}, "lna_cancel's port vdd"),
+    ({}, {("lna_cancel", "vss"): -4.21e-3}, "lna_cancel's port vss"),
+    ({}, {("lna_match", "vss"): -2.1e-3}, "lna_match's port vss"),
 ])
 def test_currents_failures(tmp_path, change, ports, says):
     vals = dict(GOOD)
@@ -310,6 +329,16 @@ def test_currents_failures(tmp_path, change, ports, says):
     with pytest.raises(em.EmError) as exc:
         em.currents(_run_dir(tmp_path, vals, ports))
     assert says in str(exc.value)
+
+
+def test_mls_cut_off(tmp_path):
+    # Mls cut off (ss_cold): i_mls reads none and the supply sums still hold
+    vals = dict(GOOD)
+    vals[("lna_cancel", "x7")] = 3e-13
+    amps = em.currents(_run_dir(tmp_path, vals, {("lna_cancel", "vdd"): 3.1e-3,
+                                                 ("lna_cancel", "vss"): -4.1e-3}))
+    assert amps["i_mls"] == pytest.approx(3e-13)
+    assert em.use_pct(amps["i_mls"] * 1e3, 1, "via", 1) == pytest.approx(1.034e-7, rel=1e-3)
 
 
 def test_failed_operating_point(tmp_path):

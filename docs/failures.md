@@ -322,3 +322,31 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     EXTRACTED_NF_1G_DB still held the old run's 3.16631 dB, so the shares summed to an F - 1
     1.1 % away. Cause: the case has two parts from one run and only one was renewed. Fix: the
     figure taken from the same run's post (nf_1g_db = 3.19102).
+
+## The em bench's replica and level-shifter paths
+
+67. **Rls's DC ran to vss on li1**: the level shifter's current (Mls and Rls, up to 0.007
+    mA; `signoff sim signoff/core.toml em --corner C --samples 0` at the five corners,
+    2026-12-24) left Rls's vss end through one mcon into the bias resistors' p-tap guard
+    ring, whose only metal tie to the vss strap was its bottom side: about 25 um of li1
+    0.17 um wide to the west and 42 um to the east, about 1.2 kohm at the kit's 12.8 ohm/sq
+    by the drawn lengths, in series with Rls's 40 kohm and missing from the C-only
+    extraction, and DC on a layer the em contract keeps it off. Cause: the ring was drawn as
+    a tap, and served as a wire. Fix: metal1 0.3 um over the ring's top and west sides from
+    Rls's last head to the vss strap (layout/lna_cancel.tcl); DRC and LVS clean (`signoff
+    run signoff/core.toml --only drc,lvs`, 2026-12-24); stages_gain at tt 17.8768 -> 17.8767
+    dB, and at ff_hot gain_min 14.9351 -> 14.9345 dB, nf_max 4.72158 -> 4.72156 dB, s11_max
+    -10.4103 -> -10.4105 dB (`signoff sim signoff/libnac.toml ac --corner ff_hot --samples
+    0`, 2026-12-24, before and after).
+68. **The em bench stopped at ss_cold with i_mls = 3.5e-13 A** (`signoff sim
+    signoff/core.toml em --corner ss_cold --samples 0`, 2026-12-24, once the level shifter
+    had its named current). Cause: at ss_cold Mls is cut off: its gate n sits at 0.22 V
+    and pg at 0 V, so the bleed's reference loop is at its rail; Mpr gives its most, 0.177
+    mA, M2rc keeps 0.03 V of VDS and M2r copies 0.0259 of I(M2), against 0.0299-0.0307 at
+    the other four corners (2/70 = 0.0286 by size; the em bench's currents, and an op print
+    of v(n) and v(pg) on the same deck at ss_cold). The bench
+    reads a current under 1 nA as a wrong selection. Fix: i_mls may read none (measure.em,
+    MAY_BE_ZERO); its device is still checked by the port sums on vdd (i_mb + i_mpr +
+    i_mls) and vss (i_m2 + i_m2r + i_mls). The rail itself is not fixed here: failure
+    note 3's design had pg at 0.19 V at ss_cold; every row held at ss_cold in the sign-off
+    run on b66d0e4 (README).
