@@ -9,6 +9,9 @@
 #   make iip3-sweep the long two-tone sweep on the model, plotted into docs/iip3_sweep.png
 #   make core      the drawn core: gds, signoff run signoff/core.toml (DRC, LVS, extraction,
 #                  the stages' row), then the ac bench on the extraction at every corner
+#   make input-allowance  the ac_pkg bench swept over the bond wire and the capacitance at
+#                  the die's pad, every corner, into build/input_allowance (table.md) and
+#                  docs/input_allowance.png (design review R14)
 #   make touchstone  the sp bench at every corner, on the extraction of lna_match and
 #                  lna_cancel, as Touchstone files build/touchstone/libnac_<corner>.s2p
 #   make flow      the sequencer through the OpenROAD flow (flow/config.mk) into build/flow
@@ -28,10 +31,11 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS  := tt ss_cold ff_cold ff_hot ff_hot_rh
 CONFIG   := signoff/libnac.toml
 CORE     := signoff/core.toml
-BENCHES  := ac sp power selftest model iip3_tran seq_rtl seq_flow
+BENCHES  := ac ac_pkg sp power selftest model iip3_tran seq_rtl seq_flow
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
 .PHONY: all typ corners selftest test netlists gds rtl deps pytest core touchstone model iip3-sweep \
+        input-allowance \
         clean flow flow-power flow-clean
 all: typ
 
@@ -146,6 +150,13 @@ touchstone: $(DEPS_STAMP) netlists gds
 	  $(PYTHON) -m measure.touchstone build/touchstone/run/$$c/spec/sp/$$c \
 	    build/touchstone/libnac_$$c.s2p; \
 	done
+
+# The input's allowance (design review R14): the ac_pkg bench (a bond wire from the port on
+# rfin to a pad with its capacitance) at 0, 0.5, 1 and 1.5 nH and 0-450 fF in 25 fF steps,
+# every corner, one signoff sim a corner with at most JOBS runs at once (at most 4).
+JOBS ?= 3
+input-allowance: $(DEPS_STAMP) netlists gds
+	$(PYTHON) docs/input_allowance.py --jobs $(JOBS)
 
 pytest: $(DEPS_STAMP) netlists gds
 	$(PYTHON) -m pytest -q
