@@ -322,3 +322,11 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     EXTRACTED_NF_1G_DB still held the old run's 3.16631 dB, so the shares summed to an F - 1
     1.1 % away. Cause: the case has two parts from one run and only one was renewed. Fix: the
     figure taken from the same run's post (nf_1g_db = 3.19102).
+
+## The input's allowance (design review R14)
+
+67. **tests/test_allowance.py failed on its own case** (`python3 -m pytest -q
+    tests/test_allowance.py`, 2026-12-24): the check that a capacitance with no figures stops
+    measure.allowance reused the made-up table from which the previous check had removed NF
+    at 0 fF, so the reader stopped at that hole first, with its other message. Cause: two
+    checks on one table. Fix: the second check has a whole table of its own.
