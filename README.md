@@ -18,8 +18,9 @@ project's own. signoff/pending lists what is still missed: the stretch row nf_1g
 ## Block diagram
 
 ```
-RFIN --Cin--+-- x ------------+--------------------------+
-            |                 |                          |
+RFIN --Cin--+-- x ------------+--------------------------+   Cin: cap_mim_m3_1 (rfin on metal3)
+            |                 |                          |   with cap_mim_m3_2 stacked over it
+            |                 |                          |   in parallel (rfin on metal5), 28 pF
     vbn -- Rgb     M1 (x) -- M1c (vbc) -- y      M2 (x) -- M2c (vbc) -- out --+-- 300 fF (mixer)
                                           |                               |
           VDD -- Lpk (coil, Q 8) -- RL ---+                               +-- pkdet: vpk, vrep

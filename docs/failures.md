@@ -350,3 +350,11 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     i_mls) and vss (i_m2 + i_m2r + i_mls). The rail itself is not fixed here: failure
     note 3's design had pg at 0.19 V at ss_cold; every row held at ss_cold in the sign-off
     run on b66d0e4 (README).
+
+## The input's allowance (design review R14)
+
+69. **tests/test_allowance.py failed on its own case** (`python3 -m pytest -q
+    tests/test_allowance.py`, 2026-12-24): the check that a capacitance with no figures stops
+    measure.allowance reused the made-up table from which the previous check had removed NF
+    at 0 fF, so the reader stopped at that hole first, with its other message. Cause: two
+    checks on one table. Fix: the second check has a whole table of its own.
