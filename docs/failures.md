@@ -358,3 +358,20 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     measure.allowance reused the made-up table from which the previous check had removed NF
     at 0 fF, so the reader stopped at that hole first, with its other message. Cause: two
     checks on one table. Fix: the second check has a whole table of its own.
+
+## Cin of cap_mim_m3_1 with cap_mim_m3_2 stacked (design review R13)
+
+70. **The first stacked Cin failed DRC and shorted its plates** (Magic scripts of one stacked
+    site in a scratch folder, `drc check` in the full style and `extract`, 2026-12-24). Three
+    causes, one after another: the two generators' outputs placed as two subcells in one
+    footprint broke Magic's rule that a contact layer may not overlap between subcells; with
+    both top-plate contacts at full coverage the via4 contact crossed the via3 contact
+    (cap2m.8); and with both units centred on the generators' own origins, cap_mim_m3_2's
+    metal4 bottom plate (x) reached over cap_mim_m3_1's bottom-plate contact column (rfin on
+    metal4), so the extracted cap_mim_m3_1 had both terminals on one net. Fix: the two
+    generators' output flattened into one cell (lna_match_cin); each top-plate contact over
+    45 % of its plate, cap_mim_m3_1's on the east and cap_mim_m3_2's on the west
+    (ccov -45 and +45); cap_mim_m3_1 mirrored so its contact column lies west, and
+    cap_mim_m3_2 28 um wide and 1.275 um east, its plate 1.36 um from that column
+    (cap2m.11 asks 1.34 um). DRC and LVS clean on the cell (`signoff run signoff/core.toml
+    --only drc,lvs`).
