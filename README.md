@@ -41,7 +41,7 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 ## Results
 
 The figures below come from `signoff run signoff/libnac.toml`, the run that `make test` and
-`make corners` make, on 2026-12-24, on b66d0e4 (build/signoff/libnac/spec/table.md).
+`make corners` make, on 2026-12-24, on a1e81d3 (build/signoff/libnac/spec/table.md).
 - Corners: the five locked corners (tt; ss_cold; ff_cold; ff_hot, ff at 1.62 V and 85 C with
   the resistors low; ff_hot_rh, the same with the resistors and capacitors high), and 30
   mismatch samples at tt.
@@ -50,28 +50,38 @@ The figures below come from `signoff run signoff/libnac.toml`, the run that `mak
   this table says 'met'.
 - Verdict: SIGNOFF PASS. The stretch row nf_1g is missed (out of reach after three recorded
   attempts) and gates nothing; it stays on signoff/pending.
+- The input as the specification names it: Cin is cap_mim_m3_1, with cap_mim_m3_2 stacked
+  over it in parallel (design review R13). The rows s11_pkg, nf_pkg and gain_pkg (the
+  project's own) hold the specification's limits behind a packaged input: 1 nH of bond wire
+  and 250 fF at the die's pad. The largest pad capacitance that every row takes at every
+  corner is 200 fF with no bond wire (a probed or flip-chip die), 400 fF behind 0.5 nH and
+  450 fF or more behind 1 nH (docs/datasheet.md, section The input).
 
-`signoff run signoff/core.toml`, in the same `make test` on b66d0e4, also gave SIGNOFF PASS.
-It covers DRC and LVS of both drawn cells, their extraction, the stages' own 1 GHz gain
-(15.69-19.26 dB against 11) and the electromigration of the drawn metal (row em_use: the
-most-used path at 64.6 % of the kit's DC limit at ff_cold, against 80 %).
+`signoff run signoff/core.toml`, on the same tree, also gave SIGNOFF PASS. It covers DRC
+and LVS of both drawn cells, their extraction, the stages' own 1 GHz gain (15.70-19.26 dB
+against 11) and the electromigration of the drawn metal (row em_use: the most-used path at
+64.6 % of the kit's DC limit at ff_cold, against 80 %; every DC path of both cells is in
+the bench).
 
 Curves and more figures are in docs/datasheet.md, and the review table is docs/review.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.935 | dB | ff_hot | 14.935 | 18.776 | met |
-| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.7216 | dB | ff_hot | 2.4505 | 4.7216 | met |
-| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.3661 | dB | ff_hot_rh | -12.946 | -9.3661 | met |
-| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.85559 | dB | ss_cold | 0.095759 | 0.85559 | met |
-| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0331 | dB | tt sample 24 | 0.0032676 | 1.0331 | met |
-| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.2055 | dBm | ss_cold | -5.2055 | 1.2738 | met |
+| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.972 | dB | ff_hot | 14.972 | 18.802 | met |
+| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.6753 | dB | ff_hot | 2.456 | 4.6753 | met |
+| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.6821 | dB | ff_hot_rh | -13.176 | -9.6821 | met |
+| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.84715 | dB | ss_cold | 0.086622 | 0.84715 | met |
+| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 0.98014 | dB | tt sample 24 | 0.012582 | 0.98014 | met |
+| Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.2152 | dBm | ss_cold | -5.2152 | 1.2426 | met |
 | Supply power, amplifier and test path, bench bias current included | at most 20 | 19.519 | mW | tt | 19.519 | 19.519 | met |
-| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.011968 | dB | ff_hot | 0.0019839 | 0.011968 | met |
-| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.4184 |  | ff_cold | 4.4184 | 5.0057 | met |
-| Noise figure at 1 GHz | at most 3.5 | 4.2608 | dB | ff_hot | 2.181 | 4.2608 | missed (stretch, pending) |
-| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.8535 | dB | ff_hot_rh | 0.97295 | 1.8535 | met (stretch) |
-| Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt and ss_cold) | at most 1 | 0.80252 | dB | ss_cold | 0.023049 | 0.80252 | met |
+| Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.013785 | dB | ff_hot | 0.0037123 | 0.013785 | met |
+| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.4036 |  | ff_cold | 4.4036 | 4.996 | met |
+| Noise figure at 1 GHz | at most 3.5 | 4.2532 | dB | ff_hot | 2.1759 | 4.2532 | missed (stretch, pending) |
+| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.8048 | dB | ff_hot_rh | 0.93955 | 1.8048 | met (stretch) |
+| Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt and ss_cold) | at most 1 | 0.80259 | dB | ss_cold | 0.032076 | 0.80259 | met |
+| Input reflection at the package's 50 ohm port, 1 nH bond wire to a 250 fF pad (pad and ESD), mixer load on the output, most over 0.4-2.4 GHz (own row) | at most -8 | -10.631 | dB | ff_hot | -13.633 | -10.631 | met |
+| Noise figure from .noise behind the package's input (1 nH bond wire, 250 fF pad), source at 290 K, most over 0.4-2.4 GHz (own row) | at most 5 | 4.5645 | dB | ff_hot | 2.4413 | 4.5645 | met |
+| Voltage gain, source available voltage to the 300 fF mixer load, behind the package's input (1 nH bond wire, 250 fF pad), least over 0.4-2.4 GHz (own row) | at least 11 | 15.05 | dB | ff_hot | 15.05 | 18.833 | met |
 | gain_seq's testbench: mismatches and timing violations over every code and the edge cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | gain_seq routed: worst setup slack, slow / fast corner (own rows) | at least 0 | 0.457 / 1.939 | ns | | | | met |
 | gain_seq routed: worst hold slack, slow / fast corner (own rows) | at least 0 | 0.268 / 0.0958 | ns | | | | met |
@@ -102,6 +112,11 @@ Other targets:
   power at 20 MHz.
 - `make gds`: the layouts into build/gds.
 - `make selftest`: the tester sequence at typical.
+- `make selftest-probe`: the same sequence through the production probe's pad (250 fF on
+  rfin, benches/probe_pad.inc) at the five corners, into build/selftest_probe.
+- `make input-allowance`: the ac_pkg bench swept over the bond wire (0-1.5 nH) and the
+  capacitance at the die's pad (0-450 fF) at the five corners, into build/input_allowance
+  (table.md) and docs/input_allowance.png.
 - `make netlists`: the xschem leaves into build/xschem.
 
 The layout pictures come from `klayout -zz -r docs/plot_layout.py` after `make gds`.
@@ -122,8 +137,8 @@ that failed stands on signoff/pending.
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, sp, power, selftest (transient with d_cosim, and its .ac), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
-| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the post scripts |
+| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
 | docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot and table scripts and their PNGs |

@@ -2,12 +2,15 @@
 
 The project's own review table. It holds each finding of the design review of the plan (DR1
 to DR9), each case of the second review, each finding of the review of the first cut (R1 to
-R7) and of the review of the drawn core and the model (R8 to R12), with the run or test that
-shows it and what it showed.
+R7), of the review of the drawn core and the model (R8 to R12) and of the review of the
+amplifier over the whole range (R13, R14), with the run or test that shows it and what it
+showed.
 
-Unless a line names another run, figures are from `signoff run signoff/libnac.toml` and
-`signoff run signoff/core.toml` in one `make test` on 2026-12-24, on b66d0e4
-(build/signoff/libnac, build/signoff/core), both SIGNOFF PASS. The runs covered the five
+Two sign-off runs stand behind the figures. The lines of DR1 to R12 keep those of
+`signoff run signoff/libnac.toml` and `signoff run signoff/core.toml` in one `make test` on
+2026-12-24, on b66d0e4 (both SIGNOFF PASS), unless a line names another run. R13, R14, the
+electromigration table, the model's table and the lines marked 'a1e81d3' come from the same
+two commands run again on 2026-12-24 on a1e81d3, after Cin was stacked (both SIGNOFF PASS). The runs covered the five
 locked corners (tt, ss_cold, ff_cold, ff_hot at ff 1.62 V 85 C with the resistors low, and
 ff_hot_rh, the same with the resistors and capacitors high) and 30 mismatch samples at tt.
 lna_match and lna_cancel were simulated from their extraction (capacitance only); lna_bias
@@ -23,7 +26,7 @@ corners).
 | DR2 | ac: measure.shares groups the one-point .noise at 1 GHz by nets; share_bleed is every device on a net of the bleed and its mirror (Mb, Rb, Mpr, Rpr, Mls, M2r, M2rc, Rls, Rbf) | share_bleed 0.047 at tt (F - 1 = 1.09), 0.094 at ff_hot, 0.058 at ff_hot_rh, 0.02 at the cold corners: under the 0.15 budget at every corner (the first cut read 0.24 at ff_hot, R2). |
 | DR3 | selftest prints zero_mv = vpk - vrep at the operating point, before the tone, at each corner and sample | tt -0.03 mV; ss_cold -0.11, ff_cold +0.01, ff_hot -0.05, ff_hot_rh +0.00: within 1 mV. Under mismatch the pair's zero spreads -3.6 to +4.6 mV over the 30 samples (sigma 1.58 mV): the random part of the pair, see the budget lines below. |
 | DR4 | selftest prints kick_mv, the most differential step of vpk - vtap in the 5 ns after each strobe | tt 0.60 mV; ss_cold 0.50, ff_cold 0.84, ff_hot 0.49, ff_hot_rh 0.50; 30 samples 0.53-0.78: within the 1 mV budget everywhere (the first cut read 1.002 mV at ff_cold). sel changes one full cycle before each strobe (seq_rtl: failures = 0). |
-| DR5 | ac prints s11_max_db and where, and cx_pf, the capacitance that x shows at 2.4 GHz | s11_max_db -11.81 dB at tt, worst -9.37 dB at ff_hot_rh (2.4 GHz), row -8 dB; cx_pf 0.48-0.83 pF over the corners (0.63 at tt, 0.83 at ff_hot), under the 0.85 pF budget. The Miller and plate capacitance is still there: y's capacitive load above the coil's peak turns the input impedance inductive at the band top (failure note 31), and at 85 C with the resistors high it pulls the input conductance off 50 ohm (R12). |
+| DR5 | ac prints s11_max_db and where, and cx_pf, the capacitance that x shows at 2.4 GHz | On a1e81d3: s11_max_db -12.02 dB at tt, worst -9.68 dB at ff_hot_rh (2.4 GHz), row -8 dB; cx_pf 0.44-0.79 pF over the corners (0.59 at tt, 0.79 at ff_hot), under the 0.85 pF budget (b66d0e4: -11.81, -9.37 dB; 0.48-0.83 pF). The Miller and plate capacitance is still there: y's capacitive load above the coil's peak turns the input impedance inductive at the band top (failure note 31), and at 85 C with the resistors high it pulls the input conductance off 50 ohm (R12). |
 | DR6 | ac prints gain_2g4_db and gain_ripple_db at every corner | 2.4 GHz gain 17.37 dB at tt, 14.94 dB at ff_hot (row 11 dB); ripple 1.38 dB at tt, at most 1.85 dB (ff_hot_rh): the stretch row gain_ripple is met at every corner. |
 | DR7 | sp prints idd_ma beside ac's (both ports through 1 F DC blocks) | equal in both benches at every corner (10.89 mA at tt, 10.68-11.19 mA over the corners). |
 | DR8 | selftest prints ripple_mv, vpk's peak to peak over the 2 ns before each strobe | tt 0.61 mV; ss_cold 0.57, ff_cold 0.76, ff_hot 0.54, ff_hot_rh 0.51; 30 samples 0.53-0.73: within 1 mV. |
@@ -52,14 +55,14 @@ corners).
 
 | ID | Run or test | What it showed |
 |---|---|---|
-| R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). |
+| R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). On a1e81d3 the bench also holds lna_cancel's replica branch (n, m2rd; i_mpr 0.21 mA, 44.0 % on its one via3 at ff_cold) and level shifter (Mls, Rls; 2.3 %), and checks that each cell's supply-port currents equal the sum of its named paths within 1 %, so no DC path is left out of the table below; Rls's return to vss, which ran on the guard ring's li1, is on metal1 (failure note 67). |
 | R9 | not built yet (the self-test's issue) | Open: on signoff/pending. |
 | R10 | not built yet (the self-test's issue) | Open: on signoff/pending. |
 | R11 | not built yet (the self-test's issue) | Open: on signoff/pending. |
 | R12 | ac at the five corners before (the landed extraction, `signoff sim signoff/libnac.toml ac --corner C --samples 0` on fe18e6e, 2026-12-24) and after (the sign-off run); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on the redrawn core); scratch corners at 85 C with the resistors high (a scratch copy of signoff/libnac.toml with those corners added) | The change: Cy (0.1 pF on y) removed, and Cin and Cf redrawn as cap_mim_m3_2 (metal4 bottom plates): y to vss 129.8 fF plus Cy becomes 98.9 fF, rfin to vss 231 becomes 179.5 fF (lna_match's extraction; layout/lna_match.tcl says why beside the plates). S11 at ff_hot_rh -6.88 -> -9.37 dB (2.4 GHz); cx_pf 0.85 -> 0.81 pF; NF 4.25 -> 4.21 dB; F - 1 at 1 GHz 1.285 -> 1.295, shares M2 0.587 -> 0.600, Rf 0.239 -> 0.234, M1 0.161 -> 0.156, M3 0.122 -> 0.125, gate resistances 0.084 -> 0.087, bleed 0.056 -> 0.058, M2c 0.018 -> 0.018, rest 0.018 -> 0.018. Over temperature at ff, 1.62 V, resistors and capacitors high: -11.48 / -8.58 / -6.88 dB before (the review's run), -11.76 / -11.00 / -9.37 dB after, at -40 / 27 / 85 C. At 85 C with the resistors high outside the lock: -9.14 dB (ff 1.62 V, capacitors low), -10.00 (ff 1.98 V), -11.04 (tt), -11.91 (ss 1.62 V). Every other row holds at the five corners (before -> after): gain tt 17.48 -> 17.37, ss_cold 18.81 -> 18.78, ff_cold 18.47 -> 18.29, ff_hot 15.03 -> 14.94, ff_hot_rh 15.99 -> 16.27 dB (row 11); NF ff_hot 4.70 -> 4.72 dB (0.02 dB lost to this change, at most 0.1 allowed; row 5); power 19.52 mW at tt (row 20); K at least 4.42 (ff_cold). gain_ripple (stretch): 1.58 -> 1.65 dB at ff_hot, 2.17 -> 1.85 dB at ff_hot_rh, met at every corner (2.04 dB at a scratch corner outside the lock, ss 1.62 V 85 C resistors and capacitors high). Tried and not kept: Cf of 6 units (S11 -9.55 dB at ff_hot_rh but -10.07 dB and NF 4.75 dB at ff_hot; layout/lna_match.tcl). The bias whose gm tracks the poly was not needed for the row and was not built. |
 
 <!-- em begins -->
-Electromigration, each path's most-used segment over the five corners, from `signoff run signoff/core.toml` in `make test` on b66d0e4, 2026-12-24 (em bench; generated by docs/make_em_table.py). Current: the path's named current x the segment's share of it.
+Electromigration, each path's most-used segment over the five corners, from `signoff run signoff/core.toml` on a1e81d3, 2026-12-24 (em bench; generated by docs/make_em_table.py). Current: the path's named current x the segment's share of it.
 
 | Cell | Path | Worst corner | Current (mA) | Layer | Least width or cuts | Limit (mA) | Use (%) |
 |---|---|---|---|---|---|---|---|
@@ -74,11 +77,20 @@ Electromigration, each path's most-used segment over the five corners, from `sig
 | lna_cancel | m3_drain | ss_cold | 0.444 (i_m3 3.729 x 0.119) | met2 | 0.260 um | 0.728 | 61.0 |
 | lna_cancel | bleed | ff_cold | 2.288 (i_mb 3.814 x 0.6) | met2 | 1.300 um | 3.640 | 62.9 |
 | lna_cancel | out | ff_cold | 7.031 (i_m2) | met3 | 1.600 um | 10.880 | 64.6 |
+| lna_cancel | replica | ff_cold | 0.211 (i_mpr) | via3 | 1 cut | 0.480 | 44.0 |
+| lna_cancel | shifter | ff_cold | 0.007 (i_mls) | via | 1 cut | 0.290 | 2.3 |
 | lna_cancel | vss | ff_cold | 2.175 (i_vss 7.249 x 0.3) | met3 | 0.850 um | 5.780 | 37.6 |
 | lna_cancel | vdd | ff_cold | 1.210 (i_vdd 4.032 x 0.3) | met1 | 2.000 um | 5.600 | 21.6 |
 
 Most used: lna_cancel out, 64.6 % at ff_cold (row em_use, at most 80 %).
 <!-- em ends -->
+
+## Review of the amplifier over the whole range (R13-R14)
+
+| ID | Run or test | What it showed |
+|---|---|---|
+| R13 | lna_match's netlist (xschem/lna_match.sch: Cin, cap_mim_m3_1 30 x 30 um x 8, x to rfin; Cin2, cap_mim_m3_2 28 x 30 um x 8, rfin to x) and its LVS in `signoff run signoff/core.toml` on a1e81d3 (Magic extracts eight cap_mim_m3_1 from x to rfin and eight cap_mim_m3_2 from rfin to x, and netgen matches them); DRC in the same run; the ac bench at the five corners before (the sign-off run on b66d0e4) and after (on a1e81d3); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on a1e81d3) | The kit's DRC (KLayout deck and Magic's full rules) takes the stack once the two top-plate contacts do not cross and each bottom-plate contact column keeps its distance from the other device's plate (failure note 70). lna_match's extraction: rfin to vss 179.5 -> 135.5 fF, x to vss 38.7 -> 45.0 fF (x's metal4 lies between rfin's plates; its own contact columns and bus add the rest), y 98.9 fF as before; Cin 29.1 -> 28.2 pF by the kit's model. S11 at ff_hot_rh -9.37 -> -9.68 dB (aim at most -9), NF at ff_hot 4.72 -> 4.68 dB (at most 4.80). Every row at the five corners, before -> after: gain tt 17.37 -> 17.40, ss_cold 18.78 -> 18.80, ff_cold 18.29 -> 18.32, ff_hot 14.94 -> 14.97, ff_hot_rh 16.27 -> 16.32 dB; S11 -11.81 -> -12.02, -12.95 -> -13.18, -11.18 -> -11.39, -10.41 -> -10.40 (now at 0.4 GHz), -9.37 -> -9.68 dB; NF 3.58 -> 3.54, 2.66 -> 2.63, 2.45 -> 2.46, 4.72 -> 4.68, 4.21 -> 4.15 dB; K at least 4.42 -> 4.40; power 19.52 mW at tt both; gain_code worst 0.86 -> 0.85 dB (ss_cold); gain_code_mismatch 1.03 -> 0.98 dB (sample 24); iip3 worst -5.21 -> -5.22 dBm (ss_cold); model_gain worst 0.012 -> 0.014 dB; gain_ripple worst 1.85 -> 1.80 dB (ff_hot_rh). Over temperature at ff_hot_rh: -11.76 / -11.00 / -9.37 dB before, -12.01 / -11.40 / -9.68 dB after, at -40 / 27 / 85 C. lna_match's area 35,805 -> 25,633 um2. |
+| R14 | bench ac_pkg (benches/ac_pkg.sp: the 50-ohm port on rfin, 1 nH bond wire, 250 fF at the die's pad) with rows s11_pkg, nf_pkg and gain_pkg at the five corners in the sign-off run on a1e81d3; the input-allowance sweep (`make input-allowance`: docs/input_allowance.py, ac_pkg at 0, 0.5, 1 and 1.5 nH and 0-450 fF in 25 fF steps, five corners, 2026-12-24, on a1e81d3's design); the self-test through the probe's pad (`make selftest-probe`, 250 fF on rfin, five corners, 2026-12-24, on a1e81d3) | ac_pkg, tt / ss_cold / ff_cold / ff_hot / ff_hot_rh: S11 -12.34 / -13.63 / -11.91 / -10.63 / -10.94 dB (row -8), NF 3.45 / 2.55 / 2.44 / 4.56 / 4.01 dB (row 5), gain 17.45 / 18.83 / 18.34 / 15.05 / 16.45 dB (row 11): met with 2.6, 0.44 and 4.0 dB to spare. The sweep's largest capacitance with every row met at every corner: 200 fF with no bond wire (225 fF: S11 -7.93 dB at ff_hot_rh), 400 fF behind 0.5 nH (425 fF: S11 -7.88 dB, NF 5.01 dB), 450 fF or more (the sweep's top) behind 1 and 1.5 nH (at 450 fF behind 1 nH: S11 -8.94 dB at ff_hot_rh, NF 4.84 dB at ff_hot). The stacked Cin (R13) moved the bare-die allowance from about 175 fF (the same sweep on c121345's design in a working run, 2026-12-24, which read the review's figures back: 150 / 300 fF with no wire S11 -8.20 / -7.21 dB, 300 fF behind 1 nH -10.00 dB) to 200 fF. Through the probe's 250 fF the 1 GHz gain falls 0.07-0.11 dB and the code follows it: error 0.18 / 0.92 / 0.47 / 0.61 / 0.82 dB against the same netlist's gain, within the 2 dB row (datasheet, section Self-test). |
 
 ## The model against the transistors
 
@@ -89,13 +101,15 @@ the model bench's three levels.
 
 | Corner | Model, two tones | Transistors, cubic intercept | Transistors, two tones | Model's 1 GHz gain error |
 |---|---|---|---|---|
-| tt | +0.49 | +1.06 | +0.47 (IM3 slope 3.14) | 0.009 dB |
-| ss_cold | -5.21 | -4.90 | -6.01 (IM3 slope 3.24) | 0.004 dB |
-| ff_cold | +1.27 | +1.62 | not run | 0.002 dB |
-| ff_hot | +0.30 | +1.12 | not run | 0.012 dB |
-| ff_hot_rh | -0.85 | +1.29 | not run | 0.009 dB |
+| tt | +0.48 | +1.04 | +0.45 (IM3 slope 3.14) | 0.010 dB |
+| ss_cold | -5.22 | -4.91 | -6.02 (IM3 slope 3.24) | 0.005 dB |
+| ff_cold | +1.24 | +1.61 | not run | 0.004 dB |
+| ff_hot | +0.30 | +1.13 | not run | 0.014 dB |
+| ff_hot_rh | -0.87 | +1.25 | not run | 0.010 dB |
 
-Row iip3_tran (the model against the transistors' own two tones, at most 1 dB): 0.02 dB at
+(The model and iip3_tran benches of the sign-off run on a1e81d3.)
+
+Row iip3_tran (the model against the transistors' own two tones, at most 1 dB): 0.03 dB at
 tt and 0.80 dB at ss_cold, where the model reads above the transistors. The fit was left as
 it is: the gap is within the row. Both read below the cubic intercept, because the fifth
 order is already felt at the top level, 25 dB below it; at ss_cold the transistors' own
@@ -116,17 +130,18 @@ tests/test_lna_model.py checks the following:
 | kick, at most 1 mV | 0.84 mV worst (ff_cold), 0.78 mV over the samples | Met. |
 | detector pair's random sigma, at most 1 mV | 1.58 mV over the 30 samples | Serves gain_code_mismatch: 1.03 dB worst (sample 24) against 2 dB, 0.97 dB to spare; the 1 mV sigma came from the plan's error budget (random 3 sigma 0.4 dB), and at the detector's 5.4-6.2 mV/dB the pair's 3 sigma is 0.8 dB, which the row holds with the other terms smaller than budgeted. |
 | detector's load on out, at most 30 fF | about 40 fF (pkdet's coupling, unchanged since the first cut) | Serves gain (2.4 GHz) and gain_ripple: gain 14.94 dB at ff_hot against 11 dB, ripple 1.85 dB at ff_hot_rh against 2 dB (stretch); out's whole extracted wiring is 86 fF in lna_cancel's extraction since its metal was widened for electromigration (78 fF before), and the band's gain holds with it. |
-| x capacitance, at most 0.85 pF | cx_pf 0.83 pF worst (ff_hot), 0.81 pF at ff_hot_rh | Met, with 0.02 pF to spare. The budget served S11; S11 is now set at ff_hot_rh by y's load rather than by x's capacitance (R12), and reads -10.41 dB at ff_hot. |
+| x capacitance, at most 0.85 pF (with the Cin plate at 0.1 pF on rfin) | On a1e81d3: cx_pf 0.79 pF worst (ff_hot), 0.77 pF at ff_hot_rh; in lna_match's extraction rfin shows 135.5 fF to vss and x 45.0 fF, with Cin stacked (R13); b66d0e4: 0.83 and 0.81 pF, rfin 179.5 fF, x 38.7 fF | Met, with 0.06 pF to spare. The budget served S11; S11 is now set at ff_hot_rh by y's load and rfin's plate rather than by x's capacitance (R12, R13), and reads -10.40 dB at ff_hot. The plate's 0.1 pF of the budget is 0.136 pF drawn: rfin carries the metal3 plate, x the metal4 between rfin's two plates. |
 
 ## Other checks of this issue
 
 | What | Run or test | What it showed |
 |---|---|---|
-| Drawn core | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen against the xschem netlists) clean for both cells, extraction written; lna_match 169.5 x 211.2 um (35,805 um2), lna_cancel 84.0 x 70.2 um (5,897 um2); stages_gain 15.69 dB (ff_hot) to 19.26 dB (ss_cold), row 11 dB; em_use 61.6-64.6 % over the corners, row 80 % (R8). |
+| Drawn core | `signoff run signoff/core.toml` on a1e81d3 | SIGNOFF PASS: DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen against the xschem netlists) clean for both cells, extraction written; lna_match 169.5 x 151.2 um (25,633 um2; 35,805 um2 before R13), lna_cancel 84.0 x 70.2 um (5,897 um2); stages_gain 15.70 dB (ff_hot) to 19.26 dB (ss_cold), row 11 dB; em_use 61.6-64.6 % over the corners, row 80 % (R8). |
 | Noise cancellation on the drawing | planted fault open_csf (Csf left out of layout/lna_cancel.tcl) | `signoff run`'s faults check reruns the nf row at every corner on a patched copy: the row fails at all five, 9.77 to 12.37 dB (worst ff_hot) against 5 dB, and the check passed. |
 | A fresh machine | a clean clone of 0a30c40 with a Python virtual environment holding numpy alone first on PATH and an empty HOME: `make typ`, 2026-12-24 | Exit 0 in 7 min 34 s: the PyPI packages installed once (the stamp build/.pypi-installed), the netlists, the GDS and the sequencer's RTL built, then one `signoff sim signoff/libnac.toml` call with all eight benches at tt. Every row's figure at tt equals the sign-off run's (gain 17.3701 dB, NF 3.58019 dB, S11 -11.8095 dB, power 19.519 mW). |
 | measure/ against scikit-rf | tests/test_sparams.py, tests/test_noise.py (pytest) | S, K and mu of four networks within 1e-6 of scikit-rf; the 6.0206 dB pad's S21 and NF within 0.01 dB (NF 6.0206 dB at 290 K). |
 | Port swap | tests/test_sparams.py, and the planted fault swap_ports | The swapped run follows scikit-rf's port flip; with S12 and S21 exchanged the test fails ('S21 does not follow the port swap'). |
 | Truncated raw file | tests/test_raw.py | Binary and ASCII files cut at 20-97 % and one byte short raise RawError. |
 | Sequencer | seq_rtl (rtl/run_tb.sh); seq_flow (benches/seq_flow.sh: the OpenROAD flow, OpenSTA at each corner, check_antennas, the gate-level testbench) | seq_rtl: failures = 0 over every code 0..15 and the edge cases, run once, not once a corner. seq_flow: setup slack 0.457 ns (slow, ss 1.60 V -40 C) and 1.939 ns (fast, ff 1.95 V -40 C); hold 0.268 and 0.096 ns; router DRC 0, antenna 0; gate-level failures 0 at both corners. |
+| Bleed mirror at ss_cold (found by the em bench on a1e81d3, failure note 68) | the em bench's currents at the five corners, and an operating-point print of n and pg at ss_cold | At ss_cold the bleed's reference loop sits at its rail: Mls is off (n 0.22 V, pg 0 V), Mpr gives its most (0.177 mA), M2rc keeps 0.03 V of VDS, and M2r copies 0.0259 of M2's current against 0.0299-0.0307 at the other corners. Every row holds at ss_cold (gain 18.80 dB, NF 2.63 dB, i3_mod 0.25, code error 0.85 dB); the loop's headroom there is not mended in this change and stays open (signoff/pending, bleed_loop_ss_cold). |
 | Stretch row nf_1g | docs/attempts/nf_1g-1.md to -3.md | Three attempts (their runs had ss_hot and ff_hot at 1.98 V); the locked limits now mark the row out of reach. Today 4.26 dB at ff_hot and 3.61 dB at ff_hot_rh on the extraction against 3.5 dB (tt 3.19, the cold corners 2.18-2.32 dB); out of reach by analysis within the 20 mW supply row (attempt 3's note). On signoff/pending. |
