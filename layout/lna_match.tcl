@@ -49,7 +49,7 @@ set rgb_l 41.3   ;# Rgb 0.69 x 41.3 um, 20 kohm: its noise under 1% of the sourc
 set sdm   "40"   ;# percent of a signal strip's length under metal1 (m1d, y): less strip-to-strip C
 
 # ---- placement anchors (um) ------------------------------------------------------------------
-# cap_mim_m3_2 array, as the generator draws it mirrored about its centre: unit columns at a
+# Cf's cap_mim_m3_2 array, as the generator draws it mirrored about its centre: unit columns at a
 # pitch of 35.49 um (offsets below), rows at 32 um; per column metal4 from -18.09 to +15.4 um
 # about the column centre, the top plate (metal5) +-14.92 um with a 1.6 um metal5 strip down
 # the column, the bottom-plate contact column (metal5) at -18.2 .. -16.6 um; both strips end
@@ -188,8 +188,9 @@ dev lna_match_rf  res_high_po_5p73 [list l $rf_l]
 dev lna_match_rgb res_high_po_0p69 [list l $rgb_l]
 
 load lna_match
-# mirrored ('h'): the bottom-plate contact columns on the west of each unit column, so the
-# east column's top plate faces the stack (x short) with no contact column between
+# Cin's sites unmirrored: x's metal5 contact column on the east of each, so the east site's
+# column faces the stack (x short). Cf mirrored ('h'): its bottom-plate contact columns on
+# the west of each unit column.
 foreach sx $sites {foreach sy [list $yr0 $yr1] {place lna_match_cin $sx $sy}}
 place lna_match_cf  $cfx $cfy h
 place lna_match_m1  $Xs $Y1
@@ -232,7 +233,7 @@ foreach c $fcols {
 set bw [expr [lindex $sites 0]+15.53]; set be [expr [lindex $sites end]+17.13]
 r metal5 $bw $xb1 $be $xb2                                       ;# x bus over Cin's top edge
 r metal5 [expr $cinx+[lindex $fcols 0]-0.8] $fb1 [expr $col3+0.8] $fb2  ;# fx bus under Cf
-# x from the east column's top plate over the stack to the east pin: M2's gate (lna_cancel)
+# x from the east site's metal5 contact column over the stack to the east pin: M2's gate (lna_cancel)
 # sees no gate strap in series.
 r metal5 [expr $ex-2.0] [expr $Y1-1.7] [expr $Xs-9.0] [expr $Y1+1.7]
 r metal5 [expr $Xs-9.0] [expr $Y1-1.0] $W [expr $Y1+1.0]
