@@ -176,7 +176,7 @@ test: $(DEPS_STAMP) netlists gds rtl pytest
 PROBE := build/selftest_probe
 selftest-probe: $(DEPS_STAMP) netlists gds rtl
 	@mkdir -p $(PROBE)
-	@printf '%s\n' '# Scratch configuration written by make selftest-probe: the project'"'"'s, plus the probe run.' \
+	@printf '%s\n' '# Written by make selftest-probe: signoff/libnac.toml and the probe run.' \
 	  'include = "signoff/libnac.toml"' '[[bench]]' 'name = "selftest_probe"' \
 	  'command = "bash benches/selftest.sh benches/probe_pad.inc"' \
 	  'cell = ["lna_match", "lna_cancel", "lna_bias", "pkdet", "tap_ladder", "tap_mux", "sa_comp"]' \

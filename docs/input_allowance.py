@@ -28,10 +28,11 @@ import datetime
 import os
 import subprocess
 import sys
-import tomllib
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [os.path.join(HERE, ".."), HERE]
 from measure.allowance import AllowanceError, Limit, allowance, read_values  # noqa: E402
+from make_rows import locked   # noqa: E402  docs/make_rows.py: the configuration and its lock
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = "signoff/libnac.toml"
@@ -43,10 +44,7 @@ MAX_JOBS = 4
 
 def config():
     """(corners in the lock's order, {short name: Limit}) from signoff/libnac.toml."""
-    with open(os.path.join(ROOT, CONFIG), "rb") as fh:
-        own = tomllib.load(fh)
-    with open(os.path.join(ROOT, own["include"]), "rb") as fh:
-        lock = tomllib.load(fh)
+    own, lock = locked()
     corners = [c["name"] for c in lock["corner"]]
     limits = {}
     for short, fig in FIGURES.items():
