@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tap_ladder: taps t0..t15 above vrep; tap current I = Vref/Rref, Vref = Vgs of the diode MD2 at 5 uA} -600 -1250 0 0 0.35 0.35 {}
-T {t_k - vrep = I * R_k = Vref * R_k / Rref: resistor ratios of one width (1.41 um) set the detector law shape (segments minimax-fitted over the four corners).} -600 -1200 0 0 0.2 0.2 {}
+T {t_k - vrep = I * R_k = Vref * R_k / Rref: resistor ratios of one width (1.41 um) set the detector law shape. Segments (design review R9, W40 detector): tap k at the detection of a 6 + k dB die at -27 dBm, at tt, with the amplifier in the loop (10 ps steps, then 0.35 dB lower in reading, as the selftest bench read the first fit at six points), each tap centred between the five corners ends (their spread 0.2-0.4 dB, 0.7 dB at t0). t10-t11 is shorter than t9-t10: above 16 dB the tone compresses the amplifier by about 0.3 dB.} -600 -1200 0 0 0.2 0.2 {}
 T {Vref = Vgs(MD2, W16/L1, 5 uA) falls with temperature and tracks the detector shift: tap scale ss_cold 1.10, ff_cold 1.06 of tt, the detector 1.11, 1.06 (figures of an earlier run; the 85 C corners of the present lock were not measured this way).} -600 -1175 0 0 0.2 0.2 {}
 T {No PMOS diode sits on top of Vref (pfet |Vgs| is 1.1-1.3 V at ss_cold, 1.62 V): MA senses x as a common gate, MF shifts y to the PMOS gate w, CY (to vdd) is the one dominant pole.} -600 -1150 0 0 0.2 0.2 {}
 T {MP1 feeds the string top and MNC takes the same current out at vrep, so the replica follower carries only its own sink (DR3). Supply current 33-35 uA.} -600 -1125 0 0 0.2 0.2 {}
@@ -165,123 +165,123 @@ C {lab_pin.sym} 2600 -770 0 0 {name=l87 lab=vss}
 C {capa.sym} 2700 -800 0 0 {name=Cw_nd m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2700 -830 0 0 {name=l88 lab=nd}
 C {lab_pin.sym} 2700 -770 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=RS0 W=1.41 L=6.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=RS0 W=1.41 L=7.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -330 0 0 {name=l90 lab=t15}
 C {lab_pin.sym} 2000 -270 0 0 {name=l91 lab=t14}
 C {lab_pin.sym} 1980 -300 0 0 {name=l92 lab=vss}
-T {t15-t14: 1716 ohm} 2000 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 -300 0 0 {name=RS1 W=1.41 L=5.15 model=res_high_po spiceprefix=X mult=1}
+T {t15-t14: 1942 ohm} 2000 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2180 -300 0 0 {name=RS1 W=1.41 L=5.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2180 -330 0 0 {name=l93 lab=t14}
 C {lab_pin.sym} 2180 -270 0 0 {name=l94 lab=t13}
 C {lab_pin.sym} 2160 -300 0 0 {name=l95 lab=vss}
-T {t14-t13: 1464 ohm} 2180 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2360 -300 0 0 {name=RS2 W=1.41 L=4.19 model=res_high_po spiceprefix=X mult=1}
+T {t14-t13: 1587 ohm} 2180 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2360 -300 0 0 {name=RS2 W=1.41 L=4.62 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2360 -330 0 0 {name=l96 lab=t13}
 C {lab_pin.sym} 2360 -270 0 0 {name=l97 lab=t12}
 C {lab_pin.sym} 2340 -300 0 0 {name=l98 lab=vss}
-T {t13-t12: 1244 ohm} 2360 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2540 -300 0 0 {name=RS3 W=1.41 L=3.38 model=res_high_po spiceprefix=X mult=1}
+T {t13-t12: 1341 ohm} 2360 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2540 -300 0 0 {name=RS3 W=1.41 L=3.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2540 -330 0 0 {name=l99 lab=t12}
 C {lab_pin.sym} 2540 -270 0 0 {name=l100 lab=t11}
 C {lab_pin.sym} 2520 -300 0 0 {name=l101 lab=vss}
-T {t12-t11: 1056 ohm} 2540 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2720 -300 0 0 {name=RS4 W=1.41 L=2.63 model=res_high_po spiceprefix=X mult=1}
+T {t12-t11: 1005 ohm} 2540 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 -300 0 0 {name=RS4 W=1.41 L=2.59 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 -330 0 0 {name=l102 lab=t11}
 C {lab_pin.sym} 2720 -270 0 0 {name=l103 lab=t10}
 C {lab_pin.sym} 2700 -300 0 0 {name=l104 lab=vss}
-T {t11-t10: 885 ohm} 2720 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2900 -300 0 0 {name=RS5 W=1.41 L=1.97 model=res_high_po spiceprefix=X mult=1}
+T {t11-t10: 872 ohm} 2720 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2900 -300 0 0 {name=RS5 W=1.41 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 -330 0 0 {name=l105 lab=t10}
 C {lab_pin.sym} 2900 -270 0 0 {name=l106 lab=t9}
 C {lab_pin.sym} 2880 -300 0 0 {name=l107 lab=vss}
-T {t10-t9: 732 ohm} 2900 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3080 -300 0 0 {name=RS6 W=1.41 L=1.4 model=res_high_po spiceprefix=X mult=1}
+T {t10-t9: 900 ohm} 2900 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3080 -300 0 0 {name=RS6 W=1.41 L=2.04 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3080 -330 0 0 {name=l108 lab=t9}
 C {lab_pin.sym} 3080 -270 0 0 {name=l109 lab=t8}
 C {lab_pin.sym} 3060 -300 0 0 {name=l110 lab=vss}
-T {t9-t8: 601 ohm} 3080 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3260 -300 0 0 {name=RS7 W=1.41 L=0.93 model=res_high_po spiceprefix=X mult=1}
+T {t9-t8: 746 ohm} 3080 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3260 -300 0 0 {name=RS7 W=1.41 L=1.47 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3260 -330 0 0 {name=l111 lab=t8}
 C {lab_pin.sym} 3260 -270 0 0 {name=l112 lab=t7}
 C {lab_pin.sym} 3240 -300 0 0 {name=l113 lab=vss}
-T {t8-t7: 491 ohm} 3260 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3440 -300 0 0 {name=RS8 W=1.41 L=0.53 model=res_high_po spiceprefix=X mult=1}
+T {t8-t7: 614 ohm} 3260 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3440 -300 0 0 {name=RS8 W=1.41 L=1.00 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3440 -330 0 0 {name=l114 lab=t7}
 C {lab_pin.sym} 3440 -270 0 0 {name=l115 lab=t6}
 C {lab_pin.sym} 3420 -300 0 0 {name=l116 lab=vss}
-T {t7-t6: 401 ohm} 3440 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3620 -300 0 0 {name=RS9_0 W=1.41 L=1.62 model=res_high_po spiceprefix=X mult=1}
+T {t7-t6: 505 ohm} 3440 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3620 -300 0 0 {name=RS9_0 W=1.41 L=2.39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3620 -330 0 0 {name=l117 lab=t6}
 C {lab_pin.sym} 3620 -270 0 0 {name=l118 lab=t5}
 C {lab_pin.sym} 3600 -300 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3740 -300 0 0 {name=RS9_1 W=1.41 L=1.62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3740 -300 0 0 {name=RS9_1 W=1.41 L=2.39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3740 -330 0 0 {name=l120 lab=t6}
 C {lab_pin.sym} 3740 -270 0 0 {name=l121 lab=t5}
 C {lab_pin.sym} 3720 -300 0 0 {name=l122 lab=vss}
-T {t6-t5: 325 ohm, 2 in parallel} 3620 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3920 -300 0 0 {name=RS10_0 W=1.41 L=1.12 model=res_high_po spiceprefix=X mult=1}
+T {t6-t5: 414 ohm, 2 in parallel} 3620 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3920 -300 0 0 {name=RS10_0 W=1.41 L=1.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3920 -330 0 0 {name=l123 lab=t5}
 C {lab_pin.sym} 3920 -270 0 0 {name=l124 lab=t4}
 C {lab_pin.sym} 3900 -300 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4040 -300 0 0 {name=RS10_1 W=1.41 L=1.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4040 -300 0 0 {name=RS10_1 W=1.41 L=1.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4040 -330 0 0 {name=l126 lab=t5}
 C {lab_pin.sym} 4040 -270 0 0 {name=l127 lab=t4}
 C {lab_pin.sym} 4020 -300 0 0 {name=l128 lab=vss}
-T {t5-t4: 268 ohm, 2 in parallel} 3920 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 4220 -300 0 0 {name=RS11_0 W=1.41 L=0.67 model=res_high_po spiceprefix=X mult=1}
+T {t5-t4: 335 ohm, 2 in parallel} 3920 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4220 -300 0 0 {name=RS11_0 W=1.41 L=1.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4220 -330 0 0 {name=l129 lab=t4}
 C {lab_pin.sym} 4220 -270 0 0 {name=l130 lab=t3}
 C {lab_pin.sym} 4200 -300 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4340 -300 0 0 {name=RS11_1 W=1.41 L=0.67 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4340 -300 0 0 {name=RS11_1 W=1.41 L=1.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4340 -330 0 0 {name=l132 lab=t4}
 C {lab_pin.sym} 4340 -270 0 0 {name=l133 lab=t3}
 C {lab_pin.sym} 4320 -300 0 0 {name=l134 lab=vss}
-T {t4-t3: 216 ohm, 2 in parallel} 4220 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 4520 -300 0 0 {name=RS12_0 W=1.41 L=1.06 model=res_high_po spiceprefix=X mult=1}
+T {t4-t3: 270 ohm, 2 in parallel} 4220 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4520 -300 0 0 {name=RS12_0 W=1.41 L=1.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4520 -330 0 0 {name=l135 lab=t3}
 C {lab_pin.sym} 4520 -270 0 0 {name=l136 lab=t2}
 C {lab_pin.sym} 4500 -300 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4640 -300 0 0 {name=RS12_1 W=1.41 L=1.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4640 -300 0 0 {name=RS12_1 W=1.41 L=1.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4640 -330 0 0 {name=l138 lab=t3}
 C {lab_pin.sym} 4640 -270 0 0 {name=l139 lab=t2}
 C {lab_pin.sym} 4620 -300 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4760 -300 0 0 {name=RS12_2 W=1.41 L=1.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4760 -300 0 0 {name=RS12_2 W=1.41 L=1.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4760 -330 0 0 {name=l141 lab=t3}
 C {lab_pin.sym} 4760 -270 0 0 {name=l142 lab=t2}
 C {lab_pin.sym} 4740 -300 0 0 {name=l143 lab=vss}
-T {t3-t2: 174 ohm, 3 in parallel} 4520 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 4940 -300 0 0 {name=RS13_0 W=1.41 L=0.61 model=res_high_po spiceprefix=X mult=1}
+T {t3-t2: 218 ohm, 3 in parallel} 4520 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4940 -300 0 0 {name=RS13_0 W=1.41 L=1.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4940 -330 0 0 {name=l144 lab=t2}
 C {lab_pin.sym} 4940 -270 0 0 {name=l145 lab=t1}
 C {lab_pin.sym} 4920 -300 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5060 -300 0 0 {name=RS13_1 W=1.41 L=0.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5060 -300 0 0 {name=RS13_1 W=1.41 L=1.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5060 -330 0 0 {name=l147 lab=t2}
 C {lab_pin.sym} 5060 -270 0 0 {name=l148 lab=t1}
 C {lab_pin.sym} 5040 -300 0 0 {name=l149 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5180 -300 0 0 {name=RS13_2 W=1.41 L=0.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5180 -300 0 0 {name=RS13_2 W=1.41 L=1.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5180 -330 0 0 {name=l150 lab=t2}
 C {lab_pin.sym} 5180 -270 0 0 {name=l151 lab=t1}
 C {lab_pin.sym} 5160 -300 0 0 {name=l152 lab=vss}
-T {t2-t1: 139 ohm, 3 in parallel} 4940 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 5360 -300 0 0 {name=RS14_0 W=1.41 L=0.71 model=res_high_po spiceprefix=X mult=1}
+T {t2-t1: 175 ohm, 3 in parallel} 4940 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5360 -300 0 0 {name=RS14_0 W=1.41 L=1.23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5360 -330 0 0 {name=l153 lab=t1}
 C {lab_pin.sym} 5360 -270 0 0 {name=l154 lab=t0}
 C {lab_pin.sym} 5340 -300 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5480 -300 0 0 {name=RS14_1 W=1.41 L=0.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5480 -300 0 0 {name=RS14_1 W=1.41 L=1.23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5480 -330 0 0 {name=l156 lab=t1}
 C {lab_pin.sym} 5480 -270 0 0 {name=l157 lab=t0}
 C {lab_pin.sym} 5460 -300 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5600 -300 0 0 {name=RS14_2 W=1.41 L=0.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5600 -300 0 0 {name=RS14_2 W=1.41 L=1.23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5600 -330 0 0 {name=l159 lab=t1}
 C {lab_pin.sym} 5600 -270 0 0 {name=l160 lab=t0}
 C {lab_pin.sym} 5580 -300 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5720 -300 0 0 {name=RS14_3 W=1.41 L=0.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5720 -300 0 0 {name=RS14_3 W=1.41 L=1.23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5720 -330 0 0 {name=l162 lab=t1}
 C {lab_pin.sym} 5720 -270 0 0 {name=l163 lab=t0}
 C {lab_pin.sym} 5700 -300 0 0 {name=l164 lab=vss}
-T {t1-t0: 110 ohm, 4 in parallel} 5360 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 5900 -300 0 0 {name=RS15 W=1.41 L=0.58 model=res_high_po spiceprefix=X mult=1}
+T {t1-t0: 140 ohm, 4 in parallel} 5360 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5900 -300 0 0 {name=RS15 W=1.41 L=1.23 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5900 -330 0 0 {name=l165 lab=t0}
 C {lab_pin.sym} 5900 -270 0 0 {name=l166 lab=vrep}
 C {lab_pin.sym} 5880 -300 0 0 {name=l167 lab=vss}
-T {t0-vrep: 411 ohm} 5900 -240 0 0 0.15 0.15 {}
+T {t0-vrep: 558 ohm} 5900 -240 0 0 0.15 0.15 {}

@@ -375,3 +375,23 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     cap_mim_m3_2 28 um wide and 1.275 um east, its plate 1.36 um from that column
     (cap2m.11 asks 1.34 um). DRC and LVS clean on the cell (`signoff run signoff/core.toml
     --only drc,lvs`).
+
+## The self-test at a low-gain die (design review R9)
+
+71. **The detector's reading hung on the transient's time step** (pkdet alone, driven by an
+    ideal 1 GHz sine at out through 90 ohm, at tt, 2026-12-25): with the 140 kohm gate bias
+    resistors, vpk - vrep at a 12.4 dB die read 26.3, 18.5, 14.4, 12.4 and 11.3 mV at a
+    largest step of 40, 20, 10, 5 and 2.5 ps, first-order in the step, and g's mean rose
+    10 mV above vbd at 20 ps: the trapezoidal rule leaves a small net charge on the follower's
+    gate each cycle, and 140 kohm turned it into a gate shift that the hold cap reads. The
+    selftest bench ran near the converged figure only because its clocks and bridges keep
+    ngspice's steps short. Cause: a bias resistor that integrates the error for 250 ns. Fix:
+    Rb 14 kohm (W 0.35, L 15), high-pass 10 MHz with Cc 1.15 pF, far below the 1 GHz tone:
+    the same cell read 9.96 and 9.71 mV at 20 and 5 ps, and g settles in 20 ns.
+72. **A W64 detector pair loaded out past the ripple row** (`signoff sim signoff/libnac.toml
+    ac --corner ff_hot_rh --samples 0`, 2026-12-25): the follower pair at W64/L0.5 (sigma
+    0.81 mV of pair and sinks, 30 seeds of pkdet alone) put about 105 fF on out and the
+    stretch row gain_ripple read 2.13 dB against its 2 dB (1.80 dB before); a 26 nH coil
+    brought it only to 2.03 dB. A shorter channel (W64/L0.25) converted more (12.3 mV at
+    12 dB) with 58 fF of gate, but its pair sigma was 1.38 mV. Fix: W40/L0.5 (76 fF of gate,
+    1.97 dB of ripple, sigma 1.01 mV), with Cc 1.15 pF so that the divider stays at 0.93.
