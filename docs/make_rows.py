@@ -10,7 +10,8 @@ signoff/libnac.toml`); RUN_NAME is the words that name the run in the table's he
 The table replaces the lines between the markers '<!-- rows begin -->' and
 '<!-- rows end -->' of docs/datasheet.md. A row with no value at a corner where it is
 judged is written as 'no value', never left out; a row of values.csv with no limit stops
-the script.
+the script. A row with a statistic (e.g. 3sigma over its samples) shows the statistic and the
+samples' range, and its margin is the statistic's.
 """
 import csv
 import os
@@ -35,6 +36,18 @@ def rows():
 
 # The corners, in the locked limits' order.
 CORNERS = [c["name"] for c in locked()[1]["corner"]]
+
+
+def statistic(name, xs):
+    """A row's statistic over its samples, for the table: mean, sigma (the samples' standard
+    deviation, n - 1), sigma/mean, or 3sigma (three sigma about the mean)."""
+    n = len(xs)
+    m = sum(xs) / n
+    sd = (sum((x - m) ** 2 for x in xs) / (n - 1)) ** 0.5
+    try:
+        return {"mean": m, "sigma": sd, "3sigma": 3 * sd}[name] if name != "sigma/mean" else sd / m
+    except KeyError:
+        raise SystemExit(f"statistic {name!r} is not one that docs/make_rows.py knows") from None
 
 
 def fmt(v):
@@ -72,6 +85,13 @@ def table(spec_folder, run_name):
                 cells.append("")
             elif not here:
                 cells.append("no value")
+            elif r.get("statistic") and len(here) > 1:
+                # a row with a statistic is judged on it, not on each sample
+                v = statistic(r["statistic"], here)
+                cells.append(f"{r['statistic']} {fmt(v)} ({len(here)} samples, "
+                             f"{fmt(min(here))} to {fmt(max(here))})")
+                margins.append(v - r["min"] if "min" in r else r["max"] - v)
+                continue
             elif len(here) == 1:
                 cells.append(fmt(here[0]))
             else:
