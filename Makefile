@@ -4,6 +4,8 @@
 #   make corners   the whole sign-off run: every corner and the mismatch samples
 #   make selftest  the tester sequence at typical
 #   make selftest-probe  the same through the production probe's 250 fF pad, five corners
+#   make selftest-sweep  the self-test's error against gain through matched pads of 0-12 dB at
+#                  tt, plotted into docs/selftest_sweep.png (design review R9)
 #   make netlists  the xschem leaves as SPICE subcircuits in build/xschem
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
 #   make model     the amplifier's Verilog-A model fitted at typical (build/model/)
@@ -35,7 +37,7 @@ CORE     := signoff/core.toml
 BENCHES  := ac ac_pkg sp power selftest model iip3_tran seq_rtl seq_flow
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest selftest-probe test netlists gds rtl deps pytest core touchstone model iip3-sweep \
+.PHONY: all typ corners selftest selftest-probe selftest-sweep test netlists gds rtl deps pytest core touchstone model iip3-sweep \
         input-allowance \
         clean flow flow-power flow-clean
 all: typ
@@ -186,6 +188,18 @@ selftest-probe: $(DEPS_STAMP) netlists gds rtl
 	    > $(PROBE)/$$c.log 2>&1 & done; wait
 	@for c in $(CORNERS); do grep -m1 '^selftest_probe ' $(PROBE)/$$c.log || \
 	  { echo "selftest-probe: no figures at $$c, see $(PROBE)/$$c.log"; exit 1; }; done
+
+# The self-test's error against the gain it reads (design review R9): the selftest bench at tt,
+# no mismatch, behind matched T pads of PADS dB (docs/plot_selftest_sweep.py writes the pads and
+# a scratch configuration in build/selftest_sweep; one signoff sim, at most SWEEP_JOBS runs at
+# once), plotted into docs/selftest_sweep.png. SWEEP_SPEC, sign-off runs' spec folders (e.g.
+# build/signoff/libnac/spec), add the panel of their mismatch samples of selftest_pad and selftest.
+PADS       ?= 0:12:1
+SWEEP_JOBS ?= 3
+SWEEP_SPEC ?=
+selftest-sweep: $(DEPS_STAMP) netlists gds rtl
+	$(PYTHON) docs/plot_selftest_sweep.py --pads $(PADS) --jobs $(SWEEP_JOBS) \
+	  $(foreach s,$(SWEEP_SPEC),--spec $(s))
 
 # The amplifier's model at typical: the model bench (transistor runs, fit, model runs) at tt;
 # leaves the compiled model, the fitted card and the fit's figures in build/model/.

@@ -13,7 +13,8 @@ and the test path are still simulated from their schematics with wire loads.
 The amplifier has a Verilog-A model (model/libnac_lna.va), fitted to the transistors at
 each corner, which the iip3 and model_gain rows judge. The sequencer goes through its
 OpenROAD flow on sky130hd (flow/), with slack, DRC, antenna and gate-level rows of the
-project's own. signoff/pending lists what is still missed: the stretch row nf_1g.
+project's own. signoff/pending lists what is still missed: the stretch row nf_1g, and the
+self-test's rows of design review R9 and R10 that are not met or not built yet.
 
 ## Block diagram
 
@@ -114,6 +115,9 @@ Other targets:
 - `make selftest`: the tester sequence at typical.
 - `make selftest-probe`: the same sequence through the production probe's pad (250 fF on
   rfin, benches/probe_pad.inc) at the five corners, into build/selftest_probe.
+- `make selftest-sweep`: the self-test's error against gain, behind matched T pads of 0-12 dB
+  at typical (PADS, e.g. PADS=0,6,12), into build/selftest_sweep and docs/selftest_sweep.png;
+  SWEEP_SPEC=build/signoff/libnac/spec adds the panel of a sign-off run's mismatch samples.
 - `make input-allowance`: the ac_pkg bench swept over the bond wire (0-1.5 nH) and the
   capacitance at the die's pad (0-450 fF) at the five corners, into build/input_allowance
   (table.md) and docs/input_allowance.png.
