@@ -345,6 +345,30 @@ benches/probe_pad.inc in place of its source resistor, five corners, no mismatch
 The code is a reading of the gain that the die has with the probe on it; a packaged part's
 gain differs from it by what the package does at 1 GHz (section The input).
 
+At a low-gain die (design review R9). Behind a matched 6 dB T pad between the tester's
+source and rfin (benches/pad6.inc: 16.61, 66.93 and 16.61 ohm; bench selftest_pad, rows
+gain_code_pad and read_spread_pad) the self-test sees a 1 GHz gain of 12.41 dB at tt and
+reads code 6 (0.09 dB). Over the 30 seeded mismatch samples at tt (`signoff sim
+signoff/libnac.toml selftest_pad --corner tt -j 3`, 2026-12-25, on b5a3db6's design with the
+bench of 751c46a; six samples run again outside the 10-minute limit) it reads codes 4 to 8
+for 12.27 to 12.66 dB: the signed error spans -1.77 to +1.98 dB with a sigma of 0.85 dB.
+Every sample is within gain_code_pad's 2 dB, the worst (sample 24, code 8 for 12.52 dB,
+where the detector pair's zero is +4.57 mV) by 0.02 dB. The same samples at the bare die's
+18.4 dB stay within 0.98 dB (above). Design review R9 reads the cause from tap_ladder's
+sizes: near 11 dB the taps lie about 1.55 mV a dB apart, against the pair's random zero of
+sigma 1.58 mV (1.58 mV in this run too), so a sigma of offset moves the code by about one
+step there.
+
+![the code's error against gain through matched pads, and the mismatch samples behind 6 dB](selftest_sweep.png)
+
+(docs/selftest_sweep.png, made by `make selftest-sweep` (docs/plot_selftest_sweep.py): the
+selftest bench behind matched T pads at tt with no mismatch, and the mismatch samples of a
+run. The plot shown is the script's test on pads of 0, 6 and 12 dB, 2026-12-25, on b5a3db6's
+design with the bench of 751c46a, 20 minutes a run, with selftest_pad's 30 samples above:
+the code reads 12, 6 and 0 for 18.41, 12.41 and 6.41 dB, 0.09 dB each. The sweep over 0 to
+12 dB in 1 dB steps has not been run. The unquantised reading, gain_read_db, is not printed
+by the bench yet, so the plot leaves it out.)
+
 ## The sequencer
 
 gain_seq is placed and routed by the OpenROAD flow (flow/config.mk, sky130hd) in a

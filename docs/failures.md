@@ -375,3 +375,16 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     cap_mim_m3_2 28 um wide and 1.275 um east, its plate 1.36 um from that column
     (cap2m.11 asks 1.34 um). DRC and LVS clean on the cell (`signoff run signoff/core.toml
     --only drc,lvs`).
+
+## The self-test behind a 6 dB pad (design review R9)
+
+71. **Six of selftest_pad's 30 samples timed out** (`signoff sim signoff/libnac.toml
+    selftest_pad --corner tt -j 3 --out build/r9_before`, 2026-12-24/25, the machine's load
+    at 7-16 on 8 cores): samples 6, 12, 13, 14, 15 and 22 had not finished at the bench's
+    10 minutes (sample 22 in its .ac, after its transient), and the row gain_code_pad was
+    'not measured'. Cause: under that load a run of the selftest bench takes 9-10 minutes,
+    at the limit that selftest_pad takes from selftest (design review R11). Fix for the
+    record: the six samples run again with benches/selftest.sh on the header (seed = sample)
+    and netlist that signoff wrote for the run, with no time limit: 548-619 s each. Open: the
+    faster deck and its minutes (R11, signoff/pending); until then a loaded CI can time out
+    on the rows that now run the bench 50 more times.

@@ -56,10 +56,41 @@ corners).
 | ID | Run or test | What it showed |
 |---|---|---|
 | R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). On a1e81d3 the bench also holds lna_cancel's replica branch (n, m2rd; i_mpr 0.21 mA, 44.0 % on its one via3 at ff_cold) and level shifter (Mls, Rls; 2.3 %), and checks that each cell's supply-port currents equal the sum of its named paths within 1 %, so no DC path is left out of the table below; Rls's return to vss, which ran on the guard ring's li1, is on metal1 (failure note 67). |
-| R9 | not built yet (the self-test's issue) | Open: on signoff/pending. |
+| R9 | bench selftest_pad (benches/selftest.sh behind benches/pad6.inc, a matched 6 dB T pad ahead of rfin) with rows gain_code_pad (30 samples at tt, at most 2 dB) and read_spread_pad (3 sigma of read_offset_db, at most 1.5 dB); the before run, section R9 before | Open: every one of the 30 samples within 2 dB, the worst 1.98 dB (sample 24), but the signed error's sigma is 0.85 dB (3 sigma 2.55 dB); read_spread_pad has no figure yet. On signoff/pending (review_R9, and the row read_spread_pad). |
 | R10 | not built yet (the self-test's issue) | Open: on signoff/pending. |
 | R11 | not built yet (the self-test's issue) | Open: on signoff/pending. |
 | R12 | ac at the five corners before (the landed extraction, `signoff sim signoff/libnac.toml ac --corner C --samples 0` on fe18e6e, 2026-12-24) and after (the sign-off run); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on the redrawn core); scratch corners at 85 C with the resistors high (a scratch copy of signoff/libnac.toml with those corners added) | The change: Cy (0.1 pF on y) removed, and Cin and Cf redrawn as cap_mim_m3_2 (metal4 bottom plates): y to vss 129.8 fF plus Cy becomes 98.9 fF, rfin to vss 231 becomes 179.5 fF (lna_match's extraction; layout/lna_match.tcl says why beside the plates). S11 at ff_hot_rh -6.88 -> -9.37 dB (2.4 GHz); cx_pf 0.85 -> 0.81 pF; NF 4.25 -> 4.21 dB; F - 1 at 1 GHz 1.285 -> 1.295, shares M2 0.587 -> 0.600, Rf 0.239 -> 0.234, M1 0.161 -> 0.156, M3 0.122 -> 0.125, gate resistances 0.084 -> 0.087, bleed 0.056 -> 0.058, M2c 0.018 -> 0.018, rest 0.018 -> 0.018. Over temperature at ff, 1.62 V, resistors and capacitors high: -11.48 / -8.58 / -6.88 dB before (the review's run), -11.76 / -11.00 / -9.37 dB after, at -40 / 27 / 85 C. At 85 C with the resistors high outside the lock: -9.14 dB (ff 1.62 V, capacitors low), -10.00 (ff 1.98 V), -11.04 (tt), -11.91 (ss 1.62 V). Every other row holds at the five corners (before -> after): gain tt 17.48 -> 17.37, ss_cold 18.81 -> 18.78, ff_cold 18.47 -> 18.29, ff_hot 15.03 -> 14.94, ff_hot_rh 15.99 -> 16.27 dB (row 11); NF ff_hot 4.70 -> 4.72 dB (0.02 dB lost to this change, at most 0.1 allowed; row 5); power 19.52 mW at tt (row 20); K at least 4.42 (ff_cold). gain_ripple (stretch): 1.58 -> 1.65 dB at ff_hot, 2.17 -> 1.85 dB at ff_hot_rh, met at every corner (2.04 dB at a scratch corner outside the lock, ss 1.62 V 85 C resistors and capacitors high). Tried and not kept: Cf of 6 units (S11 -9.55 dB at ff_hot_rh but -10.07 dB and NF 4.75 dB at ff_hot; layout/lna_match.tcl). The bias whose gm tracks the poly was not needed for the row and was not built. |
+
+## R9 before
+
+The self-test behind the matched 6 dB pad (design review R9), on the design as it stood
+before R9's change: `signoff sim signoff/libnac.toml selftest_pad --corner tt -j 3 --out
+build/r9_before` on b5a3db6's design with the bench of 751c46a (benches/pad6.inc),
+2026-12-24 23:53 to 2026-12-25 01:31 UTC, 30 seeded samples at tt (seeds 1-30, the draws of
+gain_code_mismatch). Samples 6, 12, 13, 14, 15 and 22 timed out at the bench's 10 minutes on
+the loaded machine (failure note 71) and were run again, 2026-12-25, with
+benches/selftest.sh on the header and netlist that signoff wrote for the run.
+
+- Codes 4 to 8 (4 once, 5 seven times, 6 fourteen, 7 seven, 8 once), sigma 0.87 code, for
+  1 GHz gains of 12.27 to 12.66 dB (mean 12.43 dB; the pad included).
+- Signed error, code_gain_db - gain_1g_db: -1.77 to +1.98 dB, mean +0.07 dB, sigma 0.85 dB
+  (3 sigma 2.55 dB).
+- Worst: sample 24, code 8 for 12.52 dB, code_error_db 1.98 dB, 0.02 dB inside the row;
+  then sample 3, code 4 for 12.27 dB, 1.77 dB. No sample exceeds 2 dB, so gain_code_pad
+  holds on this run and is not on signoff/pending; R9's aim (3 sigma within 2 dB) is not
+  met, and review_R9 stays there.
+- The detector pair's zero (zero_mv) spreads -3.65 to +4.57 mV, sigma 1.58 mV. The two worst
+  samples are the two with the largest zero, 24 (+4.57 mV) and 3 (-3.65 mV); next in zero
+  come 9 (-3.03 mV, 1.04 dB) and 20 (-2.46 mV, 0.88 dB).
+- With no mismatch the same bench reads code 6 for 12.41 dB (0.09 dB; the test of
+  docs/plot_selftest_sweep.py on pads of 0, 6 and 12 dB, `signoff sim
+  build/selftest_sweep/sweep.toml ... --corner tt --samples 0 -j 3`, 2026-12-25): the
+  spread is the mismatch's.
+
+The design review's paragraph 'R9 measured (run)' read sample 24 as code 8 for 12.47 dB
+(2.03 dB) and gains of 12.25 to 12.65 dB; here sample 24 reads 12.52 dB and the codes agree
+(4 to 8, sample 3 code 4). That paragraph names neither its commit nor its pad's values, so
+the 0.05 dB is not traced; with 0.02 dB to spare the row's verdict hangs on it.
 
 <!-- em begins -->
 Electromigration, each path's most-used segment over the five corners, from `signoff run signoff/core.toml` on a1e81d3, 2026-12-24 (em bench; generated by docs/make_em_table.py). Current: the path's named current x the segment's share of it.
