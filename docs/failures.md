@@ -395,3 +395,15 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     brought it only to 2.03 dB. A shorter channel (W64/L0.25) converted more (12.3 mV at
     12 dB) with 58 fF of gate, but its pair sigma was 1.38 mV. Fix: W40/L0.5 (76 fF of gate,
     1.97 dB of ripple, sigma 1.01 mV), with Cc 1.15 pF so that the divider stays at 0.93.
+## The self-test behind a 6 dB pad (design review R9)
+
+73. **Six of selftest_pad's 30 samples timed out** (`signoff sim signoff/libnac.toml
+    selftest_pad --corner tt -j 3 --out build/r9_before`, 2026-12-24/25, the machine's load
+    at 7-16 on 8 cores): samples 6, 12, 13, 14, 15 and 22 had not finished at the bench's
+    10 minutes (sample 22 in its .ac, after its transient), and the row gain_code_pad was
+    'not measured'. Cause: under that load a run of the selftest bench takes 9-10 minutes,
+    at the limit that selftest_pad takes from selftest (design review R11). Fix for the
+    record: the six samples run again with benches/selftest.sh on the header (seed = sample)
+    and netlist that signoff wrote for the run, with no time limit: 548-619 s each. Open: the
+    faster deck and its minutes (R11, signoff/pending); until then a loaded CI can time out
+    on the rows that now run the bench 50 more times.
