@@ -5,7 +5,10 @@
 * at 990 ns. Its Icarus simulation runs once per ngspice process, so this deck holds one
 * analysis; the 1 GHz .ac of the same run is benches/selftest_ac.sp.
 * Written to selftest.txt for measure.selftest: code (and zero_mv, to check that both parts
-* drew the same mismatch). Printed: done (1 when the sequence ended); zero_mv = vpk - vrep at
+* drew the same mismatch); for the unquantised reading (design review R10), vpk_dec, vrep_dec
+* and tap0 .. tap15 (the ladder's t0 .. t15), in volts at the last decision, the fourth rising
+* edge of cmp_clk, from which measure.selftest interpolates gain_read_db.
+* Printed: done (1 when the sequence ended); zero_mv = vpk - vrep at
 * t = 0, before the tone (DR3); i3_mod, M3's peak signal current over its mean at 400-500 ns
 * (DR1); ripple_mv, vpk's most peak-to-peak over the 2 ns before a strobe (DR8); kick_mv,
 * the most differential input step vpk - vtap in the 5 ns after a strobe (DR4).
@@ -25,6 +28,8 @@ Rs src rfin 50
 set num_threads=1
 save v(out) v(cmp) v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3)
++ v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
++ v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 * one analysis only: its operating point (t = 0, before the tone) gives the pair's zero
 tran 20p 1u 0 20p
 meas tran vddv find v(vdd) at=0
@@ -51,7 +56,11 @@ let ripple_mv = 0
 let kick_mv = 0
 let k = 1
 while k <= 4
+  let ts = 0
   meas tran ts when v(cmp_clk)=half rise=$&k
+  if ts le 0
+    echo "Error: no strobe $&k on cmp_clk"
+  end
   let ta = ts - 2n
   let tb = ts + 5n
   meas tran ppk pp v(xdut.vpk) from=$&ta to=$&ts
@@ -72,5 +81,24 @@ print kick_mv
 print code
 print code > selftest.txt
 print zero_mv >> selftest.txt
+* reading begins (design review R10; tests/cases/selftest_reading.sp holds these lines too)
+* the unquantised reading: vpk, vrep and every tap t0..t15 at the last decision, the fourth
+* rising edge of cmp_clk; measure.selftest interpolates between the taps that bracket vpk
+let tdec = 0
+meas tran tdec when v(cmp_clk)=half rise=4
+if tdec le 0
+  echo "Error: no fourth strobe on cmp_clk for the reading"
+end
+meas tran vpk_dec find v(xdut.vpk) at=$&tdec
+meas tran vrep_dec find v(xdut.vrep) at=$&tdec
+print vpk_dec >> selftest.txt
+print vrep_dec >> selftest.txt
+let k = 0
+while k <= 15
+  meas tran tap$&k find v(xdut.t$&k) at=$&tdec
+  print tap$&k >> selftest.txt
+  let k = k + 1
+end
+* reading ends
 .endc
 .end

@@ -1,19 +1,40 @@
-"""Post script of the selftest bench: the code's gain and its error against the 1 GHz gain.
+"""Post script of the selftest bench: the code's gain, its error against the 1 GHz gain, and
+the unquantised reading of the same run (design review R10).
 
     python3 -m measure.selftest
 
-Reads $SIGNOFF_DIR/selftest.txt, which the deck writes with ngspice's
-`print code > selftest.txt` and `print gain_1g_db >> selftest.txt`: one `name = value`
-a line. Blank lines and ngspice's separator lines (dashes only) are passed over; any other
-line that is not `name = number` fails the script, as does a name given twice with two
-values. It needs
+Reads $SIGNOFF_DIR/selftest.txt, which the decks write with ngspice's
+`print code > selftest.txt` and `print ... >> selftest.txt`: one `name = value` a line.
+Blank lines and ngspice's separator lines (dashes only) are passed over; any other line
+that is not `name = number` fails the script, as does a name given twice with two values.
+It needs
 
-    code        the 4-bit code, an integer 0..15 (within 0.01)
-    gain_1g_db  the same netlist's 1 GHz gain, dB
+    code             the 4-bit code, an integer 0..15 (within 0.01)
+    gain_1g_db       the same netlist's 1 GHz gain, dB (benches/selftest_ac.sp)
+    vpk_dec          the detector's output vpk, V    } at the last decision: the fourth
+    vrep_dec         the replica's output vrep, V    } rising edge of cmp_clk
+    tap0 .. tap15    the ladder's taps t0 .. t15, V  } (benches/selftest_tran.sp)
 
 and prints
     code_gain_db   = 6.5 + code                    (the middle of the code's 1 dB step)
     code_error_db  = |code_gain_db - gain_1g_db|   (measure.figures)
+    gain_read_db   the gain where vpk - vrep meets the ladder, unquantised
+    read_offset_db = gain_read_db - gain_1g_db     (signed)
+
+The reading. Tap k stands for a gain of 6 + k dB: the code counts the taps that vpk is above,
+so code c reads 6.5 + c, the middle of the step from tap c to tap c + 1. With vpk between tap
+k and tap k + 1 (t_k <= vpk < t_k+1) the reading interpolates linearly in volts between them,
+
+    gain_read_db = 6 + k + (vpk - t_k) / (t_k+1 - t_k)
+
+which is the same as where vpk - vrep meets the ladder's drops t_k - vrep. Below t0 or above
+t15 it extrapolates with the end segment (t0-t1, or t14-t15): the reading is then still
+signed and continuous, where the code saturates at 0 or 15; outside the ladder it is only
+as good as the end step's slope (the detector's law is not linear over a whole dB there).
+The taps are the run's own, read at the same instant as vpk, so the reading carries the
+ladder's corner and mismatch but not the tap multiplexer's or the comparator's offset. The
+chain vrep < t0 < t1 < ... < t15 must rise strictly: a tap missing, not rising, or not a
+finite number fails the script.
 """
 
 from __future__ import annotations
@@ -27,6 +48,9 @@ from . import figures, post
 CODE_TOL = 0.01
 ZERO_TOL_MV = 0.01
 CODE_MAX = 15
+TAPS = 16
+TAP0_GAIN_DB = 6.0      # tap k stands for a gain of 6 + k dB
+TAP_STEP_DB = 1.0
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.()\[\]#:]*)\s*=\s*(\S+)$")
 _SEPARATOR = re.compile(r"^-+$")
 
@@ -73,9 +97,36 @@ def code_of(value, path):
     return int(k)
 
 
+def gain_read_db(vpk, vrep, taps, path="selftest.txt"):
+    """The gain where vpk meets the ladder, interpolated between the taps that bracket it
+    (extrapolated with the end segment below t0 or above t15); taps are t0..t15 in volts.
+    PostError unless vrep < t0 < ... < t15 and every value is finite."""
+    taps = [float(t) for t in taps]
+    if len(taps) != TAPS:
+        raise post.PostError(f"{path}: {len(taps)} taps, not {TAPS}")
+    for name, v in [("vpk_dec", vpk), ("vrep_dec", vrep)] + [
+            (f"tap{k}", t) for k, t in enumerate(taps)]:
+        if not math.isfinite(v):
+            raise post.PostError(f"{path}: {name} = {v} is not a number")
+    if not taps[0] > vrep:
+        raise post.PostError(f"{path}: tap0 = {taps[0]:.9g} V is not above vrep_dec = "
+                             f"{vrep:.9g} V: the ladder carries no current")
+    for k in range(TAPS - 1):
+        if not taps[k + 1] > taps[k]:
+            raise post.PostError(f"{path}: the taps do not rise: tap{k + 1} = "
+                                 f"{taps[k + 1]:.9g} V is not above tap{k} = {taps[k]:.9g} V")
+    # the segment [t_k, t_k+1] that holds vpk; the end segments carry the extrapolation
+    k = 0
+    while k < TAPS - 2 and vpk >= taps[k + 1]:
+        k += 1
+    return TAP0_GAIN_DB + TAP_STEP_DB * (k + (vpk - taps[k]) / (taps[k + 1] - taps[k]))
+
+
 def selftest_figures(values, path="selftest.txt"):
-    """[(code_gain_db, ...), (code_error_db, ...)] from the parsed values."""
-    for name in ("code", "gain_1g_db"):
+    """[(code_gain_db, ...), (code_error_db, ...), (gain_read_db, ...), (read_offset_db,
+    ...)] from the parsed values."""
+    needed = ["code", "gain_1g_db", "vpk_dec", "vrep_dec"] + [f"tap{k}" for k in range(TAPS)]
+    for name in needed:
         if name not in values:
             raise post.PostError(f"{path}: no '{name} = ...' line")
     if "zero_mv" in values and "zero_ac_mv" in values:
@@ -89,9 +140,13 @@ def selftest_figures(values, path="selftest.txt"):
     gain = values["gain_1g_db"]
     if not math.isfinite(gain):
         raise post.PostError(f"{path}: gain_1g_db = {gain} is not a number")
+    read = gain_read_db(values["vpk_dec"], values["vrep_dec"],
+                        [values[f"tap{k}"] for k in range(TAPS)], path)
     return [
         ("code_gain_db", figures.code_gain_db(code)),
         ("code_error_db", figures.code_error_db(code, gain)),
+        ("gain_read_db", read),
+        ("read_offset_db", read - gain),
     ]
 
 

@@ -50,23 +50,89 @@ def fails(module, run_dir, *words, env=None, args=()):
 
 # ---- selftest ---------------------------------------------------------------------------
 
-def write(tmp_path, text):
-    (tmp_path / "selftest.txt").write_text(text)
+# The made-up ladder of tests/cases/selftest_reading.sp: vrep 0.6 V, 10 uA, vrep-t0 500 ohm,
+# then 100 (k + 1) ohm from t_k to t_k+1.
+CASE_VREP = 0.6
+CASE_TAPS = CASE_VREP + 10e-6 * (500 + np.concatenate(([0], np.cumsum(100 * np.arange(1, 16)))))
+
+
+def reading_text(vpk=0.6095, taps=CASE_TAPS, vrep=CASE_VREP, drop=()):
+    """selftest.txt's reading lines (vpk_dec, vrep_dec, tap0..tap15), leaving out drop."""
+    lines = [("vpk_dec", vpk), ("vrep_dec", vrep)] + [(f"tap{k}", t) for k, t in
+                                                       enumerate(taps)]
+    return "".join(f"{n} = {v:.10e}\n" for n, v in lines if n not in drop)
+
+
+def expected_read_db(vpk, taps=CASE_TAPS):
+    """6 + k + (vpk - t_k)/(t_k+1 - t_k) on the bracketing segment, the end segment outside
+    the ladder: written apart from measure.selftest, as the docstring states it."""
+    taps = np.asarray(taps)
+    if vpk < taps[0]:
+        k = 0
+    elif vpk >= taps[15]:
+        k = 14
+    else:
+        k = int(np.searchsorted(taps, vpk, side="right")) - 1
+    return 6 + k + (vpk - taps[k]) / (taps[k + 1] - taps[k])
+
+
+def write(tmp_path, text, reading=True):
+    """selftest.txt with text and, unless reading is False, the reading's lines."""
+    (tmp_path / "selftest.txt").write_text(text + (reading_text() if reading else ""))
     return tmp_path
 
 
-def test_selftest_on_ngspice_print(tmp_path):
+def test_selftest_on_ngspice_print_without_reading_fails(tmp_path):
+    # the code and the gain alone, as the deck wrote them before the reading (R10): the
+    # reading is part of the bench's answer, and its absence is never a pass
     wd = run_ngspice("selftest_print.sp", tmp_path, expect=("selftest.txt",))
+    fails("selftest", wd, "no 'vpk_dec")
+
+
+@pytest.mark.parametrize("vpk,where", [
+    (0.6095, "between tap 2 and tap 3"),
+    (0.611, "on tap 3"),
+    (0.7005, "between tap 13 and tap 14"),
+    (0.6035, "below tap 0"),
+    (0.605, "on tap 0"),
+    (0.725, "on tap 15"),
+    (0.7325, "above tap 15"),
+], ids=["inside", "on-tap", "top-segment", "below-t0", "on-t0", "on-t15", "above-t15"])
+def test_selftest_reading_on_ngspice_print(tmp_path, vpk, where):
+    wd = run_ngspice("selftest_reading.sp", tmp_path, {"vpk.cir": f".param vpk_at={vpk}\n"},
+                     expect=("selftest.txt",))
     rc, figs, err = post("selftest", wd)
     assert rc == 0, err
-    assert figs == pytest.approx({"code_gain_db": 17.5, "code_error_db": 0.47})
+    read = expected_read_db(vpk)
+    assert figs == pytest.approx({"code_gain_db": 9.5, "code_error_db": 0.3,
+                                  "gain_read_db": read, "read_offset_db": read - 9.2},
+                                 abs=1e-4), where
+
+
+def test_selftest_reading_values_of_the_case():
+    # the extrapolation and the segment ends, by hand on the case's ladder
+    assert expected_read_db(0.6095) == pytest.approx(8.5)
+    assert expected_read_db(0.6035) == pytest.approx(4.5)
+    assert expected_read_db(0.7325) == pytest.approx(21.5)
+    assert expected_read_db(0.725) == pytest.approx(21.0)
+
+
+def test_selftest_reading_case_has_the_bench_lines():
+    # the stored case runs the bench's own reading lines, not a copy that may drift
+    def block(path):
+        text = path.read_text()
+        a, b = text.index("* reading begins"), text.index("* reading ends")
+        return text[a:b]
+    assert block(ROOT / "tests" / "cases" / "selftest_reading.sp") == \
+        block(ROOT / "benches" / "selftest_tran.sp")
 
 
 def test_selftest_negative_error_is_a_magnitude(tmp_path):
     rc, figs, err = post("selftest", write(tmp_path, "code = 7.000000e+00\n"
                                                      "gain_1g_db = 1.700000e+01\n"))
     assert rc == 0, err
-    assert figs == pytest.approx({"code_gain_db": 13.5, "code_error_db": 3.5})
+    assert figs == pytest.approx({"code_gain_db": 13.5, "code_error_db": 3.5,
+                                  "gain_read_db": 8.5, "read_offset_db": -8.5})
 
 
 def test_selftest_passes_blank_and_separator_lines(tmp_path):
@@ -75,13 +141,20 @@ def test_selftest_passes_blank_and_separator_lines(tmp_path):
             "gain_1g_db = 1.55e+01\nkick_mv = 3.1e-01\n")
     rc, figs, err = post("selftest", write(tmp_path, text))
     assert rc == 0, err
-    assert figs == pytest.approx({"code_gain_db": 16.5, "code_error_db": 1.0})
+    assert figs == pytest.approx({"code_gain_db": 16.5, "code_error_db": 1.0,
+                                  "gain_read_db": 8.5, "read_offset_db": -7.0})
 
 
 def test_selftest_code_within_tolerance(tmp_path):
     rc, figs, err = post("selftest", write(tmp_path, "code = 5.004\ngain_1g_db = 12\n"))
     assert rc == 0, err
     assert figs["code_gain_db"] == 11.5
+
+
+def swapped(taps, k):
+    t = list(taps)
+    t[k], t[k + 1] = t[k + 1], t[k]
+    return t
 
 
 @pytest.mark.parametrize("text,words", [
@@ -99,6 +172,25 @@ def test_selftest_code_within_tolerance(tmp_path):
         "gain-nan", "table-line", "code-twice", "gain-word"])
 def test_selftest_refuses(tmp_path, text, words):
     fails("selftest", write(tmp_path, text), *words)
+
+
+@pytest.mark.parametrize("reading,words", [
+    (reading_text(taps=swapped(CASE_TAPS, 7)), ["do not rise", "tap8"]),
+    (reading_text(taps=swapped(CASE_TAPS, 14)), ["do not rise", "tap15"]),
+    (reading_text(taps=[CASE_TAPS[0]] * 2 + list(CASE_TAPS[2:])), ["do not rise", "tap1"]),
+    (reading_text(vrep=0.61), ["tap0", "not above vrep_dec"]),
+    (reading_text(drop=("tap7",)), ["no 'tap7"]),
+    (reading_text(drop=("tap15",)), ["no 'tap15"]),
+    (reading_text(drop=("vpk_dec",)), ["no 'vpk_dec"]),
+    (reading_text(drop=("vrep_dec",)), ["no 'vrep_dec"]),
+    (reading_text(vpk=float("nan")), ["vpk_dec", "not a number"]),
+    (reading_text(taps=list(CASE_TAPS[:5]) + [float("nan")] + list(CASE_TAPS[6:])),
+     ["tap5", "not a number"]),
+], ids=["non-monotonic", "top-swapped", "flat", "below-vrep", "missing-tap", "missing-top",
+        "no-vpk", "no-vrep", "vpk-nan", "tap-nan"])
+def test_selftest_reading_refuses(tmp_path, reading, words):
+    fails("selftest", write(tmp_path, "code = 11\ngain_1g_db = 17\n" + reading,
+                            reading=False), *words)
 
 
 def test_selftest_missing_file(tmp_path):

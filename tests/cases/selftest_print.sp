@@ -1,5 +1,6 @@
-* Writes selftest.txt as the project's selftest deck does: ngspice's print, first with >
-* and then appended with >>.
+* Writes selftest.txt as the project's selftest deck did before the unquantised reading
+* (design review R10): ngspice's print, first with > and then appended with >>, of the code
+* and the gain alone. measure.selftest must refuse it (no vpk_dec, no taps).
 v1 a 0 dc 1
 r1 a 0 1k
 .control
