@@ -6,6 +6,7 @@
 #   make selftest-probe  the same through the production probe's 250 fF pad, five corners
 #   make selftest-sweep  the self-test's error against gain through matched pads of 0-12 dB at
 #                  tt, plotted into docs/selftest_sweep.png (design review R9)
+#   make selftest-settling  how vpk - vrep settles once the tone starts, five corners (R11)
 #   make netlists  the xschem leaves as SPICE subcircuits in build/xschem
 #   make gds       the drawn cells (layout/*.tcl, Magic) as build/gds/*.gds
 #   make model     the amplifier's Verilog-A model fitted at typical (build/model/)
@@ -37,7 +38,7 @@ CORE     := signoff/core.toml
 BENCHES  := ac ac_pkg sp power selftest model iip3_tran seq_rtl seq_flow
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
-.PHONY: all typ corners selftest selftest-probe selftest-sweep test netlists gds rtl deps pytest core touchstone model iip3-sweep \
+.PHONY: all typ corners selftest selftest-probe selftest-sweep selftest-settling test netlists gds rtl deps pytest core touchstone model iip3-sweep \
         input-allowance \
         clean flow flow-power flow-clean
 all: typ
@@ -200,6 +201,24 @@ SWEEP_SPEC ?=
 selftest-sweep: $(DEPS_STAMP) netlists gds rtl
 	$(PYTHON) docs/plot_selftest_sweep.py --pads $(PADS) --jobs $(SWEEP_JOBS) \
 	  $(foreach s,$(SWEEP_SPEC),--spec $(s))
+# How vpk - vrep settles once the tone starts (design review R11): benches/selftest_settle.sp
+# at the five corners, no mismatch, at most JOBS runs at once. A scratch configuration in
+# build/selftest_settling includes signoff/libnac.toml and adds the bench; nothing of it gates
+# sign-off. Figures: build/selftest_settling/CORNER.log and its run folder.
+SETTLE := build/selftest_settling
+selftest-settling: $(DEPS_STAMP) netlists gds
+	@mkdir -p $(SETTLE)
+	@printf '%s\n' '# Written by make selftest-settling: signoff/libnac.toml and the settling run.' \
+	  'include = "signoff/libnac.toml"' '[[bench]]' 'name = "selftest_settle"' \
+	  'deck = "benches/selftest_settle.sp"' > $(SETTLE)/settle.toml
+	@printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim $(SETTLE)/settle.toml selftest_settle --corner {} --samples 0 \
+	     --out $(SETTLE)/{} > $(SETTLE)/{}.log 2>&1'
+	@for c in $(CORNERS); do grep -qs '^settle_20uv_ns = ' $(SETTLE)/$$c/spec/selftest_settle/$$c/run.log || \
+	  { echo "selftest-settling: no figures at $$c, see $(SETTLE)/$$c.log"; exit 1; }; done
+	@for c in $(CORNERS); do grep -hE '^(dv_mv|err_uv|g_mv|vrep_mv|out_mv|settle)_[a-z0-9_]* = ' \
+	  $(SETTLE)/$$c/spec/selftest_settle/$$c/run.log | sed "s/^/$$c /"; done > $(SETTLE)/figures.txt
+	@echo "selftest-settling: $(SETTLE)/figures.txt"
 
 # The amplifier's model at typical: the model bench (transistor runs, fit, model runs) at tt;
 # leaves the compiled model, the fitted card and the fit's figures in build/model/.

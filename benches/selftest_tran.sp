@@ -1,9 +1,22 @@
 * selftest bench, transient part: the tester sequence (the architecture, sections Benches
 * and rows and Sequence), run by benches/selftest.sh with the run's header and netlist.
 * A 50-ohm port carries a -27 dBm 1 GHz tone (28.28 mV peak EMF, 14.14 mV available) with a
-* 20 ns ramp from t = 0; gain_seq runs through d_cosim on the 20 MHz clock; the code is read
-* at 990 ns. Its Icarus simulation runs once per ngspice process, so this deck holds one
-* analysis; the 1 GHz .ac of the same run is benches/selftest_ac.sp.
+* 20 ns ramp from t = 0; gain_seq runs through d_cosim on the 20 MHz clock (benches/tester.inc:
+* start at 100 ns; strobes from the clock edges at 575, 675, 775 and 875 ns, cmp_clk crossing
+* vdd/2 at 576.56 ns and so on; done at 926.56 ns); the code is read 1 ns after done rises and
+* the run ends at 940 ns. Its Icarus simulation runs once per ngspice process, so this deck
+* holds one analysis; the 1 GHz .ac of the same run is benches/selftest_ac.sp.
+* Step (design review R11; docs/review.md): tmax 50 ps, 20 points a tone cycle. The time goes
+* into the devices' evaluation at each time point (d_cosim's share was too small to see), and
+* tmax sets the points: over 1 us at tt 20 ps gave 50,340 points and 50 ps 20,422, 2.4 times
+* fewer and 2.4 times less CPU time; against 20 ps, this deck moves the figures at the five
+* corners by at most 0.009 mV (kick_mv) and 0.042 dB (gain_read_db, ff_hot_rh), the code not
+* at all. 100 ps moved vpk - vrep by 0.23 mV at tt (0.034 dB there, ten times that on the
+* bottom taps) and i3_mod by 0.006.
+* The tone stays on from t = 0: the first strobe comes 576 ns after it, against a detector
+* settling constant of 59-65 ns over the corners (benches/selftest_settle.sp): a detector
+* twice as slow is still within 0.2 mV at the first strobe. A time point without the tone
+* costs 0.7 of one with it (fewer Newton iterations), so a later tone would buy little.
 * Written to selftest.txt for measure.selftest: code (and zero_mv, to check that both parts
 * drew the same mismatch); for the unquantised reading (design review R10), vpk_dec, vrep_dec
 * and tap0 .. tap15 (the ladder's t0 .. t15), in volts at the last decision, the fourth rising
@@ -18,6 +31,13 @@
 VDD vdd 0 {vdd}
 Ibias vdd ibias 100u
 .include benches/tester.inc
+* Time points on the tester clock's rising threshold crossings (25.5 ns + k 50 ns for Vclk's
+* 25 ns delay, 1 ns edges and 50 ns period in benches/tester.inc), where gs_adc reads the clock:
+* an adc_bridge reads its input only at the simulator's time points, so without a point there
+* every strobe came up to one step late (10 ps at tmax 20 ps, 25 ps at 50 ps), and the strobes'
+* kicks then moved vpk by up to 0.15 mV by the fourth decision (ff_hot_rh; failure note 75).
+* This source's corners are breakpoints; it drives nothing.
+Vclk_bp clk_bp 0 PULSE(0 1 25.5n 1p 1p 1p 50n)
 Xdut rfin out ibias cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 * the comparator's SR latch starts from a defined state
@@ -26,23 +46,31 @@ Btone src 0 V = 28.28e-3*min(time/20n, 1)*sin(2*pi*1e9*time)
 Rs src rfin 50
 .control
 set num_threads=1
-save v(out) v(cmp) v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
+* only what the measurements read; the taps for the reading only
+save v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 + v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 * one analysis only: its operating point (t = 0, before the tone) gives the pair's zero
-tran 20p 1u 0 20p
+tran 20p 940n 0 50p
 meas tran vddv find v(vdd) at=0
 let half = vddv/2
 meas tran vpk0 find v(xdut.vpk) at=0
 meas tran vrep0 find v(xdut.vrep) at=0
 let zero_mv = (vpk0 - vrep0)*1000
 print zero_mv
-meas tran c0 find v(code0) at=990n
-meas tran c1 find v(code1) at=990n
-meas tran c2 find v(code2) at=990n
-meas tran c3 find v(code3) at=990n
-meas tran dn find v(done) at=990n
+* the code as soon as done rises (code and done change on the same clock edge)
+let tdone = 0
+meas tran tdone when v(done)=half rise=1
+if tdone le 0
+  echo "Error: done did not rise before the run's end"
+end
+let tcode = tdone + 1e-9
+meas tran c0 find v(code0) at=$&tcode
+meas tran c1 find v(code1) at=$&tcode
+meas tran c2 find v(code2) at=$&tcode
+meas tran c3 find v(code3) at=$&tcode
+meas tran dn find v(done) at=$&tcode
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 let done = dn gt half
 print done

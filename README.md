@@ -118,6 +118,9 @@ Other targets:
 - `make selftest-sweep`: the self-test's error against gain, behind matched T pads of 0-12 dB
   at typical (PADS, e.g. PADS=0,6,12), into build/selftest_sweep and docs/selftest_sweep.png;
   SWEEP_SPEC=build/signoff/libnac/spec adds the panel of a sign-off run's mismatch samples.
+- `make selftest-settling`: how vpk - vrep settles once the tester's tone starts
+  (benches/selftest_settle.sp, no strobe) at the five corners, into
+  build/selftest_settling (figures.txt); design review R11.
 - `make input-allowance`: the ac_pkg bench swept over the bond wire (0-1.5 nH) and the
   capacitance at the die's pad (0-450 fF) at the five corners, into build/input_allowance
   (table.md) and docs/input_allowance.png.
@@ -141,7 +144,7 @@ that failed stands on signoff/pending.
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
 | measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |

@@ -407,3 +407,35 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     and netlist that signoff wrote for the run, with no time limit: 548-619 s each. Open: the
     faster deck and its minutes (R11, signoff/pending); until then a loaded CI can time out
     on the rows that now run the bench 50 more times.
+## The selftest deck's speed and the unquantised reading (design review R10, R11)
+
+74. **The selftest transient ran out of its 10 minutes four at once** (`signoff sim
+    signoff/libnac.toml selftest --corner C --samples 0` at ss_cold, ff_cold, ff_hot and
+    ff_hot_rh side by side on main's b5a3db6, 2026-12-25, the machine's load average rising
+    from 6 to 22 with other work): all four stopped at 600 s ('had not finished after 10
+    minutes'); the same deck with the reading (R10), four at once with `minutes = 60` in a
+    scratch copy at a load near 7, took 573-617 s. Cause: tmax 20 ps
+    gave 50,340 time points over 1 us at about 11 ms each, 71 % of it the devices' evaluation
+    (ngspice's rusage on 200 ns of the deck); d_cosim's share was too small to see. Fix: tmax
+    50 ps (20,422 points) and the run ends 15 ns after done rises (benches/selftest_tran.sp;
+    docs/review.md, R11).
+75. **The strobes' timing moved with the step** (scratch runs of benches/selftest_tran.sp at
+    ff_hot_rh, tmax 20 and 50 ps, cmp_clk's crossings read from the waveforms, 2026-12-25):
+    the strobes fell at 576.570 ns with 20 ps and at 576.585 ns with 50 ps, against 576.560 ns
+    when the simulator has a time point where the clock crosses its threshold. Cause: gs_adc
+    (an adc_bridge) reads the clock only at the simulator's time points, so an edge is seen up
+    to one step late, and each strobe's kick on vpk depends on when it falls: by the fourth
+    decision vpk - vrep moved 0.15 mV between the 20 ps deck and the same deck with the
+    strobes on time, and the 50 ps deck read 0.044 dB below the 20 ps one (gain_read_db).
+    Fix: a source whose corners put breakpoints on the clock's rising threshold crossings
+    (Vclk_bp in benches/selftest_tran.sp); with it the strobes fall at 576.560 ns whatever the
+    step.
+76. **The first settling analysis saw a 0.6 mV shift of the detector gate's mean that was not
+    there** (scratch runs with the tone from t = 0 and no strobe, tt, 2026-12-25): the mean of
+    g - vbd over the 5 ns before each time, by the trapezoidal rule on the 100 time points in
+    that window, read -0.615 mV at 2.48 us. Cause: 100 points at 50 ps span 4.95 ns, not five
+    whole cycles, and g swings 102.6 mV; a fit of a constant with the tone's first five
+    harmonics to the same points gives +0.032 mV. ngspice's `meas avg` is off too, by about
+    0.15 % of a swing (a 1 V, 1 GHz sine over 5 ns read 1.49 mV). Fix:
+    benches/selftest_settle.sp takes each mean from a running integral (integ) read at the
+    window's ends, of a small deviation, since meas keeps 7 significant digits.

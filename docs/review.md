@@ -57,8 +57,8 @@ corners).
 |---|---|---|
 | R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). On a1e81d3 the bench also holds lna_cancel's replica branch (n, m2rd; i_mpr 0.21 mA, 44.0 % on its one via3 at ff_cold) and level shifter (Mls, Rls; 2.3 %), and checks that each cell's supply-port currents equal the sum of its named paths within 1 %, so no DC path is left out of the table below; Rls's return to vss, which ran on the guard ring's li1, is on metal1 (failure note 67). |
 | R9 | bench selftest_pad (benches/selftest.sh behind benches/pad6.inc, a matched 6 dB T pad ahead of rfin) with rows gain_code_pad (30 samples at tt, at most 2 dB) and read_spread_pad (3 sigma of read_offset_db, at most 1.5 dB); the before run, section R9 before | Open: every one of the 30 samples within 2 dB, the worst 1.98 dB (sample 24), but the signed error's sigma is 0.85 dB (3 sigma 2.55 dB); read_spread_pad has no figure yet. On signoff/pending (review_R9, and the row read_spread_pad). |
-| R10 | not built yet (the self-test's issue) | Open: on signoff/pending. |
-| R11 | not built yet (the self-test's issue) | Open: on signoff/pending. |
+| R10 | benches/selftest_tran.sp and measure.selftest (gain_read_db, read_offset_db) at the five corners, tests/test_post.py on tests/cases/selftest_reading.sp; section 'The self-test's reading and its deck's speed' below | The reading is built: 0.015-0.051 dB below the 1 GHz gain at tt, ff_cold and ff_hot, 0.34-0.36 dB above it at ss_cold and ff_hot_rh. The row with ten mismatch samples at ss_cold and ff_hot is not built: open on signoff/pending. |
+| R11 | the selftest bench before and after at the five corners, alone and side by side; the settling bench (make selftest-settling); section 'The self-test's reading and its deck's speed' below | 2.1-2.4 times less CPU time, 1.6-2.4 times less wall time (2.39 alone at tt), every figure held (code equal, mV figures within 0.009 mV, dB figures within 0.042 dB). The bench's time in CI and its limit from CI's slowest run are not measured: open on signoff/pending. |
 | R12 | ac at the five corners before (the landed extraction, `signoff sim signoff/libnac.toml ac --corner C --samples 0` on fe18e6e, 2026-12-24) and after (the sign-off run); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on the redrawn core); scratch corners at 85 C with the resistors high (a scratch copy of signoff/libnac.toml with those corners added) | The change: Cy (0.1 pF on y) removed, and Cin and Cf redrawn as cap_mim_m3_2 (metal4 bottom plates): y to vss 129.8 fF plus Cy becomes 98.9 fF, rfin to vss 231 becomes 179.5 fF (lna_match's extraction; layout/lna_match.tcl says why beside the plates). S11 at ff_hot_rh -6.88 -> -9.37 dB (2.4 GHz); cx_pf 0.85 -> 0.81 pF; NF 4.25 -> 4.21 dB; F - 1 at 1 GHz 1.285 -> 1.295, shares M2 0.587 -> 0.600, Rf 0.239 -> 0.234, M1 0.161 -> 0.156, M3 0.122 -> 0.125, gate resistances 0.084 -> 0.087, bleed 0.056 -> 0.058, M2c 0.018 -> 0.018, rest 0.018 -> 0.018. Over temperature at ff, 1.62 V, resistors and capacitors high: -11.48 / -8.58 / -6.88 dB before (the review's run), -11.76 / -11.00 / -9.37 dB after, at -40 / 27 / 85 C. At 85 C with the resistors high outside the lock: -9.14 dB (ff 1.62 V, capacitors low), -10.00 (ff 1.98 V), -11.04 (tt), -11.91 (ss 1.62 V). Every other row holds at the five corners (before -> after): gain tt 17.48 -> 17.37, ss_cold 18.81 -> 18.78, ff_cold 18.47 -> 18.29, ff_hot 15.03 -> 14.94, ff_hot_rh 15.99 -> 16.27 dB (row 11); NF ff_hot 4.70 -> 4.72 dB (0.02 dB lost to this change, at most 0.1 allowed; row 5); power 19.52 mW at tt (row 20); K at least 4.42 (ff_cold). gain_ripple (stretch): 1.58 -> 1.65 dB at ff_hot, 2.17 -> 1.85 dB at ff_hot_rh, met at every corner (2.04 dB at a scratch corner outside the lock, ss 1.62 V 85 C resistors and capacitors high). Tried and not kept: Cf of 6 units (S11 -9.55 dB at ff_hot_rh but -10.07 dB and NF 4.75 dB at ff_hot; layout/lna_match.tcl). The bias whose gm tracks the poly was not needed for the row and was not built. |
 
 ## R9 before
@@ -122,6 +122,123 @@ Most used: lna_cancel out, 64.6 % at ff_cold (row em_use, at most 80 %).
 |---|---|---|
 | R13 | lna_match's netlist (xschem/lna_match.sch: Cin, cap_mim_m3_1 30 x 30 um x 8, x to rfin; Cin2, cap_mim_m3_2 28 x 30 um x 8, rfin to x) and its LVS in `signoff run signoff/core.toml` on a1e81d3 (Magic extracts eight cap_mim_m3_1 from x to rfin and eight cap_mim_m3_2 from rfin to x, and netgen matches them); DRC in the same run; the ac bench at the five corners before (the sign-off run on b66d0e4) and after (on a1e81d3); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on a1e81d3) | The kit's DRC (KLayout deck and Magic's full rules) takes the stack once the two top-plate contacts do not cross and each bottom-plate contact column keeps its distance from the other device's plate (failure note 70). lna_match's extraction: rfin to vss 179.5 -> 135.5 fF, x to vss 38.7 -> 45.0 fF (x's metal4 lies between rfin's plates; its own contact columns and bus add the rest), y 98.9 fF as before; Cin 29.1 -> 28.2 pF by the kit's model. S11 at ff_hot_rh -9.37 -> -9.68 dB (aim at most -9), NF at ff_hot 4.72 -> 4.68 dB (at most 4.80). Every row at the five corners, before -> after: gain tt 17.37 -> 17.40, ss_cold 18.78 -> 18.80, ff_cold 18.29 -> 18.32, ff_hot 14.94 -> 14.97, ff_hot_rh 16.27 -> 16.32 dB; S11 -11.81 -> -12.02, -12.95 -> -13.18, -11.18 -> -11.39, -10.41 -> -10.40 (now at 0.4 GHz), -9.37 -> -9.68 dB; NF 3.58 -> 3.54, 2.66 -> 2.63, 2.45 -> 2.46, 4.72 -> 4.68, 4.21 -> 4.15 dB; K at least 4.42 -> 4.40; power 19.52 mW at tt both; gain_code worst 0.86 -> 0.85 dB (ss_cold); gain_code_mismatch 1.03 -> 0.98 dB (sample 24); iip3 worst -5.21 -> -5.22 dBm (ss_cold); model_gain worst 0.012 -> 0.014 dB; gain_ripple worst 1.85 -> 1.80 dB (ff_hot_rh). Over temperature at ff_hot_rh: -11.76 / -11.00 / -9.37 dB before, -12.01 / -11.40 / -9.68 dB after, at -40 / 27 / 85 C. lna_match's area 35,805 -> 25,633 um2. |
 | R14 | bench ac_pkg (benches/ac_pkg.sp: the 50-ohm port on rfin, 1 nH bond wire, 250 fF at the die's pad) with rows s11_pkg, nf_pkg and gain_pkg at the five corners in the sign-off run on a1e81d3; the input-allowance sweep (`make input-allowance`: docs/input_allowance.py, ac_pkg at 0, 0.5, 1 and 1.5 nH and 0-450 fF in 25 fF steps, five corners, 2026-12-24, on a1e81d3's design); the self-test through the probe's pad (`make selftest-probe`, 250 fF on rfin, five corners, 2026-12-24, on a1e81d3) | ac_pkg, tt / ss_cold / ff_cold / ff_hot / ff_hot_rh: S11 -12.34 / -13.63 / -11.91 / -10.63 / -10.94 dB (row -8), NF 3.45 / 2.55 / 2.44 / 4.56 / 4.01 dB (row 5), gain 17.45 / 18.83 / 18.34 / 15.05 / 16.45 dB (row 11): met with 2.6, 0.44 and 4.0 dB to spare. The sweep's largest capacitance with every row met at every corner: 200 fF with no bond wire (225 fF: S11 -7.93 dB at ff_hot_rh), 400 fF behind 0.5 nH (425 fF: S11 -7.88 dB, NF 5.01 dB), 450 fF or more (the sweep's top) behind 1 and 1.5 nH (at 450 fF behind 1 nH: S11 -8.94 dB at ff_hot_rh, NF 4.84 dB at ff_hot). The stacked Cin (R13) moved the bare-die allowance from about 175 fF (the same sweep on c121345's design in a working run, 2026-12-24, which read the review's figures back: 150 / 300 fF with no wire S11 -8.20 / -7.21 dB, 300 fF behind 1 nH -10.00 dB) to 200 fF. Through the probe's 250 fF the 1 GHz gain falls 0.07-0.11 dB and the code follows it: error 0.18 / 0.92 / 0.47 / 0.61 / 0.82 dB against the same netlist's gain, within the 2 dB row (datasheet, section Self-test). |
+
+## The self-test's reading and its deck's speed (R10, R11)
+
+Runs of 2026-12-25. 'Before' is main's deck (b5a3db6) with the reading's lines added and
+nothing else changed (its other figures equal main's own run at tt to the last digit); 'after'
+is this branch's benches/selftest_tran.sp. Each is `signoff sim signoff/libnac.toml selftest
+--corner C --samples 0 --out DIR` (before: a scratch copy with `minutes = 60`). The machine
+was shared with other work, whose load (uptime's one-minute average at the runs' start and
+end) changed the wall times; the CPU times are ngspice's and the post script's, from
+`/usr/bin/time`.
+
+R10, the reading. The transient writes vpk, vrep and the taps t0..t15 at the fourth rising edge
+of cmp_clk; measure.selftest prints gain_read_db, interpolated between the two taps that
+bracket vpk (tap k reads 6 + k dB; the end segments extrapolate), and read_offset_db =
+gain_read_db - gain_1g_db, signed; tests/test_post.py runs the bench's own lines on a stored
+case (tests/cases/selftest_reading.sp) and refuses missing, non-finite or non-rising taps. At
+the five corners the reading sits 0.015-0.051 dB below the 1 GHz gain at tt, ff_cold and
+ff_hot and 0.34-0.36 dB above it at ss_cold and ff_hot_rh (table below), where the codes'
+errors are 0.85 and 0.73 dB. The row with ten mismatch samples at ss_cold and ff_hot is not built.
+
+R11, where the time went (scratch runs of the deck over 200 ns at tt, ngspice's `rusage all`):
+10,103 time points at tmax 20 ps, 2.9 Newton iterations a point, 71 % of the analysis in
+loading the devices (factoring 9 %, solving 3 %). With gain_seq replaced by fixed sources (no
+d_cosim) the time was the same within 6 %; with no tone a point took 2.0 iterations and 0.70 of
+the time. With tmax 1 ns the truncation error alone set the step: 1,789 points kept and 806
+rejected.
+
+| Lever | Run | What it bought |
+|---|---|---|
+| tmax 20 -> 50 ps | whole deck over 1 us at tt, ngspice alone on the run's header and netlist | 50,340 -> 20,422 points, 571 -> 241 s of CPU (2.4 times); figures at the five corners below |
+| tmax 100 ps, 1 ns | the same | 10,474 and 8,951 points, 133 and 157 s (rejected steps); vpk - vrep 0.23 mV low at the last decision (0.034 dB at 18 dB, ten times that on the bottom taps), i3_mod 0.006 low: not taken |
+| code read when done rises, run to 940 ns | after-deck | 6 % fewer points than to 1 us |
+| fewer saved nodes | 200 ns at 50 ps, tt: 11 nodes (out and cmp left out), 29 (with the 16 taps), every node | 56.8 and 49.5 s (two runs), 51.0 s, 47.0 s of CPU: no cost within the runs' spread, so the taps stay saved for the reading |
+| tone later (the tester's start and SETTLE unchanged) | not taken | a point without the tone costs 0.70 of one with it: a tone from 175 ns would save about 6 % (estimated, not run) and leave 400 ns to settle, 6.2 constants at the slowest corners (table below) |
+| breakpoints on the clock's threshold crossings (Vclk_bp) | after-deck | 2 % more points (19,210 -> 19,595 at tt); the strobes fall at 576.56 ns whatever the step (failure note 72) |
+
+How vpk - vrep settles once the tone starts, with no strobe (`make selftest-settling JOBS=4`,
+benches/selftest_settle.sp: tap 8 selected, tmax 50 ps, 1.5 us; means over the five tone
+cycles before each time; err is the distance to the mean at 1.5 us):
+
+| Corner | vpk - vrep at 1.5 us (mV) | err at 300 / 400 / 575 / 875 ns (uV) | constant from 300 and 400 ns | within 100 / 20 uV from |
+|---|---|---|---|---|
+| tt | 37.014 | -107 / -20 / -9.8 / -4.0 | 59 ns | 350 / 400 ns |
+| ss_cold | 52.920 | -594 / -127 / -5.2 / +0.2 | 65 ns | 450 / 550 ns |
+| ff_cold | 44.100 | +59 / -1.2 / -10.8 / -4.2 | (overshoot: +100 uV at 250 ns) | 300 / 350 ns |
+| ff_hot | 21.078 | -116 / -24 / -5.4 / -1.8 | 64 ns | 350 / 450 ns |
+| ff_hot_rh | 30.966 | -479 / -104 / -12.8 / -4.8 | 65 ns | 450 / 550 ns |
+
+What sets it, from scratch runs of the same test path at tt over 2.5 us, one element changed
+at a time (means fitted as a constant with the tone's first five harmonics):
+- The hold caps. C3 and C4 (6.08 pF each) against the detector follower's conductance
+  (4.42 uA, gm 99.4 uS: C/gm = 61 ns) carry the 37 mV step; with both doubled the error at the
+  first strobe grew from -0.013 to -0.198 mV (against 2.48 us) and the constant to about 115 ns;
+  -0.020 mV was left at the fourth strobe.
+- The gate's coupling. As the tone ramps, out's mean moves about 0.35 mV and the detector gate's
+  mean (against vbd) steps 1 mV through C1; it decays with 65-68 ns at tt (R1 150 kohm with
+  C1 0.295 pF is 44 ns; R1's own capacitance and the gate add the rest) to +0.03 mV. With R1
+  and R2 doubled it decayed with 100-110 ns, and vpk - vrep settled 0.44 mV lower (the longer
+  resistors' capacitance loads the gate: its swing fell from 102.6 to 101.8 mV).
+- vbd's filter (39.6 kohm, 2.0 pF, 79 ns) moves vrep by up to 0.17 mV in the first 300 ns, and
+  vpk with it: with Rvbd doubled vpk - vrep moved 0.5 uV at most. The amplifier's bias filters
+  (vbn 216 ns, vbc 79 ns), doubled, moved it 2 uV at most.
+- A tail of 5-13 uV from 575 ns to 1.5 us follows out's slow drift (its mean falls 0.08-0.10 mV
+  over that time at every corner), outside the detector.
+
+The slowest constant of the detector is thus 59-65 ns over the corners, the hold caps' against
+the follower (the gate's coupling is as slow at tt but carries 1 mV). The deck keeps the tone
+from t = 0, so the first strobe comes 576 ns after it: 8.8 constants at the slowest corners,
+where vpk - vrep is within 13 uV of its value at 1.5 us (at most 0.002 dB at the five corners'
+working taps, 0.02 dB on the bottom taps at 0.64 mV/dB). A detector twice as slow, as the
+doubled hold caps were at tt, is still within 0.20 mV at the first strobe and 0.02 mV at the
+last. Starting the tone at 175 ns would have left today's detector 104-127 uV short at ss_cold
+and ff_hot_rh, and the one with doubled hold caps 0.89 mV at tt.
+
+Before and after at the five corners (before / after; i3_mod judged within 0.005, half the
+last digit that the review prints and 1.4 % of its 0.35 budget):
+
+| Figure | tt | ss_cold | ff_cold | ff_hot | ff_hot_rh | largest move | held within |
+|---|---|---|---|---|---|---|---|
+| code | 12 / 12 | 14 / 14 | 13 / 13 | 10 / 10 | 12 / 12 | 0 | equal |
+| zero_mv | -0.0256 / -0.0256 | -0.1135 / -0.1135 | 0.0116 / 0.0116 | -0.0528 / -0.0528 | 0.0035 / 0.0035 | 0 | 0.05 mV |
+| i3_mod | 0.2605 / 0.2604 | 0.2472 / 0.2471 | 0.2842 / 0.2832 | 0.2203 / 0.2201 | 0.2278 / 0.2276 | -0.0010 | 0.005 |
+| ripple_mv | 0.6112 / 0.6108 | 0.5740 / 0.5679 | 0.7604 / 0.7536 | 0.5378 / 0.5372 | 0.5059 / 0.5055 | -0.0069 | 0.05 mV |
+| kick_mv | 0.5983 / 0.6067 | 0.5019 / 0.5046 | 0.8381 / 0.8465 | 0.4897 / 0.4921 | 0.5031 / 0.5103 | +0.0084 | 0.05 mV |
+| gain_1g_db | 18.413 / 18.413 | 19.653 / 19.653 | 19.062 / 19.062 | 16.216 / 16.216 | 17.771 / 17.771 | 0 | 0.05 dB |
+| code_error_db | 0.087 / 0.087 | 0.847 / 0.847 | 0.438 / 0.438 | 0.284 / 0.284 | 0.729 / 0.729 | 0 | 0.05 dB |
+| gain_read_db | 18.401 / 18.398 | 20.022 / 20.016 | 19.014 / 19.011 | 16.196 / 16.165 | 18.151 / 18.110 | -0.042 | 0.05 dB |
+| read_offset_db | -0.012 / -0.015 | 0.369 / 0.363 | -0.048 / -0.051 | -0.020 / -0.051 | 0.381 / 0.339 | -0.042 | 0.05 dB |
+
+The largest move, gain_read_db at ff_hot_rh (-0.042 dB, vpk - vrep 0.26 mV lower at the fourth
+strobe, where the taps are 6.5 mV apart), is two parts, from scratch runs of the transient at
+ff_hot_rh with vpk and vrep written out: 0.15 mV is the before-deck's own strobe timing (its
+strobes fell 10 ps late; with Vclk_bp added to it, vpk - vrep read 0.15 mV lower at the fourth
+strobe; failure note 75) and 0.11 mV is the 50 ps step (that run against the same with tmax
+50 ps). With no strobe the 50 ps step reads vpk - vrep 0.064 mV low at ff_hot_rh; each strobe
+adds 0.01-0.03 mV to that. Behind a low-gain die, on taps 1.55 mV a dB apart (R9's pad),
+0.11 mV is 0.07 dB.
+
+Run times:
+
+| Runs | Load | Before: wall, CPU (s) | After: wall, CPU (s) | Wall, CPU ratio |
+|---|---|---|---|---|
+| tt, one run alone | 9-10 before, 3-4 after | 527.6, 512.0 | 221.0, 217.8 | 2.39, 2.35 |
+| tt, main's own deck alone (2026-12-24 23:53) against the after-deck without Vclk_bp | 5-7, 7-14 | 541.9, 534.9 | 211.5, 207.6 | 2.56, 2.58 |
+| four corners at once (ss_cold, ff_cold, ff_hot, ff_hot_rh) | near 7 before, 4-12 after | 572.6-616.7, 563-607 | 344.3-361.8, 250-263 | 1.6-1.8, 2.1-2.4 |
+| the same without Vclk_bp, four at once | 6-11 | (as above) | 200.9-228.0, 194-220 | 2.5-3.1, 2.6-3.1 |
+| two before and two after at once (ss_cold, ff_hot_rh), the same minutes | 11-15 | 698.9, 575.6-581.2 | 353.8-365.8, 242.3-253.7 | 1.9-2.0, 2.3-2.4 |
+| main's own deck, four corners at once | 6-22 | stopped at 600 s (failure note 74) | | |
+
+With Vclk_bp the after-deck takes 2.1-2.4 times less CPU time in every pairing; its wall time,
+which the other work on the machine sets as much as the deck, fell 1.6-2.4 times. The
+transient alone (its deck's and its log's times in the run folder): tt alone 512.6 -> 207.3 s
+(2.47 times); two and two at once 682.1 and 683.5 -> 345.8 and 336.1 s (1.97-2.03 times); the
+.ac and signoff's own steps add 8-13 s a run. The slowest after-run here, 366 s at a load of
+11-15, leaves the bench's 10 minutes 1.6 times that; its time in CI (eight runs at once) and
+CI's whole time on a clean clone were not measured, and the limit stays open with R11 on
+signoff/pending.
 
 ## The model against the transistors
 
