@@ -123,6 +123,58 @@ Most used: lna_cancel out, 64.6 % at ff_cold (row em_use, at most 80 %).
 | R13 | lna_match's netlist (xschem/lna_match.sch: Cin, cap_mim_m3_1 30 x 30 um x 8, x to rfin; Cin2, cap_mim_m3_2 28 x 30 um x 8, rfin to x) and its LVS in `signoff run signoff/core.toml` on a1e81d3 (Magic extracts eight cap_mim_m3_1 from x to rfin and eight cap_mim_m3_2 from rfin to x, and netgen matches them); DRC in the same run; the ac bench at the five corners before (the sign-off run on b66d0e4) and after (on a1e81d3); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on a1e81d3) | The kit's DRC (KLayout deck and Magic's full rules) takes the stack once the two top-plate contacts do not cross and each bottom-plate contact column keeps its distance from the other device's plate (failure note 70). lna_match's extraction: rfin to vss 179.5 -> 135.5 fF, x to vss 38.7 -> 45.0 fF (x's metal4 lies between rfin's plates; its own contact columns and bus add the rest), y 98.9 fF as before; Cin 29.1 -> 28.2 pF by the kit's model. S11 at ff_hot_rh -9.37 -> -9.68 dB (aim at most -9), NF at ff_hot 4.72 -> 4.68 dB (at most 4.80). Every row at the five corners, before -> after: gain tt 17.37 -> 17.40, ss_cold 18.78 -> 18.80, ff_cold 18.29 -> 18.32, ff_hot 14.94 -> 14.97, ff_hot_rh 16.27 -> 16.32 dB; S11 -11.81 -> -12.02, -12.95 -> -13.18, -11.18 -> -11.39, -10.41 -> -10.40 (now at 0.4 GHz), -9.37 -> -9.68 dB; NF 3.58 -> 3.54, 2.66 -> 2.63, 2.45 -> 2.46, 4.72 -> 4.68, 4.21 -> 4.15 dB; K at least 4.42 -> 4.40; power 19.52 mW at tt both; gain_code worst 0.86 -> 0.85 dB (ss_cold); gain_code_mismatch 1.03 -> 0.98 dB (sample 24); iip3 worst -5.21 -> -5.22 dBm (ss_cold); model_gain worst 0.012 -> 0.014 dB; gain_ripple worst 1.85 -> 1.80 dB (ff_hot_rh). Over temperature at ff_hot_rh: -11.76 / -11.00 / -9.37 dB before, -12.01 / -11.40 / -9.68 dB after, at -40 / 27 / 85 C. lna_match's area 35,805 -> 25,633 um2. |
 | R14 | bench ac_pkg (benches/ac_pkg.sp: the 50-ohm port on rfin, 1 nH bond wire, 250 fF at the die's pad) with rows s11_pkg, nf_pkg and gain_pkg at the five corners in the sign-off run on a1e81d3; the input-allowance sweep (`make input-allowance`: docs/input_allowance.py, ac_pkg at 0, 0.5, 1 and 1.5 nH and 0-450 fF in 25 fF steps, five corners, 2026-12-24, on a1e81d3's design); the self-test through the probe's pad (`make selftest-probe`, 250 fF on rfin, five corners, 2026-12-24, on a1e81d3) | ac_pkg, tt / ss_cold / ff_cold / ff_hot / ff_hot_rh: S11 -12.34 / -13.63 / -11.91 / -10.63 / -10.94 dB (row -8), NF 3.45 / 2.55 / 2.44 / 4.56 / 4.01 dB (row 5), gain 17.45 / 18.83 / 18.34 / 15.05 / 16.45 dB (row 11): met with 2.6, 0.44 and 4.0 dB to spare. The sweep's largest capacitance with every row met at every corner: 200 fF with no bond wire (225 fF: S11 -7.93 dB at ff_hot_rh), 400 fF behind 0.5 nH (425 fF: S11 -7.88 dB, NF 5.01 dB), 450 fF or more (the sweep's top) behind 1 and 1.5 nH (at 450 fF behind 1 nH: S11 -8.94 dB at ff_hot_rh, NF 4.84 dB at ff_hot). The stacked Cin (R13) moved the bare-die allowance from about 175 fF (the same sweep on c121345's design in a working run, 2026-12-24, which read the review's figures back: 150 / 300 fF with no wire S11 -8.20 / -7.21 dB, 300 fF behind 1 nH -10.00 dB) to 200 fF. Through the probe's 250 fF the 1 GHz gain falls 0.07-0.11 dB and the code follows it: error 0.18 / 0.92 / 0.47 / 0.61 / 0.82 dB against the same netlist's gain, within the 2 dB row (datasheet, section Self-test). |
 
+## R9: the detector for a low-gain die (after)
+
+The change (c8c9392, xschem/pkdet.sch and xschem/tap_ladder.sch, reasons beside the devices):
+the detector and replica followers W16/L0.5 -> W40/L0.5 (10 fingers, weak inversion at
+5.5 uA), coupling caps 12 x 12 -> 24 x 24 um cap_mim_m3_1 (1.15 pF, out on the top plate),
+gate bias resistors 140 -> 14 kohm, sinks W2/L2 -> W4/L4 units; the ladder's sixteen
+segments refitted to the new detector law with the amplifier in the loop, and Vref, Rref and
+the 16 taps for 6 to 21 dB kept. The tone stays at -27 dBm. Why this mix, from runs of pkdet
+alone (an ideal 1 GHz sine at out, 5 ps steps, 30 seeds of the pair's zero at tt, scratch decks,
+2026-12-25):
+
+| pair (follower, Cc, sinks) | zero sigma, mV | vpk - vrep at 12 dB, mV | sigma in dB at 12 dB | gate C on out |
+|---|---|---|---|---|
+| W16/L0.5, 0.29 pF, W2/L2 (before) | 1.68 | 9.7 | 0.79 | 33 fF |
+| W64/L0.5, 1.15 pF, W4/L4 | 0.81 | 11.2 | 0.33 | 113 fF (ripple row missed, failure note 72) |
+| W64/L0.25, 1.15 pF, W4/L4 | 1.38 | 12.3 | 0.51 | 58 fF |
+| W40/L0.5, 1.15 pF, W4/L4 (kept) | 1.01 | 11.5 | 0.40 | 76 fF |
+
+(sigma in dB = zero sigma / (0.22 x vpk - vrep), the law's slope near 12 dB.) More area in the
+follower pair is the lever; a shorter channel converts more but mismatches more; the
+follower's gate on out is what limits the area, through the stretch row gain_ripple at
+ff_hot_rh (1.80 dB before, 1.97 dB with W40, `signoff sim signoff/libnac.toml ac --corner
+ff_hot_rh --samples 0`, 2026-12-25); the sink current hardly moved the conversion (the
+follower is not quasi-static at 1 GHz) and a lower one settled in 200 ns. The 14 kohm gate
+bias came from failure note 71: with 140 kohm the reading depended on the time step.
+
+The ladder's fit: tap k at vpk - vrep of a die of 6 + k dB at tt, from runs of the amplifier
+with the detector (pads of 0-10.4 dB and a tone 2.6 dB up, 10 ps steps), each tap centred
+between the five corners' ends (pkdet alone at each corner; spread 0.2-0.4 dB a tap, 0.7 dB
+at t0), then lowered by 0.35 dB of reading after the selftest bench read the first fit at the
+five corners and behind the 6 dB pad (codes one low at ff_hot and behind the pad). Above 16 dB
+the -27 dBm tone compresses the amplifier by about 0.3 dB, so t10-t11 is shorter than t9-t10.
+
+The selftest bench on this design (`signoff sim signoff/libnac.toml selftest --corner C
+--samples 0`, 2026-12-25, after-deck of R11; and behind the 6 dB pad at tt with the deck
+before R11): codes tt 12 (18.34 dB, error 0.16 dB, reading 18.29 dB), ss_cold 13 (19.58,
+0.08, 19.74), ff_cold 13 (19.01, 0.49, 19.00), ff_hot 9 (16.14, 0.64, 15.62), ff_hot_rh 12
+(17.70, 0.80, 17.90); behind the pad code 6 for 12.34 dB (0.16 dB). ripple_mv rose from
+0.61 to 1.29 mV at tt (1.59 mV at ff_cold): the W40 gate's capacitance to vpk couples the
+tone onto the hold cap; kick_mv, which is read as the largest step in the 5 ns after a strobe,
+carries that ripple (0.97 mV at tt, 1.21 mV at ff_cold). Both were within 1 mV before; the
+rows they serve (gain_code, gain_code_pad) hold, and their share of the reading is at most
+0.8 mV / 3.1 mV per dB = 0.25 dB near 12 dB. The mismatch rows are in the sign-off run
+(section 'R9 after: the sign-off run' below).
+
+R11's deck on this design (the detector settles faster: g in 20 ns): before (the deck of
+R10) and after at the five corners, the same commands, 2026-12-25: code equal at all five;
+gain_read_db -0.011, -0.009, -0.008, -0.014 and -0.017 dB (tt, ss_cold, ff_cold, ff_hot,
+ff_hot_rh); gain_1g_db, code_error_db and zero_mv equal; i3_mod within 0.0006; ripple_mv
+within 0.004 mV; kick_mv +0.025, +0.016, +0.021, +0.015 and +0.020 mV: every figure within
+0.05 dB or 0.05 mV of before.
+
 ## The self-test's reading and its deck's speed (R10, R11)
 
 Runs of 2026-12-25. 'Before' is main's deck (b5a3db6) with the reading's lines added and
