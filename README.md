@@ -13,8 +13,7 @@ and the test path are still simulated from their schematics with wire loads.
 The amplifier has a Verilog-A model (model/libnac_lna.va), fitted to the transistors at
 each corner, which the iip3 and model_gain rows judge. The sequencer goes through its
 OpenROAD flow on sky130hd (flow/), with slack, DRC, antenna and gate-level rows of the
-project's own. signoff/pending lists what is still missed: the stretch row nf_1g, and the
-self-test's rows of design review R9 and R10 that are not met or not built yet.
+project's own. signoff/pending lists what is still missed: the stretch row nf_1g.
 
 ## Block diagram
 
@@ -42,10 +41,13 @@ cancels. Code k reads as a gain of 6.5 + k dB.
 ## Results
 
 The figures below come from `signoff run signoff/libnac.toml`, the run that `make test` and
-`make corners` make, on 2026-12-24, on a1e81d3 (build/signoff/libnac/spec/table.md).
+`make corners` make, in CI on a clean clone of 424be58, 2026-12-25, after the detector's
+change of design review R9 (build/signoff/libnac/spec/table.md; the rows the table merges,
+the model's two-tone row and the sequencer's flow, are from the same run).
 - Corners: the five locked corners (tt; ss_cold; ff_cold; ff_hot, ff at 1.62 V and 85 C with
-  the resistors low; ff_hot_rh, the same with the resistors and capacitors high), and 30
-  mismatch samples at tt.
+  the resistors low; ff_hot_rh, the same with the resistors and capacitors high); 30
+  mismatch samples at tt with no pad and behind the 6 dB pad, and 10 at each of ss_cold and
+  ff_hot.
 - lna_match and lna_cancel were simulated from their extraction; lna_bias and the test path
   from their schematics with wire loads. signoff's table therefore says 'on the schematic';
   this table says 'met'.
@@ -56,7 +58,8 @@ The figures below come from `signoff run signoff/libnac.toml`, the run that `mak
   project's own) hold the specification's limits behind a packaged input: 1 nH of bond wire
   and 250 fF at the die's pad. The largest pad capacitance that every row takes at every
   corner is 200 fF with no bond wire (a probed or flip-chip die), 400 fF behind 0.5 nH and
-  450 fF or more behind 1 nH (docs/datasheet.md, section The input).
+  450 fF or more behind 1 nH (docs/datasheet.md, section The input; that sweep ran on a1e81d3,
+  before the detector's change, which added about 40 fF on out).
 
 `signoff run signoff/core.toml`, on the same tree, also gave SIGNOFF PASS. It covers DRC
 and LVS of both drawn cells, their extraction, the stages' own 1 GHz gain (15.70-19.26 dB
@@ -68,17 +71,20 @@ Curves and more figures are in docs/datasheet.md, and the review table is docs/r
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.972 | dB | ff_hot | 14.972 | 18.802 | met |
-| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.6753 | dB | ff_hot | 2.456 | 4.6753 | met |
-| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.6821 | dB | ff_hot_rh | -13.176 | -9.6821 | met |
-| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.84715 | dB | ss_cold | 0.086622 | 0.84715 | met |
-| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 0.98014 | dB | tt sample 24 | 0.012582 | 0.98014 | met |
+| Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.765 | dB | ff_hot | 14.765 | 18.597 | met |
+| Noise figure from .noise, source at 290 K, most over 0.4-2.4 GHz | at most 5 | 4.6759 | dB | ff_hot | 2.4562 | 4.6759 | met |
+| Input reflection, 50 ohm port, mixer load on the output, most over 0.4-2.4 GHz | at most -8 | -9.7299 | dB | ff_hot_rh | -13.209 | -9.7299 | met |
+| Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.79912 | dB | ff_hot_rh | 0.080736 | 0.79912 | met |
+| The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 0.30912 | dB | tt sample 3 | 0.00050393 | 0.30912 | met |
+| Gain read by the self-test behind a matched 6 dB pad ahead of rfin (about 12.5 dB at 1 GHz), under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0556 | dB | tt sample 24 | 0.00015362 | 1.0556 | met |
+| Unquantised self-test reading minus the 1 GHz gain behind a matched 6 dB pad, 3 sigma about the mean over 30 seeded samples at typical | at most 1.5 | 0.83831 | dB | tt, 3sigma of 30 samples | -1.6894 | 0.83831 | met |
+| Gain read by the self-test under mismatch at ss_cold and ff_hot: every one of 10 seeded samples at each | at most 2 | 1.0097 | dB | ss_cold sample 8 | 0.0073335 | 1.0097 | met |
 | Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.2152 | dBm | ss_cold | -5.2152 | 1.2426 | met |
-| Supply power, amplifier and test path, bench bias current included | at most 20 | 19.519 | mW | tt | 19.519 | 19.519 | met |
+| Supply power, amplifier and test path, bench bias current included | at most 20 | 19.523 | mW | tt | 19.523 | 19.523 | met |
 | Model against transistors: difference of the 1 GHz gain at the same corner | at most 0.5 | 0.013785 | dB | ff_hot | 0.0037123 | 0.013785 | met |
-| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.4036 |  | ff_cold | 4.4036 | 4.996 | met |
-| Noise figure at 1 GHz | at most 3.5 | 4.2532 | dB | ff_hot | 2.1759 | 4.2532 | missed (stretch, pending) |
-| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.8048 | dB | ff_hot_rh | 0.93955 | 1.8048 | met (stretch) |
+| Rollett K with 50 ohm ports, least over 10 MHz-10 GHz | at least 1 | 4.4148 |  | ff_cold | 4.4148 | 5.0137 | met |
+| Noise figure at 1 GHz | at most 3.5 | 4.254 | dB | ff_hot | 2.1761 | 4.254 | missed (stretch, pending) |
+| In-band gain ripple, most minus least over 0.4-2.4 GHz | at most 2 | 1.9743 | dB | ff_hot_rh | 1.0799 | 1.9743 | met (stretch) |
 | Model against transistors: difference of the two-tone IIP3 at 1.5 GHz, at the model bench's three tone levels (own row, tt and ss_cold) | at most 1 | 0.80259 | dB | ss_cold | 0.032076 | 0.80259 | met |
 | Input reflection at the package's 50 ohm port, 1 nH bond wire to a 250 fF pad (pad and ESD), mixer load on the output, most over 0.4-2.4 GHz (own row) | at most -8 | -10.631 | dB | ff_hot | -13.633 | -10.631 | met |
 | Noise figure from .noise behind the package's input (1 nH bond wire, 250 fF pad), source at 290 K, most over 0.4-2.4 GHz (own row) | at most 5 | 4.5645 | dB | ff_hot | 2.4413 | 4.5645 | met |

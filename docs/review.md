@@ -56,9 +56,9 @@ corners).
 | ID | Run or test | What it showed |
 |---|---|---|
 | R8 | em bench of signoff/core.toml (benches/em.sh, measure/em.py; row em_use at most 80 % at every corner): the DC currents from an operating point of the extracted stages with lna_bias and 100 uA into ibias, each named path's least width and cuts counted by KLayout in the built GDS from the segments that each layout script writes (build/gds/CELL.em); tests/test_em.py on GDS files built in the test | Before, counted in the landed GDS by the review: M1's drain stack 9 via, 4 via2 and 4 via3 cuts (1.92 mA) for 3.5 mA; the y bus metal2 0.6 um (1.68 mA) for 2.9 mA; lna_cancel's out risers 6, 4 and 10 via2 cuts for 3.7, 3.0 and 6.7 mA; M3's metal2 buses 0.95 um (2.66 mA) for 3.0 mA. After the redraw (failure notes 60-63), every path is at most 64.6 % of its limit over the five corners (table below); the currents are highest at ff_cold (M1 3.66, M2 7.03, M3 3.22, bleed 3.81 mA). Where metal layers run stacked along a supply strap, the layout script gives each layer a share of the current above its part by the layers' sheet conductance (the kit's 0.125 ohm/sq on met1 and met2, 0.047 on met3 and met4): on lna_cancel's vss strap met1 0.2, met2 0.2, met3 0.4, met4 0.5, summing to 1.3, against parts of 0.14, 0.14, 0.36 and 0.36. The rows of R12 hold on the redrawn extraction (out's wiring 78 to 86 fF). On a1e81d3 the bench also holds lna_cancel's replica branch (n, m2rd; i_mpr 0.21 mA, 44.0 % on its one via3 at ff_cold) and level shifter (Mls, Rls; 2.3 %), and checks that each cell's supply-port currents equal the sum of its named paths within 1 %, so no DC path is left out of the table below; Rls's return to vss, which ran on the guard ring's li1, is on metal1 (failure note 67). |
-| R9 | bench selftest_pad (benches/selftest.sh behind benches/pad6.inc, a matched 6 dB T pad ahead of rfin) with rows gain_code_pad (30 samples at tt, at most 2 dB) and read_spread_pad (3 sigma of read_offset_db, at most 1.5 dB); the before run, section R9 before | Open: every one of the 30 samples within 2 dB, the worst 1.98 dB (sample 24), but the signed error's sigma is 0.85 dB (3 sigma 2.55 dB); read_spread_pad has no figure yet. On signoff/pending (review_R9, and the row read_spread_pad). |
-| R10 | benches/selftest_tran.sp and measure.selftest (gain_read_db, read_offset_db) at the five corners, tests/test_post.py on tests/cases/selftest_reading.sp; section 'The self-test's reading and its deck's speed' below | The reading is built: 0.015-0.051 dB below the 1 GHz gain at tt, ff_cold and ff_hot, 0.34-0.36 dB above it at ss_cold and ff_hot_rh. The row with ten mismatch samples at ss_cold and ff_hot is not built: open on signoff/pending. |
-| R11 | the selftest bench before and after at the five corners, alone and side by side; the settling bench (make selftest-settling); section 'The self-test's reading and its deck's speed' below | 2.1-2.4 times less CPU time, 1.6-2.4 times less wall time (2.39 alone at tt), every figure held (code equal, mV figures within 0.009 mV, dB figures within 0.042 dB). The bench's time in CI and its limit from CI's slowest run are not measured: open on signoff/pending. |
+| R9 | bench selftest_pad (benches/selftest.sh behind benches/pad6.inc, a matched 6 dB T pad ahead of rfin) with rows gain_code_pad (30 samples at tt, at most 2 dB) and read_spread_pad (3 sigma of read_offset_db, at most 1.5 dB); the before run (section R9 before); the design change and its runs (section R9: the detector for a low-gain die); the sign-off run in CI on 424be58 (`signoff run signoff/libnac.toml`, 2026-12-25) | Before: codes 4 to 8 for 12.27-12.66 dB, signed error sigma 0.85 dB, worst 1.98 dB (sample 24). After (W40/L0.5 pair with 1.15 pF coupling and 14 kohm gate bias, the ladder refitted): codes 5 to 7, worst error 1.06 dB (sample 24, the largest zero, +2.93 mV), read_offset_db 3 sigma about the mean 1.26 dB (mean -0.43, range -1.08 to +0.75 dB) against 1.5 (signoff prints the row's figure as mean + 3 sigma, 0.84 dB; mean - 3 sigma is -1.69 dB); the pair's zero sigma 0.97 mV (1.58 before). No pad, 30 samples: all code 12, worst 0.31 dB (0.98 before). The code's error from 6 to 18 dB through pads of 0-12 dB at tt: at most 0.84 dB, the reading 0.04-0.38 dB low (datasheet, Self-test). Met. |
+| R10 | benches/selftest_tran.sp and measure.selftest (gain_read_db, read_offset_db), tests/test_post.py on tests/cases/selftest_reading.sp; row gain_code_corners_mc (10 samples at each of ss_cold and ff_hot) in the CI sign-off run on 424be58; section 'The self-test's reading and its deck's speed' below | The reading is printed at every run. On the new detector, no mismatch: read_offset_db -0.04 (tt), +0.16 (ss_cold), -0.01 (ff_cold), -0.52 (ff_hot), +0.20 dB (ff_hot_rh): ff_hot's code error (0.64 dB) is mostly the ladder's tracking, the others mostly the step. gain_code_corners_mc, 10 samples each: ss_cold codes 13-14, worst 1.01 dB (sample 8), reading -0.20 to +0.60 dB of the gain; ff_hot codes 9-10, worst 0.77 dB (sample 1), reading -0.86 to +0.07 dB (before the detector's change, a scratch run of the same row read 0.94 and 0.82 dB). Met. |
+| R11 | the selftest bench before and after at the five corners, alone and side by side, on the old design and again on the new detector (sections below); the settling bench (make selftest-settling); CI on a clean clone of 424be58 | 2.1-2.4 times less CPU time, 1.6-2.4 times less wall time (2.39 alone at tt), every figure held within 0.05 dB or 0.05 mV on both designs. CI on a clean clone of 424be58 (shared beside it, an empty HOME, 2026-12-25 02:53-03:59 UTC, about 66 minutes on 8 cores, the datasheet's 7-run pad sweep sharing the machine for its first 20 minutes) ended SIGNOFF PASS for both configurations; its 55 selftest runs (the five corners, 30 samples at tt, 10 at each of ss_cold and ff_hot) took 184-481 s each (median 242 s; slowest tt sample 3) and its 30 selftest_pad runs at most 278 s, from each run folder's first and last file. The bench's minutes: 20 for selftest (2.5 times its slowest run), 10 for selftest_pad (2.2 times). Met. |
 | R12 | ac at the five corners before (the landed extraction, `signoff sim signoff/libnac.toml ac --corner C --samples 0` on fe18e6e, 2026-12-24) and after (the sign-off run); the S11 sweep over temperature at ff_hot_rh (`signoff sim signoff/libnac.toml ac --corner ff_hot_rh --samples 0 --at temp=-40,27,85`, 2026-12-24, on the redrawn core); scratch corners at 85 C with the resistors high (a scratch copy of signoff/libnac.toml with those corners added) | The change: Cy (0.1 pF on y) removed, and Cin and Cf redrawn as cap_mim_m3_2 (metal4 bottom plates): y to vss 129.8 fF plus Cy becomes 98.9 fF, rfin to vss 231 becomes 179.5 fF (lna_match's extraction; layout/lna_match.tcl says why beside the plates). S11 at ff_hot_rh -6.88 -> -9.37 dB (2.4 GHz); cx_pf 0.85 -> 0.81 pF; NF 4.25 -> 4.21 dB; F - 1 at 1 GHz 1.285 -> 1.295, shares M2 0.587 -> 0.600, Rf 0.239 -> 0.234, M1 0.161 -> 0.156, M3 0.122 -> 0.125, gate resistances 0.084 -> 0.087, bleed 0.056 -> 0.058, M2c 0.018 -> 0.018, rest 0.018 -> 0.018. Over temperature at ff, 1.62 V, resistors and capacitors high: -11.48 / -8.58 / -6.88 dB before (the review's run), -11.76 / -11.00 / -9.37 dB after, at -40 / 27 / 85 C. At 85 C with the resistors high outside the lock: -9.14 dB (ff 1.62 V, capacitors low), -10.00 (ff 1.98 V), -11.04 (tt), -11.91 (ss 1.62 V). Every other row holds at the five corners (before -> after): gain tt 17.48 -> 17.37, ss_cold 18.81 -> 18.78, ff_cold 18.47 -> 18.29, ff_hot 15.03 -> 14.94, ff_hot_rh 15.99 -> 16.27 dB (row 11); NF ff_hot 4.70 -> 4.72 dB (0.02 dB lost to this change, at most 0.1 allowed; row 5); power 19.52 mW at tt (row 20); K at least 4.42 (ff_cold). gain_ripple (stretch): 1.58 -> 1.65 dB at ff_hot, 2.17 -> 1.85 dB at ff_hot_rh, met at every corner (2.04 dB at a scratch corner outside the lock, ss 1.62 V 85 C resistors and capacitors high). Tried and not kept: Cf of 6 units (S11 -9.55 dB at ff_hot_rh but -10.07 dB and NF 4.75 dB at ff_hot; layout/lna_match.tcl). The bias whose gm tracks the poly was not needed for the row and was not built. |
 
 ## R9 before
