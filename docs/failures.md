@@ -439,3 +439,13 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     0.15 % of a swing (a 1 V, 1 GHz sine over 5 ns read 1.49 mV). Fix:
     benches/selftest_settle.sp takes each mean from a running integral (integ) read at the
     window's ends, of a small deviation, since meas keeps 7 significant digits.
+
+## After the detector's change (design review R9)
+
+77. **vpk's ripple and the step after a strobe passed their 1 mV budgets** (the selftest
+    bench at the five corners, `signoff sim signoff/libnac.toml selftest --corner C --samples
+    0`, 2026-12-25, and the sign-off run in CI on 424be58): ripple_mv 0.61 -> 1.29 mV at tt
+    and 1.59 mV at ff_cold, kick_mv 0.60 -> 0.97 and 1.21 mV. Cause: the W40 follower's gate
+    capacitance to vpk, with 0.93 of out's tone at the gate, couples the 1 GHz tone onto the
+    6.1 pF hold cap; kick_mv reads that ripple too. Not fixed: every self-test row holds
+    (worst 1.06 dB against 2 dB); the budgets stay on signoff/pending (budget_ripple_kick).

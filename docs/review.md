@@ -327,9 +327,9 @@ tests/test_lna_model.py checks the following:
 | Budget | Now | Row it serves, margin at the worst corner, and why it no longer binds |
 |---|---|---|
 | out headroom, out at least 0.65 V at ss_cold | out 0.58 V at ss_cold on the extraction (the em bench's operating point with a print of v(out), a scratch copy of the core run's ss_cold folder, b66d0e4); on the schematic 0.57 V (40f54d5, `signoff sim ... ac --corner ss_cold`): M2 VDS 0.28 V (Vdsat 0.09 V), M2c VDS 0.27 V (Vdsat 0.11 V) | Serves gain and nf: both devices stay saturated with 0.16-0.19 V to spare, gain at ss_cold 18.8 dB (row 11), NF 2.6 dB (row 5). The budget assumed 0.3 V for each device's VDS; the simulated Vdsat is a third of that. |
-| kick, at most 1 mV | 0.84 mV worst (ff_cold), 0.78 mV over the samples | Met. |
-| detector pair's random sigma, at most 1 mV | 1.58 mV over the 30 samples | Serves gain_code_mismatch: 1.03 dB worst (sample 24) against 2 dB, 0.97 dB to spare; the 1 mV sigma came from the plan's error budget (random 3 sigma 0.4 dB), and at the detector's 5.4-6.2 mV/dB the pair's 3 sigma is 0.8 dB, which the row holds with the other terms smaller than budgeted. |
-| detector's load on out, at most 30 fF | about 40 fF (pkdet's coupling, unchanged since the first cut) | Serves gain (2.4 GHz) and gain_ripple: gain 14.94 dB at ff_hot against 11 dB, ripple 1.85 dB at ff_hot_rh against 2 dB (stretch); out's whole extracted wiring is 86 fF in lna_cancel's extraction since its metal was widened for electromigration (78 fF before), and the band's gain holds with it. |
+| kick, at most 1 mV (and DR8's ripple, at most 1 mV) | Before R9's change: 0.84 mV worst (ff_cold), 0.78 mV over the samples. After it (the CI sign-off run on 424be58, 85 runs): kick_mv 0.51-1.21 mV, ripple_mv 0.66-1.59 mV, both worst at ff_cold: the W40 follower's gate capacitance to vpk couples the 1 GHz tone onto the hold cap, and kick_mv, the largest step in the 5 ns after a strobe, carries that ripple | Missed as budgets (signoff/pending, budget_ripple_kick). The rows they serve hold: gain_code 0.80 dB worst, gain_code_pad 1.06 dB, gain_code_corners_mc 1.01 dB against 2 dB; the ripple's share of the reading is at most about 0.8 mV / 3.1 mV a dB = 0.25 dB near 12 dB. |
+| detector pair's random sigma, at most 1 mV | Before R9's change 1.58 mV over the 30 samples; after it 0.97 mV (zero_mv over the 30 samples at tt, the CI sign-off run on 424be58) | Met. Serves gain_code_mismatch (0.31 dB worst) and gain_code_pad (1.06 dB worst) against 2 dB. |
+| detector's load on out, at most 30 fF | About 70 fF since R9's change (the W40 follower's 76 fF gate behind 1.15 pF; 40 fF before) | Serves gain (2.4 GHz) and gain_ripple: gain 14.77 dB at ff_hot against 11 dB; ripple 1.97 dB at ff_hot_rh against the stretch row's 2 dB, 0.03 dB to spare (the CI sign-off run on 424be58). The budget line is exceeded; the rows it serves hold. |
 | x capacitance, at most 0.85 pF (with the Cin plate at 0.1 pF on rfin) | On a1e81d3: cx_pf 0.79 pF worst (ff_hot), 0.77 pF at ff_hot_rh; in lna_match's extraction rfin shows 135.5 fF to vss and x 45.0 fF, with Cin stacked (R13); b66d0e4: 0.83 and 0.81 pF, rfin 179.5 fF, x 38.7 fF | Met, with 0.06 pF to spare. The budget served S11; S11 is now set at ff_hot_rh by y's load and rfin's plate rather than by x's capacitance (R12, R13), and reads -10.40 dB at ff_hot. The plate's 0.1 pF of the budget is 0.136 pF drawn: rfin carries the metal3 plate, x the metal4 between rfin's two plates. |
 
 ## Other checks of this issue
