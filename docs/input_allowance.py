@@ -32,7 +32,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [os.path.join(HERE, ".."), HERE]
 from measure.allowance import AllowanceError, Limit, allowance, read_values  # noqa: E402
-from make_rows import locked   # noqa: E402  docs/make_rows.py: the configuration and its lock
+from make_rows import commit, locked   # noqa: E402  docs/make_rows.py: the configuration and its lock
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = "signoff/libnac.toml"
@@ -58,15 +58,6 @@ def config():
 
 def spice(x, scale, suffix):
     return "0" if x == 0 else f"{x / scale:g}{suffix}"
-
-
-def commit():
-    """The checkout's commit, and whether tracked files differ from it."""
-    def git(*a):
-        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout
-    head = git("rev-parse", "--short", "HEAD").strip() or "no commit"
-    dirty = git("status", "--porcelain", "--untracked-files=no").strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def simulate(corners, wires, caps, jobs, run_dir):

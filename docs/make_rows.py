@@ -15,11 +15,21 @@ samples' range, and its margin is the statistic's.
 """
 import csv
 import os
+import subprocess
 import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BEGIN, END = "<!-- rows begin -->", "<!-- rows end -->"
+
+
+def commit():
+    """The checkout's commit, and whether tracked files differ from it."""
+    def git(*a):
+        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout
+    head = git("rev-parse", "--short", "HEAD").strip() or "no commit"
+    dirty = git("status", "--porcelain", "--untracked-files=no").strip()
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def locked():

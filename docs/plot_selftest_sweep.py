@@ -56,7 +56,7 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, ".."))
 sys.path[:0] = [ROOT, HERE]
-from make_rows import locked  # noqa: E402  docs/make_rows.py: the configuration and its lock
+from make_rows import commit, locked  # noqa: E402  docs/make_rows.py: the configuration and its lock
 from plot_code import code_error, read_log  # noqa: E402  the selftest logs, checked
 
 CONFIG = "signoff/libnac.toml"
@@ -107,15 +107,6 @@ def parse_pads(text):
     if not pads or any(p < 0 or p > 30 for p in pads) or len(set(pads)) != len(pads):
         raise SystemExit(f"--pads {text}: distinct losses from 0 to 30 dB")
     return sorted(pads)
-
-
-def commit():
-    """The checkout's commit, and whether tracked files differ from it."""
-    def git(*a):
-        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout
-    head = git("rev-parse", "--short", "HEAD").strip() or "no commit"
-    dirty = git("status", "--porcelain", "--untracked-files=no").strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def selftest_bench():

@@ -147,3 +147,17 @@ def skrf_noisy_pad(cell, f_hz, temp_k):
     else:
         raise KeyError(cell)
     return Circuit(cnx, temperature=temp_k).network
+
+
+def load_docs_script(name):
+    """docs/NAME.py (a generator of the docs) as a module, for its tests."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "docs" / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def load_sweep_script():
+    """docs/plot_selftest_sweep.py as a module (tests of its pads and of its reading)."""
+    return load_docs_script("plot_selftest_sweep")

@@ -9,12 +9,12 @@ no wire, S11 at ff_hot_rh crosses -8 dB between 150 fF (-8.20) and 300 fF (-7.21
 
 from __future__ import annotations
 
-import importlib.util
 import math
 import shutil
 
 import pytest
 
+import conftest
 from conftest import CASES, ROOT
 from measure.allowance import (AllowanceError, Limit, allowance, crossing, parse_where,
                                read_values, spice_number)
@@ -25,11 +25,7 @@ F = 1e-15
 
 
 def script():
-    spec = importlib.util.spec_from_file_location("input_allowance",
-                                                  ROOT / "docs" / "input_allowance.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return conftest.load_docs_script("input_allowance")
 
 
 @pytest.mark.parametrize("text, value", [

@@ -5,20 +5,16 @@ resistor) and takes its loss from the available 0.5 V."""
 
 from __future__ import annotations
 
-import importlib.util
-
 import pytest
+
+import conftest
 
 from conftest import ROOT, run_ngspice
 from measure.selftest import parse_values
 
 
 def script():
-    spec = importlib.util.spec_from_file_location("plot_selftest_sweep",
-                                                  ROOT / "docs" / "plot_selftest_sweep.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return conftest.load_sweep_script()
 
 
 def check(tmp_path, text):

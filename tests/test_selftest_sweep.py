@@ -5,19 +5,15 @@ and SPEC/<bench>/tt_sample_<n>/command.log), as the selftest bench prints them."
 from __future__ import annotations
 
 import csv
-import importlib.util
-
 import pytest
+
+import conftest
 
 from conftest import ROOT
 
 
 def script():
-    spec = importlib.util.spec_from_file_location("plot_selftest_sweep",
-                                                  ROOT / "docs" / "plot_selftest_sweep.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return conftest.load_sweep_script()
 
 
 def log(code, gain, read=None, zero=0.1, error=None):
