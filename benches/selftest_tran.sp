@@ -9,13 +9,15 @@
 * Step (design review R11; docs/review.md): tmax 50 ps, 20 points a tone cycle. The time goes
 * into the devices' evaluation at each time point (d_cosim's share was too small to see), and
 * tmax sets the points: over 1 us at tt 20 ps gave 50,340 points and 50 ps 20,422, 2.4 times
-* fewer and 2.4 times less CPU time; against 20 ps, this deck moves the figures at the five
-* corners by at most 0.009 mV (kick_mv) and 0.042 dB (gain_read_db, ff_hot_rh), the code not
-* at all. 100 ps moved vpk - vrep by 0.23 mV at tt (0.034 dB there, ten times that on the
+* fewer and 2.4 times less CPU time; against 20 ps, this deck moved the figures at the five
+* corners by at most 0.009 mV (kick_mv) and 0.042 dB (gain_read_db, ff_hot_rh) on the detector
+* before design review R9's change, and by at most 0.025 mV (kick_mv) and 0.017 dB
+* (gain_read_db) on the W40 detector; the code not at all. 100 ps moved vpk - vrep by 0.23 mV at tt (0.034 dB there, ten times that on the
 * bottom taps) and i3_mod by 0.006.
 * The tone stays on from t = 0: the first strobe comes 576 ns after it, against a detector
-* settling constant of 59-65 ns over the corners (benches/selftest_settle.sp): a detector
-* twice as slow is still within 0.2 mV at the first strobe. A time point without the tone
+* settling constant of 59-65 ns over the corners (benches/selftest_settle.sp, run on the
+* detector before design review R9's change, whose 14 kohm gate bias settles g faster): a
+* detector twice as slow is still within 0.2 mV at the first strobe. A time point without the tone
 * costs 0.7 of one with it (fewer Newton iterations), so a later tone would buy little.
 * Written to selftest.txt for measure.selftest: code (and zero_mv, to check that both parts
 * drew the same mismatch); for the unquantised reading (design review R10), vpk_dec, vrep_dec

@@ -49,8 +49,9 @@ CODE_TOL = 0.01
 ZERO_TOL_MV = 0.01
 CODE_MAX = 15
 TAPS = 16
-TAP0_GAIN_DB = 6.0      # tap k stands for a gain of 6 + k dB
-TAP_STEP_DB = 1.0
+# tap k stands for a gain of 6 + k dB: the lower edge of code k's step (measure.figures)
+TAP_STEP_DB = figures.CODE_STEP_DB
+TAP0_GAIN_DB = figures.CODE_OFFSET_DB - TAP_STEP_DB / 2
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.()\[\]#:]*)\s*=\s*(\S+)$")
 _SEPARATOR = re.compile(r"^-+$")
 
