@@ -13,12 +13,14 @@
 .include spice/libnac.spice
 .param lbw=1n cpad=250f
 VDD vdd 0 {vdd}
+* the IP on (en high)
+Ven en 0 {vdd}
 Ibias vdd ibias 100u
 Vsrc src 0 dc 0 ac 1
 Rs src rfin 50
 Lbw rfin pad {lbw}
 Cpad pad 0 {cpad}
-Xdut pad out ibias clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut pad out ibias en test_en clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 .include benches/test_path_idle.inc
 .control

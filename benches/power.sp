@@ -8,9 +8,13 @@
 .include spice/libnac.spice
 .include benches/gain_seq_cosim.inc
 VDD vdd 0 {vdd}
+* the IP on (en high)
+Ven en 0 {vdd}
+* the test path on for the whole run (test_en high)
+Vten test_en 0 {vdd}
 Ibias vdd ibias 100u
 .include benches/tester.inc
-Xdut rfin out ibias cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut rfin out ibias en test_en cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 * the comparator's SR latch starts from a defined state
 .ic v(cmp)=0

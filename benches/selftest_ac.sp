@@ -7,10 +7,12 @@
 .include spice/lna.spice
 .include spice/libnac.spice
 VDD vdd 0 {vdd}
+* the IP on (en high)
+Ven en 0 {vdd}
 Ibias vdd ibias 100u
 Vsrc src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin out ibias clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut rfin out ibias en test_en clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 .include benches/test_path_idle.inc
 .control

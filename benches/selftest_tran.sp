@@ -31,6 +31,10 @@
 .include spice/libnac.spice
 .include benches/gain_seq_cosim.inc
 VDD vdd 0 {vdd}
+* the IP on (en high)
+Ven en 0 {vdd}
+* the test path on for the whole run (test_en high)
+Vten test_en 0 {vdd}
 Ibias vdd ibias 100u
 .include benches/tester.inc
 * Time points on the tester clock's rising threshold crossings (25.5 ns + k 50 ns for Vclk's
@@ -40,7 +44,7 @@ Ibias vdd ibias 100u
 * kicks then moved vpk by up to 0.15 mV by the fourth decision (ff_hot_rh; failure note 75).
 * This source's corners are breakpoints; it drives nothing.
 Vclk_bp clk_bp 0 PULSE(0 1 25.5n 1p 1p 1p 50n)
-Xdut rfin out ibias cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut rfin out ibias en test_en cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 * the comparator's SR latch starts from a defined state
 .ic v(cmp)=0

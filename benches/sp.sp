@@ -6,6 +6,8 @@
 .include spice/lna.spice
 .include spice/libnac.spice
 VDD vdd 0 {vdd}
+* the IP on (en high)
+Ven en 0 {vdd}
 Ibias vdd ibias 100u
 Vs1 s1 0 dc 0 ac 1
 Vs2 s2 0 dc 0 ac 0
@@ -16,7 +18,7 @@ Cb2 p2 out 1
 * rfin has no DC path of its own behind Cin; 1 Gohm holds it at 0 V as the application's
 * 50-ohm source does, and is negligible against the port at 10 MHz and above
 Rdc rfin 0 1G
-Xdut rfin out ibias clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut rfin out ibias en test_en clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 .include benches/test_path_idle.inc
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
-* The test path held idle for the small-signal benches (ac, sp, selftest's .ac): no strobe
-* on cmp_clk (net clk0) and no tap selected. Included by the decks after their libnac instance.
+* The test path held idle for the small-signal benches (ac, sp, selftest's .ac): mission
+* mode (test_en low), no strobe on cmp_clk (net clk0) and no tap selected. Included by the decks after their libnac instance.
+Vten test_en 0 0
 Vclk clk0 0 0
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
