@@ -41,9 +41,9 @@ export PRE_CTS_TCL                      = $(FLOW_DIR)/pad_tie.tcl
 export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/pad_tie.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/pad_tie.tcl
 
-# Floorplan: synthesis gives 38 flip-flops and 119 other cells (1740 um2); with the flow's
-# buffers and the taps, 2285 um2 fill 48% of a 70 um square core, in a 90 um die with room
-# for the 26 pins on its edges.
+# Floorplan: synthesis gives 38 flip-flops and 119 other cells (1738 um2); with the flow's
+# buffers and the taps, 2340 um2 fill 50% of a 70 um square core (the flow's report), in a
+# 90 um die with room for the 27 pins on its edges.
 export DIE_AREA      = 0 0 90 90
 export CORE_AREA     = 10 10 80 80
 export PLACE_DENSITY = 0.55

@@ -16,10 +16,11 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # start; sa_comp's output stage for cmp): a sky130hd buf_4 stands for it.
 # sel and cmp_clk stay on chip: a tap_mux select (its inverter and two transmission-gate
 # gates) or sa_comp's clock input, with wiring: 20 fF. code and done go to the chip's test
-# port across the die: 50 fF.
+# port across the die: 50 fF. test_en fans out to the whole test path (the detector's sinks,
+# the comparator, the ladder's current, the tap mux), with wiring: 50 fF.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n start cmp}]
 set_load 0.02 [get_ports {sel[*] cmp_clk}]
-set_load 0.05 [get_ports {code[*] done}]
+set_load 0.05 [get_ports {code[*] done test_en}]
 
 set outside [at_mean_arrival clk]
 
@@ -48,6 +49,11 @@ set_false_path -from [get_ports rst_n]
 # (the design review, R7). No hold need: tap_mux and sa_comp take them as they come.
 set_output_delay {*}$outside -max 45 [get_ports {sel[*] cmp_clk}]
 set_output_delay {*}$outside -min 0  [get_ports {sel[*] cmp_clk}]
+
+# test_en: the test path turns on with it and has SETTLE cycles (400 ns) before the first
+# strobe, and turns off on the edge where done rises; settled within 5 ns of its edge, as sel.
+set_output_delay {*}$outside -max 45 [get_ports test_en]
+set_output_delay {*}$outside -min 0  [get_ports test_en]
 
 # code and done: the tester compares them on clk's falling edge, 25 ns after the rising one,
 # and needs them 5 ns before: valid 20 ns after the edge. Hold: they may not change before the
