@@ -10,11 +10,13 @@
 VDD vdd 0 {vdd}
 * the IP on (en high)
 Ven en 0 {vdd}
-* the test path on for the whole run (test_en high)
-Vten test_en 0 {vdd}
+* the test path on for the whole run: libnac's test_en from its own source on net ten_on. The
+* sequencer's test_en (high only from E0 to done) drives net test_en (gain_seq_cosim.inc),
+* which no device here reads: a source on test_en too would short the two outputs.
+Vten ten_on 0 {vdd}
 Ibias vdd ibias 100u
 .include benches/tester.inc
-Xdut rfin out ibias en test_en cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
+Xdut rfin out ibias en ten_on cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac
 CL out 0 300f
 * the comparator's SR latch starts from a defined state
 .ic v(cmp)=0

@@ -20,7 +20,9 @@
 VDD vdd 0 {vdd}
 * the IP on (en high)
 Ven en 0 {vdd}
-* the test path on for the whole run (test_en high)
+* the test path on for the whole run (test_en high). No sequencer here (sel8 and cmp_clk come
+* from sources), so a source stands for gain_seq's test_en as well, which in the tester's
+* sequence is high from E0 (175 ns) until done rises.
 Vten test_en 0 {vdd}
 Ibias vdd ibias 100u
 Xdut rfin out ibias en test_en cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 libnac

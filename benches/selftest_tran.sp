@@ -33,8 +33,8 @@
 VDD vdd 0 {vdd}
 * the IP on (en high)
 Ven en 0 {vdd}
-* the test path on for the whole run (test_en high)
-Vten test_en 0 {vdd}
+* the test path: libnac's test_en is gain_seq's (gain_seq_cosim.inc), high from E0 (175 ns)
+* until done rises (925 ns)
 Ibias vdd ibias 100u
 .include benches/tester.inc
 * Time points on the tester clock's rising threshold crossings (25.5 ns + k 50 ns for Vclk's
