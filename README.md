@@ -30,7 +30,8 @@ RFIN --Cin--+-- x ------------+--------------------------+   Cin: cap_mim_m3_1 (
 lna_bias: ibias (100 uA from the bench) -> vbn, vbc, vbd, vbt
 self-test: vpk, vrep -> tap_ladder (t0..t15 above vrep) -> tap_mux (sel one-hot) -> vtap
            sa_comp (preamp, StrongARM, SR latch: vpk against vtap on cmp_clk) -> cmp
-           -> gain_seq (SystemVerilog, 20 MHz, 4 SAR trials) -> sel, cmp_clk, code[3:0], done
+           -> gain_seq (SystemVerilog, 20 MHz, 4 SAR trials) -> sel, cmp_clk, code[3:0], done,
+              test_en (the test path on from the start edge to done)
 ```
 
 The matching stage (M1, cascode M1c, Rf) sets the 50-ohm input; M1's channel noise appears

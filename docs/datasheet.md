@@ -50,6 +50,7 @@ libnac (spice/libnac.spice):
 | ibias | in | 100 uA from VDD into the pin (the bench current) |
 | cmp_clk, sel0..sel15 | in | from gain_seq: the comparator strobe and the one-hot tap select |
 | cmp | out | the comparator's decision, 1 when the detector is above the selected tap |
+| test_en | in | from gain_seq: 1 turns the test path on (detector sinks, comparator, ladder current, tap mux), 0 leaves it asleep (mission mode). The circuits do not use it yet |
 | vdd, vss | supply | 1.62-1.98 V |
 
 The peaking coil sits outside the core: 22 nH from vdd to lna_match's pin ld, with Q 8 at
@@ -57,7 +58,8 @@ The peaking coil sits outside the core: 22 nH from vdd to lna_match's pin ld, wi
 
 gain_seq (rtl/gain_seq.sv):
 - inputs: clk (20 MHz from the tester), rst_n (the tester's, asynchronous), start, cmp;
-- outputs: sel[15:0], cmp_clk, code[3:0], done.
+- outputs: sel[15:0], cmp_clk, code[3:0], done, test_en (the test path's enable; timing in
+  section The sequencer).
 
 ## Operating range
 
@@ -109,7 +111,7 @@ Every row at every corner where it is judged, from signoff run signoff/libnac.to
 
 Supply power at tt is 19.52 mW for the amplifier, the test path and the 100 uA bias (the
 power row). The power bench runs gain_seq as an ideal d_cosim model. The routed sequencer
-adds 0.074 mW at 20 MHz, so the IP draws 19.59 mW in all (section The sequencer).
+adds 0.076 mW at 20 MHz, so the IP draws 19.60 mW in all (section The sequencer).
 
 ## Gain, noise figure and input match over the band
 
@@ -307,18 +309,19 @@ How to use it:
    clk after rst_n rises (its reset synchroniser).
 2. Feed -27 dBm at 1 GHz into rfin and start clk at 20 MHz.
 3. Raise start, at least 3 ns away from a rising edge of clk. E0 is the first rising edge
-   that sees start high out of reset.
-4. From E0, SETTLE = 8 cycles pass. Then come four trials, each setting sel one full cycle
-   before its strobe on cmp_clk.
-5. done rises 15 cycles (750 ns) after E0. code[3:0] is then valid and sel rests on the
-   result's tap.
+   that sees start high out of reset. test_en rises on E0 and turns the test path on.
+4. From E0, SETTLE = 8 cycles pass while the test path settles. Then come four trials, each
+   setting sel one full cycle before its strobe on cmp_clk.
+5. done rises 15 cycles (750 ns) after E0, and test_en falls on the same edge. code[3:0] is
+   then valid and sel rests on the result's tap.
 6. Code k reads as a gain of 6.5 + k dB, the middle of its 1 dB step: 0 is 6-7 dB and 15 is
    21-22 dB.
 
 The tester's sequence in the benches:
 - rst_n rises at 40 ns, start at 100 ns, clk rises at 25 + 50k ns;
-- reset is released at 125 ns and E0 falls at 175 ns;
-- done rises at 925 ns (its output crosses vdd/2 at 926.6 ns), and the bench reads code 1 ns later.
+- reset is released at 125 ns and E0 falls at 175 ns, where test_en rises;
+- done rises and test_en falls at 925 ns (both cross vdd/2 at 926.6 ns), and the bench reads
+  code 1 ns later.
 
 | Corner | Code | Reads | 1 GHz gain | Error (row at most 2 dB) | Unquantised reading |
 |---|---|---|---|---|---|
@@ -384,26 +387,49 @@ below the gain; the code's error is that plus where the gain falls within its 1 
 
 ## The sequencer
 
+gain_seq's outputs, in clk cycles from E0 (SETTLE = 8; every output comes from a flip-flop and
+changes only on a rising edge of clk):
+
+| Output | Timing | Load and budget (the flow's constraints) |
+|---|---|---|
+| sel[15:0] | tap 8 at E0; the next trial's tap one cycle after each strobe; the result's tap with done; tap 0 in reset | 20 fF; settled 5 ns after the edge |
+| cmp_clk | high at E0 + SETTLE + 2k for one cycle, k = 0..3 (four strobes) | 20 fF; 5 ns |
+| code[3:0], done | cleared at E0; set at E0 + SETTLE + 7 (15 cycles, 750 ns) and held until the next E0 or reset | 50 fF; 20 ns (the tester reads them on the falling edge) |
+| test_en | rises at E0; falls at E0 + SETTLE + 7, on the edge where done rises; low in reset, while idle and while done is high | 50 fF (the whole test path); 5 ns |
+
+test_en is the flip-flop that marks the search (busy), through one output buffer. The test
+path therefore has SETTLE cycles (400 ns) from its enable to the first strobe. A reset in
+mid-search turns it off at once, with the other outputs (within 5 ns of rst_n falling).
+
 gain_seq is placed and routed by the OpenROAD flow (flow/config.mk, sky130hd) in a
-90 x 90 um die: 157 cells after synthesis (38 flip-flops), a design area of 2,285 um2 and
-48 % utilisation. The seq_flow bench of the same run judged it:
+90 x 90 um die: 157 cells after synthesis (38 flip-flops; test_en adds none), a design area
+of 2,340 um2 and 50 % utilisation. The seq_flow bench judged it, `signoff sim
+signoff/libnac.toml seq_flow --corner tt --samples 0`, 2026-12-25, on the tree with test_en
+(branch h-rtl):
 
 | Figure | Slow (ss, 1.60 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
 |---|---|---|
-| Setup slack, 20 MHz with the tester's port budgets | 0.457 ns | 1.939 ns |
-| Hold slack | 0.268 ns | 0.096 ns |
+| Setup slack, 20 MHz with the tester's port budgets | 0.2085 ns | 1.8735 ns |
+| Hold slack | 0.2695 ns | 0.0975 ns |
 | Testbench on the routed netlist with the corner's SDF: failures | 0 | 0 |
 
 - The router reports 0 DRC violations, and check_antennas finds 0 antenna violations.
 - The testbench checks the analog side's needs: the outputs reset within 5 ns of rst_n
   falling, sel has settled at least 45 ns before each strobe, and sel does not change in the
-  first 40 ns of cmp_clk high.
-- The slowest path is start into the sequencer, with start taken 3 ns from a clock edge.
+  first 40 ns of cmp_clk high. It checks test_en and done at every cycle of every run
+  against the busy window, and that test_en changes only within 5 ns of a rising edge, once
+  an edge.
+- The slowest path is start into the sequencer's flip-flops (sel, trial, bitmask), with
+  start taken 3 ns from a clock edge. Its slack was 0.457 ns before test_en (CI's sign-off run
+  on 424be58). In this run it stood at 0.121 ns after clock tree synthesis (estimated
+  parasitics, the flow's log), under the flow's setup margin of 0.2 ns; the repair lifted it
+  to 0.193 ns, and the routed design reads 0.2085 ns.
 
-Power at 20 MHz is 73.6 uW, with the gate-level testbench's own activity (self-test runs
-back to back). It comes from `make flow-power`, 2026-12-24, on the routed design that the
-seq_flow bench left in build/flow, with the typical Liberty (tt, 1.80 V, 25 C), the routed design's parasitics and the SDC's output
-loads. Idle with the clock running it is 60.2 uW; leakage is about 1 nW.
+Power at 20 MHz is 75.6 uW, with the gate-level testbench's own activity (self-test runs
+back to back). It comes from `make flow-power`, 2026-12-25, on the routed design that the
+seq_flow run above left in build/flow, with the typical Liberty (tt, 1.80 V, 25 C), the routed
+design's parasitics and the constraints' output loads. Idle with the clock running it is
+59.9 uW; leakage is about 1 nW.
 
 ## The drawn core
 

@@ -449,3 +449,15 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     capacitance to vpk, with 0.93 of out's tone at the gate, couples the 1 GHz tone onto the
     6.1 pF hold cap; kick_mv reads that ripple too. Not fixed: every self-test row holds
     (worst 1.06 dB against 2 dB); the budgets stay on signoff/pending (budget_ripple_kick).
+
+## The test path's enable, gain_seq's test_en
+
+95. **A deck with the sequencer's test_en and a source on the same net did not start**
+    (scratch deck of benches/gain_seq_cosim.inc and benches/tester.inc with `Vten test_en 0
+    {vdd}` as benches/power.sp had it, plain ngspice, 2026-12-25): 'singular matrix: check
+    node ags_out#branch_1_22', gmin and source stepping failed, 'Transient op failed'. Cause:
+    the include's dac_bridge now drives net test_en, and a dac_bridge output is a voltage
+    source: two of them on one net. Fix: benches/power.sp, which holds the test path on for
+    the whole run, ties libnac's test_en to net ten_on with its own source and leaves net
+    test_en to the sequencer; benches/selftest_tran.sp lost its source, so the sequencer drives
+    libnac's test_en. With the fix the power bench read 19.523 mW at tt, as before.
