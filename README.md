@@ -144,13 +144,13 @@ that failed stands on signoff/pending.
 
 | Folder | What |
 |---|---|
-| xschem/ | the leaf cells, one a file: lna_match, lna_cancel, lna_bias, pkdet, tap_ladder, tap_mux, sa_comp |
+| xschem/ | the leaf cells, one a file: lna_match, lna_cancel, lna_bias, pkdet, tap_ladder, tap_mux, sa_comp; libnac.sym, the IP's symbol (its netlist the hand-written subcircuit of spice/libnac.spice), and libnac_tb.sch, its test schematic |
 | layout/ | Magic Tcl scripts of the drawn cells, one a cell: lna_match, lna_cancel |
 | spice/ | the levels above: lna.spice (lna_stages with the drawn gate resistances, the inter-cell wire loads and the coil Lpk, Q 8 at 2.4 GHz; lna), libnac.spice |
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow, symbol (the deck that xschem writes from the symbol's test schematic) |
 | measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
