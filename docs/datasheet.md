@@ -59,6 +59,61 @@ gain_seq (rtl/gain_seq.sv):
 - inputs: clk (20 MHz from the tester), rst_n (the tester's, asynchronous), start, cmp;
 - outputs: sel[15:0], cmp_clk, code[3:0], done.
 
+## Symbol
+
+xschem/libnac.sym places the IP in an xschem schematic. It has no schematic of its own: its
+netlist is the hand-written subcircuit libnac. Its spice_sym_def writes `.include
+spice/libnac.spice` into the deck. xschem then takes the instance line's pin order from that
+file's .subckt line, and falls back to the symbol's own pin order only when the port counts
+differ. The deck must also supply lna (`.include spice/lna.spice`) and the xschem leaves.
+Netlist from the project's root, with xschem/ on the symbol path, as
+benches/symbol_netlist.sh does. Inputs are on the left, outputs on the right, vdd at the
+top and vss at the bottom. Below the dashed line are the power-down and test-path controls.
+
+![The IP's symbol](libnac_symbol.png)
+
+*The symbol as xschem/libnac.sym draws it, pins coloured by direction
+(`python3 docs/plot_symbol.py` on d6a09b5, 2026-12-25).*
+
+| Pin | Side | Direction | What |
+|---|---|---|---|
+| rfin | left, top | in | 50-ohm RF input, AC-coupled inside |
+| out | right, top | out | to the mixer input (300 fF) |
+| ibias | left | in | 100 uA from VDD into the pin |
+| en | left, controls | in | 1 (vdd): on; 0: power-down, every current of the IP off (the circuits do not use it yet at d6a09b5) |
+| test_en | left, controls | in | 1: the test path on (gain_seq's test_en); 0: mission mode, the test path asleep (not used inside yet at d6a09b5) |
+| cmp_clk | left, controls | in | comparator strobe from gain_seq (evaluates on its rising edge) |
+| cmp | right, controls | out | comparator decision, 1 when the detector is above the selected tap |
+| sel0..sel15 | left, controls | in | one-hot tap select from gain_seq (tap k reads a gain of 6 + k dB) |
+| vdd | top | inout | supply, 1.62-1.98 V |
+| vss | bottom | inout | ground |
+
+The .subckt's port order is rfin out ibias en test_en cmp_clk cmp sel0 ... sel15 vdd vss.
+The symbol's pins are in that order in its file.
+
+Test schematic: xschem/libnac_tb.sch places the symbol as the ac bench places libnac:
+- a 50-ohm source, ac 1 V;
+- the 300 fF load on out;
+- 100 uA from vdd into ibias;
+- en high, and test_en, cmp_clk and sel0..sel15 at 0 V.
+
+Its code block holds the .ac at 1 GHz and prints gain_1g_db, the gain over half the source's
+open-circuit voltage. The deck that xschem writes from it is the bench symbol
+(benches/symbol.sh), with the project's row symbol_gain (at least 11 dB, tt). Both runs were
+made on d6a09b5, 2026-12-25: `signoff sim signoff/libnac.toml symbol --corner tt
+--samples 0` and the same with ac. They read the same gain:
+
+| Bench | gain_1g_db at tt |
+|---|---|
+| symbol (the deck xschem writes from xschem/libnac_tb.sch) | 18.336094 dB |
+| ac (benches/ac.sp) | 18.336094 dB (from its ac.raw; 18.3361 as printed) |
+
+The two differ by 5e-10 dB. tests/test_symbol.py netlists the test schematic with the same
+command. It checks two orders against the .subckt line of spice/libnac.spice: the symbol's
+pins in its file, and the instance line's nets. A port added to the .subckt and not to the
+symbol makes xschem fall back to the symbol's order with exit code 0, and the test then
+fails.
+
 ## Operating range
 
 | Quantity | Range |

@@ -449,3 +449,22 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     capacitance to vpk, with 0.93 of out's tone at the gate, couples the 1 GHz tone onto the
     6.1 pF hold cap; kick_mv reads that ripple too. Not fixed: every self-test row holds
     (worst 1.06 dB against 2 dB); the budgets stay on signoff/pending (budget_ripple_kick).
+
+## The IP's symbol and its test schematic (issue 13, section 4)
+
+100. **xschem wrote 'xdut - libnac IS MISSING' and exited with code 10** (the first netlist of
+    xschem/libnac_tb.sch with the kit's xschemrc, a scratch run,
+    2026-12-25). Cause: the kit's symbol path does not hold xschem/, and xschem does not look
+    beside the schematic, so the instance of libnac.sym was dropped. Fix:
+    benches/symbol_netlist.sh appends the project's xschem/ to XSCHEM_LIBRARY_PATH (--tcl),
+    and it fails on any non-zero exit code (10 for a netlist error) or 'IS MISSING'.
+101. **xschem flagged 18 undriven nodes and exited with code 10** (the same netlist once the
+    symbol was found, 2026-12-25): test_en, clk0 and sel0..sel15. Cause: the first test
+    schematic held the test path idle by `.include benches/test_path_idle.inc` in its code
+    block, whose sources xschem cannot see, and the symbol's pins are inputs. Fix: the
+    sources (Vten, Vclk, Vsel[0:15] at 0 V) are drawn in the schematic, each pin on a net of
+    its own name. cmp, an output left open, carries a noconn.
+102. **The first symbol run stopped on 'unknown subckt: ... lna_match'** (`signoff sim
+    signoff/libnac.toml symbol --corner tt --samples 0`, 2026-12-25). Cause: the bench had
+    no `cell` list, and a command bench gets only the cells it lists: $SIGNOFF_NETLIST was
+    empty (27 bytes). Fix: the bench lists the seven leaves of [library] cells.

@@ -345,3 +345,10 @@ tests/test_lna_model.py checks the following:
 | Sequencer | seq_rtl (rtl/run_tb.sh); seq_flow (benches/seq_flow.sh: the OpenROAD flow, OpenSTA at each corner, check_antennas, the gate-level testbench) | seq_rtl: failures = 0 over every code 0..15 and the edge cases, run once, not once a corner. seq_flow: setup slack 0.457 ns (slow, ss 1.60 V -40 C) and 1.939 ns (fast, ff 1.95 V -40 C); hold 0.268 and 0.096 ns; router DRC 0, antenna 0; gate-level failures 0 at both corners. |
 | Bleed mirror at ss_cold (found by the em bench on a1e81d3, failure note 68) | the em bench's currents at the five corners, and an operating-point print of n and pg at ss_cold | At ss_cold the bleed's reference loop sits at its rail: Mls is off (n 0.22 V, pg 0 V), Mpr gives its most (0.177 mA), M2rc keeps 0.03 V of VDS, and M2r copies 0.0259 of M2's current against 0.0299-0.0307 at the other corners. Every row holds at ss_cold (gain 18.80 dB, NF 2.63 dB, i3_mod 0.25, code error 0.85 dB); the loop's headroom there is not mended in this change and stays open as a design item; it misses no figure, so it is not on signoff/pending. |
 | Stretch row nf_1g | docs/attempts/nf_1g-1.md to -3.md | Three attempts (their runs had ss_hot and ff_hot at 1.98 V); the locked limits now mark the row out of reach. Today 4.26 dB at ff_hot and 3.61 dB at ff_hot_rh on the extraction against 3.5 dB (tt 3.19, the cold corners 2.18-2.32 dB); out of reach by analysis within the 20 mW supply row (attempt 3's note). On signoff/pending. |
+
+## The IP's symbol (issue 13, section 4)
+
+| What | Run or test | What it showed |
+|---|---|---|
+| The symbol's test schematic against the ac bench | `signoff sim signoff/libnac.toml symbol --corner tt --samples 0` and the same with ac, on d6a09b5, 2026-12-25 | symbol gain_1g_db 18.336094 dB (row symbol_gain, at least 11 dB: met); ac gain_1g_db 18.336094 dB (18.3361 as printed, the same from its ac.raw); they differ by 5e-10 dB, within 0.05 dB. |
+| Pin order of the symbol | tests/test_symbol.py (pytest, 4 tests) | The symbol's pins in file order and the instance line's nets in xschem's netlist both read as .subckt libnac's ports. Two swapped nets fail, and so does a port planted in the .subckt and not in the symbol, for which xschem writes the symbol's order with exit code 0. |
