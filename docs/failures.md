@@ -452,7 +452,7 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
 
 ## The test path's enable, gain_seq's test_en
 
-95. **A deck with the sequencer's test_en and a source on the same net did not start**
+78. **A deck with the sequencer's test_en and a source on the same net did not start**
     (scratch deck of benches/gain_seq_cosim.inc and benches/tester.inc with `Vten test_en 0
     {vdd}` as benches/power.sp had it, plain ngspice, 2026-12-25): 'singular matrix: check
     node ags_out#branch_1_22', gmin and source stepping failed, 'Transient op failed'. Cause:
@@ -461,3 +461,22 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     the whole run, ties libnac's test_en to net ten_on with its own source and leaves net
     test_en to the sequencer; benches/selftest_tran.sp lost its source, so the sequencer drives
     libnac's test_en. With the fix the power bench read 19.523 mW at tt, as before.
+
+## The IP's symbol and its test schematic (issue 13, section 4)
+
+79. **xschem wrote 'xdut - libnac IS MISSING' and exited with code 10** (the first netlist of
+    xschem/libnac_tb.sch with the kit's xschemrc, a scratch run,
+    2026-12-25). Cause: the kit's symbol path does not hold xschem/, and xschem does not look
+    beside the schematic, so the instance of libnac.sym was dropped. Fix:
+    benches/symbol_netlist.sh appends the project's xschem/ to XSCHEM_LIBRARY_PATH (--tcl),
+    and it fails on any non-zero exit code (10 for a netlist error) or 'IS MISSING'.
+80. **xschem flagged 18 undriven nodes and exited with code 10** (the same netlist once the
+    symbol was found, 2026-12-25): test_en, clk0 and sel0..sel15. Cause: the first test
+    schematic held the test path idle by `.include benches/test_path_idle.inc` in its code
+    block, whose sources xschem cannot see, and the symbol's pins are inputs. Fix: the
+    sources (Vten, Vclk, Vsel[0:15] at 0 V) are drawn in the schematic, each pin on a net of
+    its own name. cmp, an output left open, carries a noconn.
+81. **The first symbol run stopped on 'unknown subckt: ... lna_match'** (`signoff sim
+    signoff/libnac.toml symbol --corner tt --samples 0`, 2026-12-25). Cause: the bench had
+    no `cell` list, and a command bench gets only the cells it lists: $SIGNOFF_NETLIST was
+    empty (27 bytes). Fix: the bench lists the seven leaves of [library] cells.
