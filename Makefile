@@ -16,8 +16,9 @@
 #   make input-allowance  the ac_pkg bench swept over the bond wire and the capacitance at
 #                  the die's pad, every corner, into build/input_allowance (table.md) and
 #                  docs/input_allowance.png (design review R14)
-#   make touchstone  the sp bench at every corner, on the extraction of lna_match and
-#                  lna_cancel, as Touchstone files build/touchstone/libnac_<corner>.s2p
+#   make touchstone  the sp and sp_noise benches at every corner, on the extraction of
+#                  lna_match and lna_cancel, as Touchstone files (S and noise parameters)
+#                  build/touchstone/libnac_<corner>.s2p, each checked against the ac bench's NF
 #   make flow      the sequencer through the OpenROAD flow (flow/config.mk) into build/flow
 #   make flow-power  the routed sequencer's power at 20 MHz, typical Liberty (after make flow)
 #   make flow-clean  removes build/flow
@@ -144,16 +145,36 @@ core: $(DEPS_STAMP) netlists gds rtl
 	    awk -v c=$$c '/gain_min_db|s11_max_db|nf_max_db/ {gsub(/ /,""); printf "%s %s\n", c, $$0}'; \
 	done
 
-# S-parameters of the amplifier for the datasheet: each corner's sp run (its own --out
-# folder, its log beside it), then its Touchstone file, 50-ohm ports, 10 MHz-10 GHz.
+# S-parameters and noise parameters of the amplifier for the datasheet, every corner: the sp,
+# sp_noise and ac benches in one signoff sim, at most TS_JOBS runs at once, on a scratch
+# configuration in build/touchstone that includes signoff/libnac.toml and adds the sp_noise
+# bench (benches/sp_noise.sp, no row; nothing of it gates sign-off). Then each corner's file,
+# S over 10 MHz-10 GHz and the noise parameters over 0.4-2.4 GHz, written and read back by
+# scikit-rf (measure.touchstone write), and its run check: NF at 50 ohm from the file against
+# the ac bench's NF at 0.4, 1 and 2.4 GHz within 0.1 dB, NFmin at most that NF
+# (measure.touchstone check). The target fails when any check fails, after printing all.
+# Figures: build/touchstone/check.txt; the runs and their log in build/touchstone/run*.
+TS      := build/touchstone
+TS_JOBS ?= 2
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
 touchstone: $(DEPS_STAMP) netlists gds
-	@mkdir -p build/touchstone/run
+	@mkdir -p $(TS)
+	@rm -f $(TS)/libnac_*.s2p $(TS)/check.txt
+	@printf '%s\n' '# Written by make touchstone: signoff/libnac.toml and the sp_noise bench.' \
+	  'include = "signoff/libnac.toml"' '[[bench]]' 'name = "sp_noise"' \
+	  'deck = "benches/sp_noise.sp"' 'post = "python3 -m measure.noiseparams"' > $(TS)/touchstone.toml
+	signoff sim $(TS)/touchstone.toml sp sp_noise ac \
+	  --corner $(subst $(space),$(comma),$(strip $(CORNERS))) --samples 0 -j $(TS_JOBS) \
+	  --out $(TS)/run > $(TS)/run.log 2>&1 || { cat $(TS)/run.log; exit 1; }
 	@set -e; for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) sp --corner $$c --samples 0 --out build/touchstone/run/$$c \
-	    > build/touchstone/run/$$c.log 2>&1 || { cat build/touchstone/run/$$c.log; exit 1; }; \
-	  $(PYTHON) -m measure.touchstone build/touchstone/run/$$c/spec/sp/$$c \
-	    build/touchstone/libnac_$$c.s2p; \
-	done
+	  $(PYTHON) -m measure.touchstone write $(TS)/run/spec/sp/$$c $(TS)/run/spec/sp_noise/$$c \
+	    $(TS)/libnac_$$c.s2p; done
+	@fail=0; for c in $(CORNERS); do \
+	  $(PYTHON) -m measure.touchstone check $(TS)/libnac_$$c.s2p $(TS)/run/spec/ac/$$c \
+	    >> $(TS)/check.txt || fail=1; done; cat $(TS)/check.txt; \
+	  if [ $$fail != 0 ]; then echo "make touchstone: a file fails its check against the ac bench"; exit 1; fi
 
 # The input's allowance (design review R14): the ac_pkg bench (a bond wire from the port on
 # rfin to a pad with its capacitance) at 0, 0.5, 1 and 1.5 nH and 0-450 fF in 25 fF steps,

@@ -6,9 +6,9 @@
 
 Input: SPEC_FOLDER/sp/<corner>/sp1.raw and sp2.raw (written by benches/sp.sp) for each
 corner of signoff/libnac.limits.toml. A sign-off run's spec folder holds every corner; a
-`signoff sim ... --out DIR` run holds one in DIR/spec, so several may be given (e.g.
-build/touchstone/run/*/spec after `make touchstone`). Every corner must be found, and in
-one folder only.
+`signoff sim ... --out DIR` run holds its corners in DIR/spec, so several may be given
+(e.g. build/touchstone/run/spec after `make touchstone`, which holds all five). Every
+corner must be found, and in one folder only.
 Output: docs/k_mu.png (or the file given with -o).
 
 Left: Rollett K (measure.sparams.rollett_k, the k_min row's figure), with the row's limit

@@ -95,6 +95,27 @@ def noise_run(tmp_path_factory):
     return run
 
 
+@pytest.fixture(scope="session")
+def np_run(tmp_path_factory):
+    """np_run(cell, temp_c) -> folder holding zs1.raw, nz1.raw ... zs5.raw, nz5.raw of the
+    noise-parameter bench (tests/cases/noiseparams_bench.sp, the sp_noise bench's
+    terminations) with the cell from rfin to out, the run at temp_c. Each is simulated
+    once."""
+    done = {}
+
+    def run(cell, temp_c):
+        key = (cell, temp_c)
+        if key not in done:
+            wd = tmp_path_factory.mktemp(f"np_{cell}_{temp_c}")
+            files = {"dut.cir": dut_file(cell, "rfin", "out"),
+                     "run.cir": f".options temp={temp_c}\n"}
+            expect = [f"{kind}{k}.raw" for k in range(1, 6) for kind in ("zs", "nz")]
+            done[key] = run_ngspice("noiseparams_bench.sp", wd, files, expect=expect)
+        return done[key]
+
+    return run
+
+
 # scikit-rf's models of the same networks, from their elements.
 
 def skrf_freq(f_hz):

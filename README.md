@@ -113,8 +113,11 @@ Other targets:
   build/model.
 - `make iip3-sweep`: the long two-tone sweep on that model, into build/iip3_sweep and
   docs/iip3_sweep.png.
-- `make touchstone`: the sp bench at every corner, written as
-  build/touchstone/libnac_<corner>.s2p.
+- `make touchstone`: the sp and sp_noise benches at every corner, written by scikit-rf as
+  build/touchstone/libnac_<corner>.s2p (S-parameters, 10 MHz-10 GHz, and noise parameters,
+  0.4-2.4 GHz). It fails unless each file's NF at 50 ohm equals the ac bench's within 0.1 dB
+  at 0.4, 1 and 2.4 GHz (build/touchstone/check.txt). `python3 docs/plot_noise_params.py`
+  then draws docs/noise_params.png and the datasheet's table of noise parameters.
 - `make flow` and `make flow-power`: the sequencer placed and routed into build/flow, and its
   power at 20 MHz.
 - `make gds`: the layouts into build/gds.
@@ -150,8 +153,8 @@ that failed stands on signoff/pending.
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
-| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
+| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, sp_noise (noise parameters for the Touchstone files), power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow |
+| measure/ | Python: raw reader, S-parameters, K and mu, NF, two-port noise parameters (noiseparams), gain, the model's equations and fit (lna_model), Touchstone (with scikit-rf), electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
 | docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot and table scripts and their PNGs |

@@ -196,9 +196,42 @@ through ideal DC blocks, 10 MHz-10 GHz.)
 - S21 into 50 ohm at 1 GHz: 11.43 dB at tt, 9.31 dB at ff_hot, 12.97 dB at ss_cold.
   (The sp bench of the sign-off run on a1e81d3.)
 
-`make touchstone` runs the sp bench at each corner and writes its S-parameters, as
-build/touchstone/libnac_<corner>.s2p (50 ohm, 10 MHz-10 GHz, the run's netlist named in the
-header). scikit-rf reads them back in tests/test_touchstone.py.
+## Noise parameters and the Touchstone files
+
+`make touchstone` writes build/touchstone/libnac_<corner>.s2p at each corner, in Touchstone
+version 1 as scikit-rf writes and reads it. Each file holds:
+- S-parameters with 50-ohm ports, 10 MHz-10 GHz, from the sp bench;
+- a noise block over 0.4-2.4 GHz (41 points): NFmin, Gamma_opt and Rn.
+
+The header names the corner, the netlist, the two runs, the date, the commit and the
+command. The noise parameters come from the sp_noise bench. It drives the sp bench's
+netlist from five noiseless source impedances, 25-100 ohm, two of them with a series
+capacitor. Their input-referred noise fixes the amplifier's en, in and the correlation of
+the two. NF and NFmin take the source at 290 K and the amplifier at the corner's
+temperature, as the nf row does. `make touchstone` fails unless, at every corner, NF at
+50 ohm from the file equals the ac bench's NF within 0.1 dB at 0.4, 1 and 2.4 GHz, and NFmin
+is at most that NF. In the run below they agree within 1e-4 dB.
+
+![NFmin and NF at 50 ohm against frequency at tt and at the worst corner](noise_params.png)
+
+<!-- noise-params begin -->
+<!-- noise-params end -->
+
+The noise circles. With a source reflection Gamma_s,
+F = Fmin + 4 (Rn/50) |Gamma_s - Gamma_opt|^2 / ((1 - |Gamma_s|^2) |1 + Gamma_opt|^2).
+NF grows from NFmin with the distance from Gamma_opt, scaled by Rn/50; each NF above
+NFmin is a circle on the Smith chart.
+
+The amplifier is matched at 50 ohm for power (S11) and for noise by design: the cancelling
+stage's condition gm3 = gm2 Rs/(Rs + Rf) is set for a 50-ohm source. So Gamma_opt sits
+close to the chart's centre, at an inductive Zopt, and moves out towards the band top. In
+the same run, at all five corners, NF at 50 ohm lies within 0.3 dB of NFmin up to 1 GHz and
+within 0.9 dB at 2.4 GHz (build/touchstone/run.log, bench sp_noise).
+
+A user who adds an input match and moves the source towards Gamma_opt gains at most that
+difference, and only near one frequency. The cost is S11, which is set at 50 ohm. Rn lies
+below 50 ohm (15-44 ohm), so the circles are wide: a network that keeps the source within
+VSWR 2 of 50 ohm keeps NF within the last column of the table.
 
 ## Noise at 1 GHz
 

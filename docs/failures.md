@@ -449,3 +449,18 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     capacitance to vpk, with 0.93 of out's tone at the gate, couples the 1 GHz tone onto the
     6.1 pF hold cap; kick_mv reads that ripple too. Not fixed: every self-test row holds
     (worst 1.06 dB against 2 dB); the budgets stay on signoff/pending (budget_ripple_kick).
+
+## Noise parameters in the Touchstone files (issue 13)
+
+90. **The noise fit did not close with an inductor in the source** (a first benches/sp_noise.sp
+    with a termination of 50 ohm + 6 nH; the stored case tests/cases/lnet.cir, 10 ohm series
+    and 20 ohm shunt, through tests/cases/noiseparams_bench.sp at 16.85 C, 2026-12-25): the
+    input-referred noise of the inductive termination was off its closed form at random, by
+    up to 8.7e-6 from point to point, the other four by a steady -3.3e-7 (ngspice's Boltzmann
+    constant, 1.38064852e-23, against 1.380649e-23); the fit's residual was 1.9e-6 against
+    7.7e-11 with capacitors only, and 4.0e-5 on the amplifier at tt (sp_noise at tt,
+    `signoff sim` of the bench, fit_resid_max). Cause: ngspice's .noise reads a circuit with an
+    inductor 1e-6 to 1e-5 off at random; the amplifier's own coil leaves 1.4e-5. Fix: only
+    resistors and capacitors in the terminations (25 ohm + 1.5 pF and 50 ohm + 3 pF for the
+    reactive pair), and the residual's bound (measure.noiseparams.RESID_MAX) at 1e-3, far
+    above the coil's scatter and far below what another circuit or operating point gives.
