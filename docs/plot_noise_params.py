@@ -15,7 +15,8 @@ names its run (the files' date and commit); and the table between the lines
 '<!-- noise-params begin -->' and '<!-- noise-params end -->' of docs/datasheet.md (not
 with --no-table): NFmin, NF at 50 ohm, Gamma_opt, Zopt and Rn at 0.4, 1 and 2.4 GHz, and the
 least and most NF over sources of VSWR 2 (|Gamma_s| = 1/3, every phase), at tt and the
-worst corner.
+worst corner; then a line on all five corners (NF at 50 ohm above NFmin, the ranges of
+|Gamma_opt| and Rn, and what a VSWR-2 source adds at its worst phase).
 """
 import argparse
 import os
@@ -111,6 +112,30 @@ def table(runs, shown, dates, commit):
     return lines
 
 
+def summary(runs):
+    """Lines on all the corners: how far NF at 50 ohm lies above NFmin, where Gamma_opt and
+    Rn lie, and how much a VSWR-2 source can add at its worst phase."""
+    gap_low = gap_top = add_1g = add_top = 0.0
+    gmag, rns = [], []
+    for _, _, (f, nfmin, nf50, gopt, rn, circle) in runs.values():
+        low = f <= 1e9 * (1 + 1e-4)
+        i1, itop = at_f(f, 1e9), at_f(f, 2.4e9)
+        gap_low = max(gap_low, np.max((nf50 - nfmin)[low]))
+        gap_top = max(gap_top, nf50[itop] - nfmin[itop])
+        add_1g = max(add_1g, circle[:, i1].max() - nf50[i1])
+        add_top = max(add_top, circle[:, itop].max() - nf50[itop])
+        gmag += list(np.abs(gopt))
+        rns += list(rn)
+    return [
+        "",
+        f"Over the five corners of the same run: NF at 50 ohm lies at most {gap_low:.2f} dB "
+        f"above NFmin up to 1 GHz and {gap_top:.2f} dB at 2.4 GHz; |Gamma_opt| is "
+        f"{min(gmag):.2f}-{max(gmag):.2f} and Rn {min(rns):.0f}-{max(rns):.0f} ohm over the "
+        f"band; a VSWR-2 source at its worst phase adds at most {add_1g:.2f} dB to NF at "
+        f"1 GHz and {add_top:.2f} dB at 2.4 GHz.",
+    ]
+
+
 def write_table(lines):
     with open(DATASHEET, encoding="utf-8") as fh:
         text = fh.read()
@@ -151,7 +176,7 @@ def main(argv=None):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(args.out, dpi=100)
     print(f"wrote {args.out} ({name}); worst corner {worst}")
-    lines = table(runs, shown, dates, commit)
+    lines = table(runs, shown, dates, commit) + summary(runs)
     print("\n".join(lines))
     if not args.no_table:
         write_table(lines)

@@ -210,11 +210,24 @@ capacitor. Their input-referred noise fixes the amplifier's en, in and the corre
 the two. NF and NFmin take the source at 290 K and the amplifier at the corner's
 temperature, as the nf row does. `make touchstone` fails unless, at every corner, NF at
 50 ohm from the file equals the ac bench's NF within 0.1 dB at 0.4, 1 and 2.4 GHz, and NFmin
-is at most that NF. In the run below they agree within 1e-4 dB.
+is at most that NF. In the run below they differ by at most 1e-4 dB
+(build/touchstone/check.txt).
 
 ![NFmin and NF at 50 ohm against frequency at tt and at the worst corner](noise_params.png)
 
 <!-- noise-params begin -->
+(From `make touchstone`, 2026-12-25, on dd07a95: build/touchstone/libnac_<corner>.s2p read by scikit-rf; table and plot made by `python3 docs/plot_noise_params.py`.)
+
+| Corner | Frequency | NFmin | NF at 50 ohm | Gamma_opt | Zopt | Rn | NF from a VSWR-2 source, least-most |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4 GHz | 3.16 dB | 3.34 dB | 0.20 at 75 deg | 51 + j21 ohm | 29.7 ohm | 3.25-4.38 dB |
+| tt | 1 GHz | 2.98 dB | 3.18 dB | 0.22 at 92 deg | 45 + j21 ohm | 25.4 ohm | 3.04-4.26 dB |
+| tt | 2.4 GHz | 2.91 dB | 3.54 dB | 0.36 at 107 deg | 32 + j26 ohm | 26.0 ohm | 2.92-5.06 dB |
+| ff_hot | 0.4 GHz | 4.15 dB | 4.39 dB | 0.23 at 66 deg | 55 + j24 ohm | 43.4 ohm | 4.20-5.56 dB |
+| ff_hot | 1 GHz | 3.99 dB | 4.25 dB | 0.24 at 84 deg | 47 + j24 ohm | 37.6 ohm | 4.03-5.46 dB |
+| ff_hot | 2.4 GHz | 3.94 dB | 4.68 dB | 0.38 at 104 deg | 32 + j28 ohm | 38.3 ohm | 3.95-6.33 dB |
+
+Over the five corners of the same run: NF at 50 ohm lies at most 0.29 dB above NFmin up to 1 GHz and 0.86 dB at 2.4 GHz; |Gamma_opt| is 0.18-0.42 and Rn 14-43 ohm over the band; a VSWR-2 source at its worst phase adds at most 1.21 dB to NF at 1 GHz and 1.68 dB at 2.4 GHz.
 <!-- noise-params end -->
 
 The noise circles. With a source reflection Gamma_s,
@@ -222,16 +235,15 @@ F = Fmin + 4 (Rn/50) |Gamma_s - Gamma_opt|^2 / ((1 - |Gamma_s|^2) |1 + Gamma_opt
 NF grows from NFmin with the distance from Gamma_opt, scaled by Rn/50; each NF above
 NFmin is a circle on the Smith chart.
 
-The amplifier is matched at 50 ohm for power (S11) and for noise by design: the cancelling
-stage's condition gm3 = gm2 Rs/(Rs + Rf) is set for a 50-ohm source. So Gamma_opt sits
-close to the chart's centre, at an inductive Zopt, and moves out towards the band top. In
-the same run, at all five corners, NF at 50 ohm lies within 0.3 dB of NFmin up to 1 GHz and
-within 0.9 dB at 2.4 GHz (build/touchstone/run.log, bench sp_noise).
+By design the amplifier is matched at 50 ohm for power (S11) and close to it for noise:
+the cancelling stage's condition gm3 = gm2 Rs/(Rs + Rf) cancels M1's channel noise for the
+50-ohm source that it is set for. So Gamma_opt sits near the chart's centre, at an
+inductive Zopt, and moves out towards the band top.
 
-A user who adds an input match and moves the source towards Gamma_opt gains at most that
-difference, and only near one frequency. The cost is S11, which is set at 50 ohm. Rn lies
-below 50 ohm (15-44 ohm), so the circles are wide: a network that keeps the source within
-VSWR 2 of 50 ohm keeps NF within the last column of the table.
+A user who adds an input match and moves the source to Gamma_opt gains at most the
+difference between NF at 50 ohm and NFmin, and only near one frequency. The cost is S11,
+which is set at 50 ohm. A network that leaves the source within VSWR 2 of 50 ohm keeps NF
+within the table's last column.
 
 ## Noise at 1 GHz
 
