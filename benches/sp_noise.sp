@@ -11,7 +11,7 @@
 * Terminations: 1: 50 ohm; 2: 25 ohm; 3: 100 ohm; 4: 25 ohm + 1.5 pF (-j265..-j44 ohm over
 * the band); 5: 50 ohm + 3 pF (-j133..-j22 ohm). Real parts on both sides of 50 ohm and two
 * reactances fix the four unknowns at every frequency. No inductor: with one in the
-* source, ngspice's .noise read 1e-6 to 1e-5 off at random (failures note 82).
+* source, ngspice's .noise read 1e-6 to 1e-5 off at random (failure note 82).
 .include spice/lna.spice
 .include spice/libnac.spice
 VDD vdd 0 {vdd}

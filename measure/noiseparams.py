@@ -53,7 +53,7 @@ __all__ = ["NoiseParams", "fit", "read_runs", "from_run", "Z0", "RESID_MAX", "ZS
 Z0 = 50.0
 # The fit's largest relative residual that still reads as one two-port. Without inductors
 # ngspice's noise densities fit to 1e-9; a circuit with an inductor reads 1e-6 to 1e-5 off
-# at random (failures note 82): 1.4e-5 on the amplifier (its coil) at tt, 2e-5 on
+# at random (failure note 82): 1.4e-5 on the amplifier (its coil) at tt, 2e-5 on
 # tests/cases/rlc_net.cir. A run at another operating point or of another circuit is off
 # by far more.
 RESID_MAX = 1e-3

@@ -17,7 +17,7 @@ form or from scikit-rf, simulated by ngspice through the sp_noise bench's own te
 
 ngspice's Boltzmann constant (1.38064852e-23) is 3.5e-7 below scipy's; the tolerances are
 far above that and above the fit's residual (below 1e-9 on these cases, which hold no
-inductor; rlc_net's inductor reads about 2e-5, see failures note 82).
+inductor; rlc_net's inductor reads about 2e-5, see failure note 82).
 """
 
 from __future__ import annotations
