@@ -14,7 +14,7 @@
 VDD vdd 0 {vdd}
 Ibias vdd ibias 100u
 Rs 0 rfin 50
-Xdut rfin out ibias vdd 0 vbd vbt lna
+Xdut rfin out ibias vdd 0 vbd vbt vdd 0 vdd ten tenb lna
 CL out 0 300f
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ Ibias vdd ibias 100u
 Bsrc src 0 V = a2*(sin(2*pi*1.5e9*time) + sin(2*pi*1.505e9*time))
 + * (time < 10n ? 0.5*(1-cos(pi*time/10n)) : 1)
 Rs src rfin 50
-Xdut rfin out ibias vdd 0 vbd vbt lna
+Xdut rfin out ibias vdd 0 vbd vbt vdd 0 vdd ten tenb lna
 CL out 0 300f
 .options reltol=1e-4
 .control

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 Ibias vdd ibias 100u
 Vsrc src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin out ibias vdd 0 vbd vbt lna
+Xdut rfin out ibias vdd 0 vbd vbt vdd 0 vdd ten tenb lna
 CL out 0 300f
 Iout 0 out dc 0 ac 0
 .control

@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 Ibias vdd ibias 100u
 Bsrc src 0 V = amp*sin(2*pi*@FR@*time)*(time < 10n ? 0.5*(1-cos(pi*time/10n)) : 1)
 Rs src rfin 50
-Xdut rfin out ibias vdd 0 vbd vbt lna
+Xdut rfin out ibias vdd 0 vbd vbt vdd 0 vdd ten tenb lna
 CL out 0 300f
 .options reltol=1e-4
 .control

@@ -1,7 +1,9 @@
 * lna: the two amplifier stages of Libnac with their bias and the peaking coil.
 * Hand-written level above the xschem leaves lna_match, lna_cancel and lna_bias.
 * Ports: rfin out ibias vdd vss, then vbd vbt, the test path's biases made in lna_bias
-* (the architecture's table lists the first five; libnac needs the last two).
+* (the architecture's table lists the first five; libnac needs the last two), then en and
+* test_en (the modes), vddt (the test path's supply, for lna_bias's test-path mirror), and
+* ten and tenb, the test path's enable made in lna_bias for the other test-path cells.
 *
 * Lpk is the lumped peaking coil, outside the drawn core (Magic extracts no inductance):
 * an ideal inductor with its series resistor for Q 8 at the band top,
@@ -59,7 +61,7 @@ Lpk vdd lx {lpk_h}
 Rpk lx ld {2*3.14159265*2.4e9*lpk_h/8}
 .ends lna_stages
 
-.subckt lna rfin out ibias vdd vss vbd vbt
+.subckt lna rfin out ibias vdd vss vbd vbt en test_en vddt ten tenb
 xstages rfin out vbn vbc vdd vss lna_stages
-xbias ibias vbn vbc vbd vbt vdd vss lna_bias
+xbias ibias vbn vbc vbd vbt vdd vss en test_en ten tenb wk vddt lna_bias
 .ends lna

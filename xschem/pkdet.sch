@@ -15,6 +15,7 @@ C {ipin.sym} -400 -480 0 0 {name=p_vbd lab=vbd}
 C {ipin.sym} -400 -440 0 0 {name=p_vbt lab=vbt}
 C {iopin.sym} -400 -400 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -400 -320 0 0 {name=p_tenb lab=tenb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=out}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=g}
@@ -103,3 +104,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=C4 W=55 L=55 MF=1 model=ca
 C {lab_pin.sym} 1700 -130 0 0 {name=l57 lab=vrep}
 C {lab_pin.sym} 1700 -70 0 0 {name=l58 lab=vss}
 T {hold 6.1 pF replica} 1730 -120 0 0 0.2 0.2 {}
+T {Mission mode (tenb high): vbd and vbt at vss, so the followers and the sinks are off; the hold caps are held at vss; Cx keeps the detector's load on out as in test mode.} -400 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 420 0 1 {name=l_M11_D sig_type=std_logic lab=vpk}
+C {lab_pin.sym} 280 450 0 0 {name=l_M11_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 320 480 0 1 {name=l_M11_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 450 0 1 {name=l_M11_B sig_type=std_logic lab=vss}
+T {holds vpk at vss while asleep; L 1 for little leakage in test mode (pA against the 5.5 uA sink), matched by M12} 370 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 450 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 420 0 1 {name=l_M12_D sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1280 450 0 0 {name=l_M12_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 1320 480 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 450 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
+T {the same on vrep} 1370 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=Cx W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 700 420 0 0 {name=l_Cx_c0 sig_type=std_logic lab=g}
+C {lab_pin.sym} 700 480 0 0 {name=l_Cx_c1 sig_type=std_logic lab=gx}
+T {Cx 3.5 x 3.5 um: with the follower off (gate at vss) out sees about 30 fF less (92 to 60 fF at tt); Cx to vss through M13 gives most of it back. Sized from the band rows in both modes at the five corners: they move by at most 0.04 dB (ff_cold), and at ff_hot_rh out's load in mission stays under test mode's (gain ripple row). A larger Cx trades one for the other.} 770 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 570 0 1 {name=l_M13_D sig_type=std_logic lab=gx}
+C {lab_pin.sym} 880 600 0 0 {name=l_M13_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 920 630 0 1 {name=l_M13_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 600 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
+T {switch of Cx: on while asleep (about 200 ohm, a small loss at 2.4 GHz); off in test mode, where its drain junction in series with Cx adds a few fF} 970 560 0 0 0.2 0.2 {}

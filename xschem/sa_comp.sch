@@ -12,9 +12,10 @@ C {ipin.sym} -440 -780 0 0 {name=p3 lab=clk}
 C {opin.sym} -360 -780 0 0 {name=p4 lab=q}
 C {iopin.sym} -280 -780 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -780 0 0 {name=p6 lab=vss}
+C {ipin.sym} -120 -780 0 0 {name=p7 lab=tenb}
 T {Bias: I = (vdd - Vgs(MB)) / (RB1 + RB2): 4.8 uA at tt, 3.7 at ss_cold; vcas is a tap of the same string.} -600 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 -500 0 0 {name=RB1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -600 -530 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -600 -530 0 0 {name=l1 lab=rbt}
 C {lab_pin.sym} -600 -470 0 0 {name=l2 lab=vcas}
 C {lab_pin.sym} -620 -500 0 0 {name=l3 lab=vss}
 T {RB1 + RB2 = 251 kohm (W 0.35: ~1 kohm/um)} -560 -520 0 0 0.2 0.2 {}
@@ -285,3 +286,16 @@ C {lab_pin.sym} 3520 30 0 0 {name=l191 lab=qd}
 C {lab_pin.sym} 3480 60 0 0 {name=l192 lab=qi}
 C {lab_pin.sym} 3520 90 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 3520 60 0 0 {name=l194 lab=vss}
+T {Asleep (tenb high): MSB opens the bias string and MSD holds vb at vss, so both tails and the cascodes are off; the clock stays low (reset), the SR latch keeps q.} -600 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 1000 0 0 {name=MSB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -580 970 0 1 {name=l_MSB_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -620 1000 0 0 {name=l_MSB_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} -580 1030 0 1 {name=l_MSB_D sig_type=std_logic lab=rbt}
+C {lab_pin.sym} -580 1000 0 1 {name=l_MSB_B sig_type=std_logic lab=vdd}
+T {bias string switch: about 1 kohm against 251 kohm} -530 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 970 0 1 {name=l_MSD_D sig_type=std_logic lab=vb}
+C {lab_pin.sym} -20 1000 0 0 {name=l_MSD_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 20 1030 0 1 {name=l_MSD_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l_MSD_B sig_type=std_logic lab=vss}
+T {holds vb (MB and the tails) at vss} 70 960 0 0 0.2 0.2 {}

@@ -29,6 +29,7 @@ C {opin.sym} -600 -520 0 0 {name=p_t14 lab=t14}
 C {opin.sym} -600 -490 0 0 {name=p_t15 lab=t15}
 C {iopin.sym} -600 -460 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 -430 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -600 -400 0 0 {name=p_ten lab=ten}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MU W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=pb}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 lab=vss}
@@ -47,12 +48,12 @@ C {lab_pin.sym} 270 -670 0 0 {name=l10 lab=vg}
 C {lab_pin.sym} 230 -700 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} 270 -700 0 0 {name=l12 lab=vdd}
 T {Ib = 5 uA into the MD1-MD2 stack} 310 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -250 -100 0 0 {name=MUJ W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -100 0 0 {name=MUJ W=8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -230 -130 0 0 {name=l13 lab=pj}
 C {lab_pin.sym} -230 -70 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -270 -100 0 0 {name=l15 lab=vbt}
 C {lab_pin.sym} -230 -100 0 0 {name=l16 lab=vss}
-T {W2/L16 at vbt: J about 0.75 uA} -190 -120 0 0 0.2 0.2 {}
+T {W8/L16 at vbt: J about 3 uA (four times the first cut's, so y recovers fast when the test path wakes)} -190 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -700 0 0 {name=MPJD W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -230 -730 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -230 -670 0 0 {name=l18 lab=pj}
@@ -64,13 +65,13 @@ C {lab_pin.sym} 520 -730 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 520 -670 0 0 {name=l22 lab=y}
 C {lab_pin.sym} 480 -700 0 0 {name=l23 lab=pj}
 C {lab_pin.sym} 520 -700 0 0 {name=l24 lab=vdd}
-T {J, about 0.75 uA, into y (load of MA)} 560 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MJS W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {J, about 3 uA, into y (load of MA)} 560 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MJS W=8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1270 -130 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1270 -70 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1230 -100 0 0 {name=l27 lab=vbt}
 C {lab_pin.sym} 1270 -100 0 0 {name=l28 lab=vss}
-T {W2/L16 like MUJ: takes J back out of x, so Rref carries only the mirrored I} 1310 -120 0 0 0.2 0.2 {}
+T {W8/L16 like MUJ: takes J back out of x, so Rref carries only the mirrored I} 1310 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MD1 W=32 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 270 -430 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 270 -370 0 0 {name=l30 lab=mid}
@@ -83,24 +84,24 @@ C {lab_pin.sym} 270 -70 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 230 -100 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 270 -100 0 0 {name=l36 lab=vss}
 T {Vref = Vgs(MD2): W/L 16 gives the detector temperature slope (about -0.16 %/K)} 310 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MA W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MA W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 -430 0 0 {name=l37 lab=y}
 C {lab_pin.sym} 520 -370 0 0 {name=l38 lab=x}
 C {lab_pin.sym} 480 -400 0 0 {name=l39 lab=vg}
 C {lab_pin.sym} 520 -400 0 0 {name=l40 lab=vss}
-T {common-gate sense: x = vg - Vgs(MA) = Vref when MA carries J (W 1/8 of MD1 for J/Ib)} 560 -420 0 0 0.2 0.2 {}
+T {common-gate sense: x = vg - Vgs(MA) = Vref when MA carries J (W 1/2 of MD1, for J/Ib)} 560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=MF W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 770 -430 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 770 -370 0 0 {name=l42 lab=w}
 C {lab_pin.sym} 730 -400 0 0 {name=l43 lab=y}
 C {lab_pin.sym} 770 -400 0 0 {name=l44 lab=vss}
 T {source follower: y down to the PMOS gate w, keeps MA in saturation at ss_cold} 810 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -100 0 0 {name=MUF W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -100 0 0 {name=MUF W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 770 -130 0 0 {name=l45 lab=w}
 C {lab_pin.sym} 770 -70 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 730 -100 0 0 {name=l47 lab=vbt}
 C {lab_pin.sym} 770 -100 0 0 {name=l48 lab=vss}
-T {unit sink of MF, 5 uA} 810 -120 0 0 0.2 0.2 {}
+T {sink of MF, eight units (40 uA): slews the 6 pF of mirror gates on w when the test path wakes; with J at 3 uA the taps settle to 0.2 % 0.33-0.70 us after ten rises (0.70 at ss_cold), against 1.2-2.9 us with 5 uA and 0.75 uA (the ladder alone, vbt ramped in 150 ns)} 810 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=CY W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 600 -170 0 0 {name=l50 lab=y}
@@ -285,3 +286,28 @@ C {lab_pin.sym} 5900 -330 0 0 {name=l165 lab=t0}
 C {lab_pin.sym} 5900 -270 0 0 {name=l166 lab=vrep}
 C {lab_pin.sym} 5880 -300 0 0 {name=l167 lab=vss}
 T {t0-vrep: 558 ohm} 5900 -240 0 0 0.15 0.15 {}
+T {Asleep (ten low): vbt is at vss, every sink is off; MQ1-MQ3 hold the PMOS gates w, pb and pj at vdd, so the mirrors into Rref, the string and MND carry no current; MQ4 holds y at vdd, near its operating point (about vdd - 0.5 V), since J (0.75 uA) would take a microsecond to lift it there from a low start.} -600 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MQ1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 270 0 1 {name=l_MQ1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l_MQ1_G sig_type=std_logic lab=ten}
+C {lab_pin.sym} 20 330 0 1 {name=l_MQ1_D sig_type=std_logic lab=w}
+C {lab_pin.sym} 20 300 0 1 {name=l_MQ1_B sig_type=std_logic lab=vdd}
+T {holds w (MP0, MP1, MP2) at vdd while asleep} 70 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MQ2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 270 0 1 {name=l_MQ2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 300 0 0 {name=l_MQ2_G sig_type=std_logic lab=ten}
+C {lab_pin.sym} 620 330 0 1 {name=l_MQ2_D sig_type=std_logic lab=pb}
+C {lab_pin.sym} 620 300 0 1 {name=l_MQ2_B sig_type=std_logic lab=vdd}
+T {holds pb (MPI) at vdd} 670 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MQ3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 270 0 1 {name=l_MQ3_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 300 0 0 {name=l_MQ3_G sig_type=std_logic lab=ten}
+C {lab_pin.sym} 1220 330 0 1 {name=l_MQ3_D sig_type=std_logic lab=pj}
+C {lab_pin.sym} 1220 300 0 1 {name=l_MQ3_B sig_type=std_logic lab=vdd}
+T {holds pj (MPJ) at vdd} 1270 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MQ4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 270 0 1 {name=l_MQ4_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 300 0 0 {name=l_MQ4_G sig_type=std_logic lab=ten}
+C {lab_pin.sym} 1820 330 0 1 {name=l_MQ4_D sig_type=std_logic lab=y}
+C {lab_pin.sym} 1820 300 0 1 {name=l_MQ4_B sig_type=std_logic lab=vdd}
+T {holds y (the loop's dominant pole, CY) at vdd while asleep} 1870 260 0 0 0.2 0.2 {}

@@ -43,6 +43,7 @@ C {ipin.sym} 500 -440 0 0 {name=p32 lab=sel15}
 C {opin.sym} 700 -380 0 0 {name=p33 lab=vtap}
 C {iopin.sym} 760 -380 0 0 {name=p34 lab=vdd}
 C {iopin.sym} 820 -380 0 0 {name=p35 lab=vss}
+C {ipin.sym} 880 -380 0 0 {name=p36 lab=tenb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN0 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=t0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel0}
@@ -370,3 +371,9 @@ C {capa.sym} 3300 0 0 0 {name=Cw_vtap m=1 value=30f footprint=1206 device="wire 
 C {lab_pin.sym} 3300 -30 0 0 {name=l257 lab=vtap}
 C {lab_pin.sym} 3300 30 0 0 {name=l258 lab=vss}
 T {wire load: vtap route past 16 switches to sa_comp, ~200 um} 3340 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 300 0 0 {name=MVD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3360 270 0 1 {name=l_MVD_D sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 3320 300 0 0 {name=l_MVD_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 3360 330 0 1 {name=l_MVD_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3360 300 0 1 {name=l_MVD_B sig_type=std_logic lab=vss}
+T {holds vtap at vss while the test path sleeps (the taps are at vss then too)} 3410 260 0 0 0.2 0.2 {}

@@ -495,3 +495,49 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     resistors and capacitors in the terminations (25 ohm + 1.5 pF and 50 ohm + 3 pF for the
     reactive pair), and the residual's bound (measure.noiseparams.RESID_MAX) at 1e-3, far
     above the coil's scatter and far below what another circuit or operating point gives.
+
+## The IP's modes: power-down, wake, the test path asleep (issue 13)
+
+83. **With the biases at vss, lna_cancel's level shifter still drew 19.4 uA** (a scratch deck
+    of lna with the present cells, the reference off and vbn, vbc held at vss by ideal
+    switches, operating point at tt, 2026-12-25): pg = 0.83 V over Rls's 40 kohm. Cause: with
+    M2r and M2rc off, nothing pulls the bleed loop's node n down; it rises to vdd and Mls, a
+    follower from n, drives Rls. Fix: Msl, an nfet in series with Rls at its vss end, gated by
+    vbc, so the level shifter opens with the bias (lna_cancel redrawn).
+84. **The first wake took more than 6 us** (the same deck, a transient with a -40 dBm 1 GHz
+    tone, the reference switched on at 0.2 us, tt): the 1 GHz gain was still 3 dB low 6 us
+    after, x at 0.67 V of its 0.81 V. Cause: x is biased only through Rgb (20 kohm) from vbn,
+    and vbn through Rbn (40 kohm) from the reference; x carries Cin (28 pF) and Cf (15 pF),
+    and Cf is multiplied by M1's gain (about 9) while M1 turns on. Fix: wake switches that tie
+    vbn to the reference node a and x to vbn for a pulse after en rises (design below).
+85. **Smaller bias resistors alone did not wake in time** (the same deck with Rbn 1.6 kohm and
+    Rgb 3 kohm, no switches, tt and ss_cold): 1.8 and 1.9 us to within 0.5 dB of the gain at
+    4 us, which was itself still 0.1-0.2 dB short of the final gain. Cause: Cf's Miller
+    multiplication makes the input bias node about 160 pF; only a low-impedance drive during
+    the wake settles it. Not used: it also cost noise at the input.
+86. **A wake pulse of 0.6 us, or of 1.0 us, ended before the bias network had charged** (the
+    same deck with ideal switches of 500 ohm, tt): after the pulse, vbn sat 13-30 mV low and
+    recovered through Rbn and Rgb over microseconds; the gain was 0.9 dB low 3.4 us later.
+    Cause: the 100 uA reference charges about 52 pC (Cin, Cf, Cbn) before a settles, 0.5 us
+    at tt, and a settles over another microsecond. Fix: the pulse ends only after the
+    reference has settled: lna_bias's Cw is discharged by MNw, a 1/200 copy of the reference,
+    so the pulse lasts a fixed time after a reaches its value.
+87. **A strong wake switch on x loaded the input** (ideal switches of 100 ohm, pulse 3 us, tt):
+    during the pulse x was tied through 100 ohm to vbn, whose 5 pF is an AC ground, and the
+    1 GHz gain sat 1.8 dB low until the pulse ended. Fix: 1 kohm in series with the x switch:
+    the gain is then 0.2 dB low during the pulse, and within 0.5 dB of the final gain 1.16 us
+    after en rises (tt), 1.33 us at ss_cold and 1.34 us at ff_hot_rh (ideal switches).
+88. **Thin-oxide switches do not conduct at the bias nodes at ss_cold** (a DC run of one W4
+    switch with its gate at vdd and its channel at 0.874 V, vbn at ss_cold 1.62 V -40 C):
+    318 kohm for nfet_01v8, 18 kohm for nfet_01v8_lvt, 1.1 Mohm for pfet_01v8 with its gate at
+    0 V. Cause: vbn is 0.75-0.87 V, and the gate drive above it is under the threshold with
+    its body effect. Fix: the native nfet_03v3_nvt (threshold near 0 V): 544 ohm there (W4,
+    L0.5); off with its gate at 0 (VGS -0.8 V), and no DC across it in operation.
+89. **Putting the test path to sleep moved out's load** (the ac bench at tt with vbt, or vbt
+    and vbd, forced to 0 V): the 2.4 GHz gain rose 0.17 and 0.12 dB. Cause: the detector
+    follower's gate capacitance, which out sees through its coupling cap, falls by about
+    30 fF when it carries no current (92 to 60 fF at tt). Fix: Cx, a small MIM from the gate
+    to vss through M13, switched in while the test path sleeps. The first Cx (4.4 um, M13 W8)
+    made out's load in mission larger than in test mode at ff_hot_rh (cap high): the stretch
+    row gain_ripple read 2.044 dB there (at most 2). Cx 3.5 um with M13 W4: 1.99 dB, and
+    the gain rows move by at most 0.04 dB between modes (ff_cold).
