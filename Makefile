@@ -35,7 +35,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS  := tt ss_cold ff_cold ff_hot ff_hot_rh
 CONFIG   := signoff/libnac.toml
 CORE     := signoff/core.toml
-BENCHES  := ac ac_pkg sp power selftest model iip3_tran seq_rtl seq_flow symbol
+BENCHES  := ac ac_pkg sp power selftest model iip3_tran seq_rtl seq_flow symbol \
+            modes ac_modes selftest_wake
 SEQ_VVP  := build/rtl/gain_seq.vvp
 
 .PHONY: all typ corners selftest selftest-probe selftest-sweep selftest-settling test netlists gds rtl deps pytest core touchstone model iip3-sweep \

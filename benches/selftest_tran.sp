@@ -27,6 +27,10 @@
 * t = 0, before the tone (DR3); i3_mod, M3's peak signal current over its mean at 400-500 ns
 * (DR1); ripple_mv, vpk's most peak-to-peak over the 2 ns before a strobe (DR8); kick_mv,
 * the most differential input step vpk - vtap in the 5 ns after a strobe (DR4).
+* Wake (issue 13, section 1; the selftest_wake bench): benches/selftest.sh --wake starts en and
+* the reference low, raises them at 100 ns and delays the whole sequence above (the tone, the
+* tester's reset and start, the zero, M3's window and the run's end) by tshift = 2 us; the
+* code must be the one of the run that starts on.
 .include spice/lna.spice
 .include spice/libnac.spice
 .include benches/gain_seq_cosim.inc
@@ -48,7 +52,8 @@ Xdut rfin out ibias en test_en cmp_clk cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 CL out 0 300f
 * the comparator's SR latch starts from a defined state
 .ic v(cmp)=0
-Btone src 0 V = 28.28e-3*min(time/20n, 1)*sin(2*pi*1e9*time)
+* the tone starts tshift after t = 0 (benches/tester.inc; 0 but in the selftest_wake bench)
+Btone src 0 V = 28.28e-3*min(max(time - {tshift}, 0)/20n, 1)*sin(2*pi*1e9*(time - {tshift}))
 Rs src rfin 50
 .control
 set num_threads=1
@@ -57,12 +62,30 @@ save v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
 + v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 + v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
-* one analysis only: its operating point (t = 0, before the tone) gives the pair's zero
-tran 20p 940n 0 50p
-meas tran vddv find v(vdd) at=0
+* the tester's delay: benches/tester.inc's .param tshift, 0 but in the selftest_wake bench,
+* where benches/selftest.sh --wake sets both to 2 us. The run's end, the zero's instant and
+* M3's window move with the sequence; with no delay the end and the window are the literals
+* they always were (400n + 0 is not 400n in its last bit, and a window edge on a time point
+* then moved i3_mod in its fifth digit).
+let tshift = 0
+set tstop = "940n"
+set i3_from = "400n"
+set i3_to = "500n"
+if tshift gt 0
+  let tstop_s = 940n + tshift
+  let i3_from_s = 400n + tshift
+  let i3_to_s = 500n + tshift
+  set tstop = "$&tstop_s"
+  set i3_from = "$&i3_from_s"
+  set i3_to = "$&i3_to_s"
+end
+* one analysis only: its operating point (t = 0, before the tone) gives the pair's zero; with
+* a delay, t = tshift, the tone's start
+tran 20p $tstop 0 50p
+meas tran vddv find v(vdd) at=$&tshift
 let half = vddv/2
-meas tran vpk0 find v(xdut.vpk) at=0
-meas tran vrep0 find v(xdut.vrep) at=0
+meas tran vpk0 find v(xdut.vpk) at=$&tshift
+meas tran vrep0 find v(xdut.vrep) at=$&tshift
 let zero_mv = (vpk0 - vrep0)*1000
 print zero_mv
 * the code as soon as done rises (code and done change on the same clock edge)
@@ -80,9 +103,9 @@ meas tran dn find v(done) at=$&tcode
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 let done = dn gt half
 print done
-meas tran i3max max i(v.xdut.xlna.xstages.vd3) from=400n to=500n
-meas tran i3min min i(v.xdut.xlna.xstages.vd3) from=400n to=500n
-meas tran i3avg avg i(v.xdut.xlna.xstages.vd3) from=400n to=500n
+meas tran i3max max i(v.xdut.xlna.xstages.vd3) from=$i3_from to=$i3_to
+meas tran i3min min i(v.xdut.xlna.xstages.vd3) from=$i3_from to=$i3_to
+meas tran i3avg avg i(v.xdut.xlna.xstages.vd3) from=$i3_from to=$i3_to
 let i3_mod = (i3max - i3min)/2/i3avg
 print i3_mod
 let dvin = v(xdut.vpk) - v(xdut.vtap)

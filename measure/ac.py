@@ -61,6 +61,16 @@ def ac_figures(ac_plot, noise_plot, temp_c, rs=50.0, source_at_t0=False):
     ]
 
 
+def read_plots(ac_path, noise_path):
+    """(ac plot, noise plot) of the ac bench's two raw files (RawError when either lacks its
+    vectors, or the .ac plot is real)."""
+    ac_plot = find_plot(ac_path, read_raw(ac_path), AC_VECTORS)
+    if not ac_plot.complex:
+        raise RawError(ac_path, f"plot '{ac_plot.name}' is real, not an .ac run")
+    noise_plot = find_plot(noise_path, read_raw(noise_path), NOISE_VECTORS)
+    return ac_plot, noise_plot
+
+
 def _body(argv):
     ap = argparse.ArgumentParser(prog="python3 -m measure.ac", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -69,12 +79,7 @@ def _body(argv):
     ap.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
     args = ap.parse_args(argv)
     temp_c = None if args.source_at_t0 else post.env_float("SIGNOFF_TEMP")
-    ac_path = post.run_file("ac.raw")
-    noise_path = post.run_file("noise.raw")
-    ac_plot = find_plot(ac_path, read_raw(ac_path), AC_VECTORS)
-    if not ac_plot.complex:
-        raise RawError(ac_path, f"plot '{ac_plot.name}' is real, not an .ac run")
-    noise_plot = find_plot(noise_path, read_raw(noise_path), NOISE_VECTORS)
+    ac_plot, noise_plot = read_plots(post.run_file("ac.raw"), post.run_file("noise.raw"))
     post.emit(ac_figures(ac_plot, noise_plot, temp_c, rs=args.rs,
                          source_at_t0=args.source_at_t0))
 

@@ -136,7 +136,8 @@ def selftest_figures(values, path="selftest.txt"):
         if abs(values["zero_mv"] - values["zero_ac_mv"]) > ZERO_TOL_MV:
             raise post.PostError(f"{path}: zero_mv = {values['zero_mv']:g} but zero_ac_mv = "
                                  f"{values['zero_ac_mv']:g}: the transient and the .ac did not "
-                                 "simulate the same sample")
+                                 "simulate the same sample (or, in the selftest_wake bench, the "
+                                 "detector had not settled from power-down when the tone began)")
     code = code_of(values["code"], path)
     gain = values["gain_1g_db"]
     if not math.isfinite(gain):

@@ -151,8 +151,8 @@ that failed stands on signoff/pending.
 | rtl/ | gain_seq.sv (sequencer, with its reset synchroniser), its testbench (RTL and gate level) and runner |
 | model/ | libnac_lna.va, the amplifier's Verilog-A model (OpenVAF) |
 | flow/ | the sequencer's OpenROAD flow (config.mk, constraint.sdc, its Tcl steps) |
-| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow, symbol (the deck that xschem writes from the symbol's test schematic) |
-| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts |
+| benches/ | ngspice decks and command benches: ac, ac_pkg (the packaged input), sp, power, selftest (transient with d_cosim, and its .ac; an input network such as probe_pad.inc may stand for its source resistor), selftest_settle (the detector's settling under the tone), stages (the drawn stages alone), em (electromigration of the drawn metal), model (transistor runs, fit, model runs), iip3_tran, iip3_sweep, seq_flow, symbol (the deck that xschem writes from the symbol's test schematic), modes (one transient through test, mission, power-down and the wake, with the reference at ibias switched by en: ref_en.inc), ac_modes (the ac bench with test_en low, then high), selftest_wake (selftest.sh --wake: the tester's sequence from power-down) |
+| measure/ | Python: raw reader, S-parameters, K and mu, NF, gain, the model's equations and fit (lna_model), Touchstone, electromigration (em: currents, widths and cuts), the input allowance (allowance), the post scripts (modes: the modes' currents and the wake, cycle by cycle; ac_modes) |
 | tests/ | pytest against scikit-rf; cases/ (inputs written here), faults/ (planted bugs) |
 | signoff/ | configurations (libnac.toml, core.toml), the locked limits' copy, the pending list |
 | docs/ | datasheet, review table, failure notes, attempts/ (recorded attempts at missed rows), plot and table scripts and their PNGs |

@@ -480,3 +480,42 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     signoff/libnac.toml symbol --corner tt --samples 0`, 2026-12-25). Cause: the bench had
     no `cell` list, and a command bench gets only the cells it lists: $SIGNOFF_NETLIST was
     empty (27 bytes). Fix: the bench lists the seven leaves of [library] cells.
+
+## The modes benches (issue 13, sections 1 and 2)
+
+110. **The step pacer left the step at 1 ns** (a pacer alone in plain ngspice, tmax 1 ns,
+    2026-12-25). A 2-3 GHz sine gated on by a B-source's condition, or a sine and cosine pair
+    at 2.5 and 3 GHz, gave steps of 0.6-1 ns in the window where they ran, not 40-50 ps.
+    Cause: at 1 ns steps the pacer was sampled at whole or half periods, its samples looked
+    constant, and the truncation-error control never saw it. Fix: each pacer window of
+    benches/modes.sp opens on a breakpoint (the PWL source Vpace), where ngspice restarts
+    with a small step, and from there the pair (one of them always curving) holds the step to
+    44.4-50.6 ps at 2.75 GHz; measure.modes fails a run whose step exceeds 55 ps where it reads.
+111. **measure.ac_modes refused the first ac_modes run** (`signoff sim signoff/libnac.toml
+    ac_modes --corner tt --samples 0`, 2026-12-25): "op_low.raw: plot 'Operating Point' lists a
+    vector twice". Cause: ngspice's `write FILE v(vdd) v(test_en)` on an operating-point plot
+    writes the plot's scale first, and that scale is v(vdd). Fix: the deck prints vdd and
+    test_en at each run's operating point into test_en.txt (`print ... > file`), which
+    measure.ac_modes reads as measure.selftest reads its file. The run then gave 0 dB for every
+    shift (test_en is not used inside yet) and measure.ac's figures of both runs equal the ac
+    bench's (gain_min_db 17.185, nf_max_db 3.5399, s11_max_db -12.0328).
+112. **The modes bench read a wake of 0.661 us for an IP still waking** (the first modes run,
+    on the present circuits with a scratch copy of spice/libnac.spice that adds the 0 V
+    source Vtp, tt, 2026-12-25). The final window's halves agreed within 0.05 dB, but the
+    final gain, 16.597 dB, was 1.73 dB under the mission gain, 18.326 dB. Cause: with the
+    reference off (it follows en) the bias of the present circuits runs down, and it comes
+    back over more than 10 us: vbn and x recharge the input's coupling capacitors through the
+    bias filter's resistors (x at 0.38 V 2 us after the reference starts, 0.71 V at 8 us,
+    0.75 V at 12 us), so the gain crept up by only 0.04 dB over the final 500 ns. Fix:
+    measure.modes also requires the final gain within 0.1 dB of the mission gain (the same
+    mode and tone); the run now fails, "the IP is still waking at the run's end", and its
+    message names the figures told before the wake (idd_off_ua 719.98 uA: the bias is still
+    running down 5 us after en falls). The wake itself is left to the circuits (issue 13,
+    section 1: the power-down switches and the wake circuit).
+113. **The self-test from power-down read code 0** (`signoff sim signoff/libnac.toml
+    selftest_wake --corner tt --samples 0`, 2026-12-25, present circuits): zero_mv -0.0247 mV
+    against zero_ac_mv 0.0554 mV, so measure.selftest stopped; i3_mod 1810 (M3 carried no
+    current), code 0 against the selftest bench's 12. Cause: the one of note 112; 1.9 us
+    after en and the reference rise the IP is not awake (the supply current 0.22 mA at
+    2 us, 5.8 mA at 12 us, against 10.85 mA on). Not fixed here: the bench shows it, as it
+    should, until the wake circuit lands.
