@@ -29,9 +29,9 @@
 * ngspice cuts the integration order to 1 and the next step to a tenth at each. The pacer is
 * off through power-down (1000.2-5980 ns), where nothing is read but the supply current's
 * mean, and the step grows to 1 ns there. measure.modes fails a run whose step exceeds 55 ps
-* in any window it reads. The first run at tt (present circuits, 2026-12-25): 93,923 points,
-* 45.4 ps on average and 50.7 ps at most where the tone is read, 1 ns while off; 15.4 minutes
-* on one core.
+* in any window it reads. The first run at tt (the circuits of 632596d, with the 0 V source
+* Vtp added to a scratch copy of spice/libnac.spice; 2026-12-25): 93,923 points, 45.4 ps on
+* average and 50.7 ps at most where the tone is read, 1 ns while off; 15.4 minutes on one core.
 .include spice/lna.spice
 .include spice/libnac.spice
 VDD vdd 0 {vdd}

@@ -179,6 +179,16 @@ def test_figures_of_a_known_settling():
     check(figs, expected())
 
 
+def test_wake_of_an_amplitude_step():
+    """The gain steps from 40 dB under its final value to it 300.5 ns after en rises: cycle
+    300 (300-301 ns) holds the step and is the last out of the band, so the wake is 301 ns."""
+    def step(dt):
+        return G_MISSION * np.where(dt < 300.5e-9, 0.01, 1.0)
+    figs = dict(modes.modes_figures(as_plot(waves(after_rise=step))))
+    assert figs["wake_us"] == pytest.approx(0.301, abs=1e-9)
+    assert figs["final_gain_db"] == pytest.approx(18.0, abs=2e-3)
+
+
 def test_post_prints_the_figures(tmp_path):
     write_raw(tmp_path / "modes.raw", waves())
     rc, figs, err = post("modes", tmp_path)
