@@ -1,7 +1,8 @@
 * power bench: Libnac's supply power at typical, amplifier and test path, with the
 * sequencer clocking (the architecture, section Benches and rows). No tone: the 50-ohm
 * port is quiet. The current from VDD includes the bench's 100 uA into ibias, which flows
-* from VDD; it is averaged from 200 ns to 1 us, over the start, the trials and done.
+* from VDD; it is averaged from 200 ns to 1.4 us, over the start, the trials (strobes at 975
+* to 1275 ns, SETTLE = 16 cycles after E0 at 175 ns) and done (1325 ns).
 * gain_seq itself is an ideal d_cosim model here: its own logic power is not in the figure.
 * Figures: power_mw (row power), idd_ma (the same, in mA), idd_op_ma (at t = 0, the transient's operating point).
 .include spice/lna.spice
@@ -25,13 +26,13 @@ Rs 0 rfin 50
 set num_threads=1
 save v(vdd) i(VDD) v(done)
 * one analysis only: the d_cosim sequencer runs once per deck (no separate op)
-tran 0.1n 1u 0 0.5n
+tran 0.1n 1.4u 0 0.5n
 meas tran iop find i(VDD) at=0
 let idd_op_ma = -iop*1000
 print idd_op_ma
 let pvdd = -i(VDD)*v(vdd)
-meas tran iavg avg i(VDD) from=200n to=1u
-meas tran pavg avg pvdd from=200n to=1u
+meas tran iavg avg i(VDD) from=200n to=1.4u
+meas tran pavg avg pvdd from=200n to=1.4u
 let idd_ma = -iavg*1000
 let power_mw = pavg*1000
 print idd_ma

@@ -7,8 +7,8 @@
 # transient (benches/selftest_tran.sp) and the .ac (benches/selftest_ac.sp) therefore run as
 # two ngspice processes of this one bench run, each on the run's header ($SIGNOFF_HEADER:
 # models, corner, seed, .temp, vdd) and netlist ($SIGNOFF_NETLIST). Both write
-# selftest.txt; measure.selftest checks that both drew the same mismatch (the detector
-# pair's zero), and prints code_gain_db and code_error_db, and the unquantised reading
+# selftest.txt; measure.selftest checks that both drew the same mismatch (lna_bias's
+# reference node, read by both), and prints code_gain_db and code_error_db, and the unquantised reading
 # gain_read_db and read_offset_db (design review R10) from the taps, vpk and vrep that the
 # transient writes at its last decision.
 # Prints every figure of both decks as 'name = number'; exits non-zero when a simulation

@@ -2,9 +2,10 @@
 * and rows and Sequence), run by benches/selftest.sh with the run's header and netlist.
 * A 50-ohm port carries a -27 dBm 1 GHz tone (28.28 mV peak EMF, 14.14 mV available) with a
 * 20 ns ramp from t = 0; gain_seq runs through d_cosim on the 20 MHz clock (benches/tester.inc:
-* start at 100 ns; strobes from the clock edges at 575, 675, 775 and 875 ns, cmp_clk crossing
-* vdd/2 at 576.56 ns and so on; done at 926.56 ns); the code is read 1 ns after done rises and
-* the run ends at 940 ns. Its Icarus simulation runs once per ngspice process, so this deck
+* start at 100 ns; E0 at 175 ns, where test_en wakes the test path; SETTLE = 16 cycles later
+* the strobes, from the clock edges at 975, 1075, 1175 and 1275 ns, cmp_clk crossing vdd/2 at
+* 976.56 ns and so on; done at 1326.56 ns); the code is read 1 ns after done rises and the
+* run ends at 1340 ns. Its Icarus simulation runs once per ngspice process, so this deck
 * holds one analysis; the 1 GHz .ac of the same run is benches/selftest_ac.sp.
 * Step (design review R11; docs/review.md): tmax 50 ps, 20 points a tone cycle. The time goes
 * into the devices' evaluation at each time point (d_cosim's share was too small to see), and
@@ -14,22 +15,23 @@
 * before design review R9's change, and by at most 0.025 mV (kick_mv) and 0.017 dB
 * (gain_read_db) on the W40 detector; the code not at all. 100 ps moved vpk - vrep by 0.23 mV at tt (0.034 dB there, ten times that on the
 * bottom taps) and i3_mod by 0.006.
-* The tone stays on from t = 0: the first strobe comes 576 ns after it, against a detector
-* settling constant of 59-65 ns over the corners (benches/selftest_settle.sp, run on the
-* detector before design review R9's change, whose 14 kohm gate bias settles g faster): a
-* detector twice as slow is still within 0.2 mV at the first strobe. A time point without the tone
-* costs 0.7 of one with it (fewer Newton iterations), so a later tone would buy little.
-* Written to selftest.txt for measure.selftest: code (and zero_mv, to check that both parts
+* The tone stays on from t = 0; the test path sleeps until E0 and then has 800 ns before the
+* first strobe (its turn-on, 0.6-0.8 us at the corners, and the detector's settling under the
+* tone). A time point without the tone costs 0.7 of one with it (fewer Newton iterations), so
+* a later tone would buy little.
+* Written to selftest.txt for measure.selftest: code (and ref_mv, to check that both parts
 * drew the same mismatch); for the unquantised reading (design review R10), vpk_dec, vrep_dec
 * and tap0 .. tap15 (the ladder's t0 .. t15), in volts at the last decision, the fourth rising
 * edge of cmp_clk, from which measure.selftest interpolates gain_read_db.
-* Printed: done (1 when the sequence ended); zero_mv = vpk - vrep at
-* t = 0, before the tone (DR3); i3_mod, M3's peak signal current over its mean at 400-500 ns
+* Printed: done (1 when the sequence ended); ref_mv, lna_bias's reference node a (MNR's gate)
+* 1 ns after done rises, which benches/selftest_ac.sp reads at its operating point (a
+* mismatch-sensitive DC level, settled in both; the pair's zero of DR3 is the .ac part's
+* zero_ac_mv, since the test path sleeps at t = 0 here); i3_mod, M3's peak signal current over its mean at 400-500 ns
 * (DR1); ripple_mv, vpk's most peak-to-peak over the 2 ns before a strobe (DR8); kick_mv,
 * the most differential input step vpk - vtap in the 5 ns after a strobe (DR4).
 * Wake (issue 13, section 1; the selftest_wake bench): benches/selftest.sh --wake starts en and
 * the reference low, raises them at 100 ns and delays the whole sequence above (the tone, the
-* tester's reset and start, the zero, M3's window and the run's end) by tshift = 2 us; the
+* tester's reset and start, M3's window and the run's end) by tshift = 2 us; the
 * code must be the one of the run that starts on.
 .include spice/lna.spice
 .include spice/libnac.spice
@@ -59,35 +61,30 @@ Rs src rfin 50
 set num_threads=1
 * only what the measurements read; the taps for the reading only
 save v(cmp_clk) v(done) v(code0) v(code1) v(code2) v(code3)
-+ v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3)
++ v(vdd) v(xdut.vpk) v(xdut.vrep) v(xdut.vtap) i(v.xdut.xlna.xstages.vd3) v(xdut.xlna.xbias.a)
 + v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 + v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 * the tester's delay: benches/tester.inc's .param tshift, 0 but in the selftest_wake bench,
-* where benches/selftest.sh --wake sets both to 2 us. The run's end, the zero's instant and
-* M3's window move with the sequence; with no delay the end and the window are the literals
+* where benches/selftest.sh --wake sets both to 2 us. The run's end, vdd's reading and M3's
+* window move with the sequence; with no delay the end and the window are the literals
 * they always were (400n + 0 is not 400n in its last bit, and a window edge on a time point
 * then moved i3_mod in its fifth digit).
 let tshift = 0
-set tstop = "940n"
+set tstop = "1340n"
 set i3_from = "400n"
 set i3_to = "500n"
 if tshift gt 0
-  let tstop_s = 940n + tshift
+  let tstop_s = 1340n + tshift
   let i3_from_s = 400n + tshift
   let i3_to_s = 500n + tshift
   set tstop = "$&tstop_s"
   set i3_from = "$&i3_from_s"
   set i3_to = "$&i3_to_s"
 end
-* one analysis only: its operating point (t = 0, before the tone) gives the pair's zero; with
-* a delay, t = tshift, the tone's start
+* one analysis only
 tran 20p $tstop 0 50p
 meas tran vddv find v(vdd) at=$&tshift
 let half = vddv/2
-meas tran vpk0 find v(xdut.vpk) at=$&tshift
-meas tran vrep0 find v(xdut.vrep) at=$&tshift
-let zero_mv = (vpk0 - vrep0)*1000
-print zero_mv
 * the code as soon as done rises (code and done change on the same clock edge)
 let tdone = 0
 meas tran tdone when v(done)=half rise=1
@@ -137,7 +134,10 @@ print ripple_mv
 print kick_mv
 print code
 print code > selftest.txt
-print zero_mv >> selftest.txt
+meas tran aref find v(xdut.xlna.xbias.a) at=$&tcode
+let ref_mv = aref*1000
+print ref_mv
+print ref_mv >> selftest.txt
 * reading begins (design review R10; tests/cases/selftest_reading.sp holds these lines too)
 * the unquantised reading: vpk, vrep and every tap t0..t15 at the last decision, the fourth
 * rising edge of cmp_clk; measure.selftest interpolates between the taps that bracket vpk

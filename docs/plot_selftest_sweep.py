@@ -174,13 +174,13 @@ def reading(v, path):
 
 
 def run_figures(path):
-    """{code, gain_1g_db, code_error_db, signed, read, zero_mv} of one selftest log."""
+    """{code, gain_1g_db, code_error_db, signed, read, zero_ac_mv} of one selftest log."""
     if not os.path.isfile(path):
         raise SystemExit(f"{path} is missing: the run failed or was not made (see its folder)")
     signed, code, gain = code_error(path)      # checks code_gain_db and code_error_db
     v = read_log(path)
     return {"code": code, "gain_1g_db": gain, "code_error_db": abs(signed), "signed": signed,
-            "read": reading(v, path), "zero_mv": v.get("zero_mv")}
+            "read": reading(v, path), "zero_ac_mv": v.get("zero_ac_mv")}
 
 
 def collect_sweep(pads, out):
@@ -351,12 +351,12 @@ def main(argv=None):
         wr = csv.writer(fh)
         fh.write(f"# Written by docs/plot_selftest_sweep.py from {run_words}\n")
         wr.writerow(["pad_db", "code", "gain_1g_db", "code_error_db", "read_minus_gain_db",
-                     "zero_mv"])
+                     "zero_ac_mv"])
         for a in pads:
             f = sweep[a]
             wr.writerow([f"{a:g}", f["code"], f"{f['gain_1g_db']:.4f}", f"{f['code_error_db']:.4f}",
                          "" if f["read"] is None else f"{f['read']:.4f}",
-                         "" if f["zero_mv"] is None else f"{f['zero_mv']:.4f}"])
+                         "" if f["zero_ac_mv"] is None else f"{f['zero_ac_mv']:.4f}"])
     has_read = plot(sweep, groups, limit, run_words, spec_words, args.png)
     for a in pads:
         f = sweep[a]

@@ -50,7 +50,7 @@ set_false_path -from [get_ports rst_n]
 set_output_delay {*}$outside -max 45 [get_ports {sel[*] cmp_clk}]
 set_output_delay {*}$outside -min 0  [get_ports {sel[*] cmp_clk}]
 
-# test_en: the test path turns on with it and has SETTLE cycles (400 ns) before the first
+# test_en: the test path turns on with it and has SETTLE cycles (800 ns) before the first
 # strobe, and turns off on the edge where done rises; settled within 5 ns of its edge, as sel.
 set_output_delay {*}$outside -max 45 [get_ports test_en]
 set_output_delay {*}$outside -min 0  [get_ports test_en]

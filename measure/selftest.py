@@ -14,6 +14,9 @@ It needs
     vpk_dec          the detector's output vpk, V    } at the last decision: the fourth
     vrep_dec         the replica's output vrep, V    } rising edge of cmp_clk
     tap0 .. tap15    the ladder's taps t0 .. t15, V  } (benches/selftest_tran.sp)
+    ref_mv, ref_ac_mv  lna_bias's reference node a, mV, read by the transient 1 ns after done
+                     and by the .ac deck at its operating point: equal within REF_TOL_MV,
+                     or the two processes did not simulate the same mismatch sample
 
 and prints
     code_gain_db   = 6.5 + code                    (the middle of the code's 1 dB step)
@@ -46,7 +49,10 @@ import sys
 from . import figures, post
 
 CODE_TOL = 0.01
-ZERO_TOL_MV = 0.01
+# the mismatch witness (lna_bias's node a): the tone and the test path's turn-on move it by
+# about 0.06 mV by the transient's end (tt, ss_cold); another mismatch sample moves it by
+# millivolts (MNR's threshold, sigma about 5 mV)
+REF_TOL_MV = 0.2
 CODE_MAX = 15
 TAPS = 16
 # tap k stands for a gain of 6 + k dB: the lower edge of code k's step (measure.figures)
@@ -130,14 +136,16 @@ def selftest_figures(values, path="selftest.txt"):
     for name in needed:
         if name not in values:
             raise post.PostError(f"{path}: no '{name} = ...' line")
-    if "zero_mv" in values and "zero_ac_mv" in values:
-        # the bench's two ngspice processes (transient, .ac) must have drawn the same
-        # mismatch: the detector pair's zero at the operating point is the witness
-        if abs(values["zero_mv"] - values["zero_ac_mv"]) > ZERO_TOL_MV:
-            raise post.PostError(f"{path}: zero_mv = {values['zero_mv']:g} but zero_ac_mv = "
-                                 f"{values['zero_ac_mv']:g}: the transient and the .ac did not "
-                                 "simulate the same sample (or, in the selftest_wake bench, the "
-                                 "detector had not settled from power-down when the tone began)")
+    # the bench's two ngspice processes (transient, .ac) must have drawn the same mismatch:
+    # lna_bias's reference node a, settled in both, is the witness
+    for name in ("ref_mv", "ref_ac_mv"):
+        if name not in values:
+            raise post.PostError(f"{path}: no '{name} = ...' line (the mismatch witness)")
+    if abs(values["ref_mv"] - values["ref_ac_mv"]) > REF_TOL_MV:
+        raise post.PostError(f"{path}: ref_mv = {values['ref_mv']:g} but ref_ac_mv = "
+                             f"{values['ref_ac_mv']:g}: the transient and the .ac did not "
+                             "simulate the same sample (or, in the selftest_wake bench, the "
+                             "bias had not settled from power-down)")
     code = code_of(values["code"], path)
     gain = values["gain_1g_db"]
     if not math.isfinite(gain):

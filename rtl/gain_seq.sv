@@ -11,8 +11,10 @@
 //                 before its strobe (the architecture, section Sequence; DR4)
 //   E0 + SETTLE+7 fourth cmp read: code holds the result, done rises, sel rests on tap code;
 //                 busy and test_en fall on this edge (the test path turns off)
-// With SETTLE = 8, done rises 15 cycles (750 ns) after E0, so 750-800 ns after a start that
-// comes once the sequencer is out of reset, whatever the clock's phase.
+// With SETTLE = 16, done rises 23 cycles (1150 ns) after E0, so 1150-1200 ns after a start
+// that comes once the sequencer is out of reset, whatever the clock's phase. SETTLE covers the
+// test path's turn-on from its sleep (the biases, the ladder's loop and the detector: 0.6-0.8 us
+// at the corners, docs/failures.md note 94), with room.
 // test_en is busy's flip-flop itself, with no gate after it, so it cannot glitch: high for the
 // SETTLE + 7 cycles from E0 to done, low in reset, while idle and while done is high.
 // Trial code c = the code so far with the trial bit set; cmp = 1 (vpk above tap c) keeps the bit.
@@ -25,11 +27,11 @@
 // from a rising edge) and is sampled only once the sequencer is out of reset; a start that
 // is already high then counts as an edge. The tester's sequence (rst_n rises at 40 ns, start at
 // 100 ns, clk rising at 25 + 50 k ns): reset released by the edge at 125 ns, E0 (test_en up)
-// at 175 ns, done (test_en down) at 925 ns.
+// at 175 ns, done (test_en down) at 1325 ns.
 `timescale 1ns/1ps
 
 module gain_seq #(
-    parameter int SETTLE = 8            // cycles from the start edge (test_en up) to the first
+    parameter int SETTLE = 16           // cycles from the start edge (test_en up) to the first
                                         // strobe: the test path's turn-on time (>= 1)
 ) (
     input  logic        clk,

@@ -3,10 +3,10 @@
 // decision time, then (vpk > k) for the one-hot sel's k, held until the next strobe (SR latch).
 // Checks, each counted as one failure:
 //   code at done against the true code, for every true code 0..15 and the edge cases below;
-//   exactly four strobes a run; sel one-hot at each strobe; done within 850 ns of start, so
-//   before 0.95 us for the tester's start at 100 ns (the first run: rst_n rises at 40 ns as
-//   the tester drives it, and done comes at 925 ns; later runs start out of reset: 750-800 ns
-//   after start, at any clock phase); done and code held until the next start; outputs
+//   exactly four strobes a run; sel one-hot at each strobe; done within 1250 ns of start, so
+//   before 1.35 us for the tester's start at 100 ns (the first run: rst_n rises at 40 ns as
+//   the tester drives it, and done comes at 1325 ns; later runs start out of reset: 1150-1200
+//   ns after start, at any clock phase); done and code held until the next start; outputs
 //   defined in reset and after it.
 // test_en and done, at every cycle of every run (each code and each edge case below), against
 // a reference of the ports alone: the busy window opens on E0, the first rising edge that sees
@@ -29,7 +29,7 @@
 //   T_READ      code and sel read 5 ns after done rises, test_en and done 5 ns after each
 //               rising edge of clk (all outputs change on one clk edge, within T_READ of it).
 // One testbench for both: with GATE_NETLIST defined it instantiates the netlist's gain_seq
-// (no parameter; SETTLE = 8 is built in), and with SDF_FILE defined ("path") it annotates it
+// (no parameter; SETTLE = 16 is built in), and with SDF_FILE defined ("path") it annotates it
 // with that SDF (compile with -gspecify -ginterconnect and the kit's cell models). With
 // VCD_FILE defined ("path") it dumps the instance's nets there, for the power report.
 // Edge cases: vpk below tap 0 and above tap 15, vpk just above or below a tap, start again
@@ -40,14 +40,14 @@
 module gain_seq_tb;
     localparam real PERIOD   = 50.0;     // 20 MHz
     localparam real T_DEC    = 5.0;      // model comparator's decision time, cmp is x meanwhile
-    localparam real T_DONE   = 950.0;    // done must rise before this, start at 100 ns
+    localparam real T_DONE   = 1350.0;   // done must rise before this, start at 100 ns
     localparam real T_START  = 100.0;
     localparam real T_RST_UP = 40.0;     // rst_n rises, as the tester drives it (tester.inc)
     localparam real T_RESET     = 5.0;   // outputs reset within this of rst_n falling
     localparam real T_SEL_SETUP = 45.0;  // sel settled at least this before each strobe
     localparam real T_SEL_HOLD  = 40.0;  // no sel change in this first part of cmp_clk high
     localparam real T_READ      = 5.0;   // code and sel read this long after done rises
-    localparam int  SETTLE      = 8;     // the sequencer's, built into the routed netlist
+    localparam int  SETTLE      = 16;    // the sequencer's, built into the routed netlist
     localparam int  WINDOW      = SETTLE + 7;  // edges from E0 to done: test_en's high cycles
 
     logic        clk = 1'b0, start = 1'b0, cmp = 1'b0;
@@ -315,7 +315,7 @@ module gain_seq_tb;
             #($floor($realtime / PERIOD) * PERIOD + T_START - $realtime);
             start = 1'b1;
             searches++;
-            #(PERIOD * 10.3);
+            #(PERIOD * (SETTLE + 2.3));
             if (test_en !== 1'b1) fail("reset mid-run: test_en not high in the search");
             rst_n = 1'b0;
             #(T_RESET) check_reset_state("reset mid-run");

@@ -18,7 +18,7 @@ def script():
 
 def log(code, gain, read=None, zero=0.1, error=None):
     err = abs(6.5 + code - gain) if error is None else error
-    lines = [f"zero_mv = {zero:.6e}", "done = 1", f"code = {code:.10e}",
+    lines = [f"zero_ac_mv = {zero:.6e}", "done = 1", f"code = {code:.10e}",
              f"gain_1g_db = {gain:.10e}", f"code_gain_db = {6.5 + code:g}",
              f"code_error_db = {err:g}"]
     if read is not None:
@@ -78,7 +78,7 @@ def samples(spec, bench, n, skip=(), timed_out=()):
             continue
         d = spec / bench / f"tt_sample_{k}"
         d.mkdir(parents=True)
-        (d / "command.log").write_text("zero_mv = 1.0\ncode = 6\n" if k in timed_out
+        (d / "command.log").write_text("zero_ac_mv = 1.0\ncode = 6\n" if k in timed_out
                                        else log(5 + k % 3, 12.4 + 0.01 * k, zero=k - 15))
 
 

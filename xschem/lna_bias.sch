@@ -68,31 +68,31 @@ C {lab_pin.sym} 20 550 0 1 {name=l_MPt_D sig_type=std_logic lab=pt}
 C {lab_pin.sym} -20 520 0 0 {name=l_MPt_G sig_type=std_logic lab=pt}
 C {lab_pin.sym} 20 520 0 1 {name=l_MPt_B sig_type=std_logic lab=vddt}
 T {MPt: PMOS diode of the test-path mirror, 1:1 to its copies; L 1 for matching} 70 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=MPt1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=MPt1 W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 490 0 1 {name=l_MPt1_S sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 720 550 0 1 {name=l_MPt1_D sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 680 520 0 0 {name=l_MPt1_G sig_type=std_logic lab=pt}
 C {lab_pin.sym} 720 520 0 1 {name=l_MPt1_B sig_type=std_logic lab=vddt}
-T {MPt1: 20 uA into the vbt diode: vbt (about 4 pF with the sinks' gates) comes up in about 150 ns when the test path wakes} 770 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MNvbt W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MPt1: four copies of the first cut's W1/L1 (so vbt and vbd keep the first cut's values exactly), 20 uA into the vbt diode: vbt (about 4 pF with the sinks' gates) comes up in about 150 ns when the test path wakes} 770 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 520 0 0 {name=MNvbt W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 490 0 1 {name=l_MNvbt_D sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1380 520 0 0 {name=l_MNvbt_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1420 550 0 1 {name=l_MNvbt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 520 0 1 {name=l_MNvbt_B sig_type=std_logic lab=vss}
 T {MNvbt: four contract devices (W 2 L 2 at 5 uA each) in parallel: every test-path sink copies the density of one} 1470 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 520 0 0 {name=MPt2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 520 0 0 {name=MPt2 W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 490 0 1 {name=l_MPt2_S sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 2120 550 0 1 {name=l_MPt2_D sig_type=std_logic lab=vbdr}
 C {lab_pin.sym} 2080 520 0 0 {name=l_MPt2_G sig_type=std_logic lab=pt}
 C {lab_pin.sym} 2120 520 0 1 {name=l_MPt2_B sig_type=std_logic lab=vddt}
 T {MPt2: 20 uA into the vbd diodes (fast wake of the test path)} 2170 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MNvbd W=64 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MNvbd W=16 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 750 0 1 {name=l_MNvbd_D sig_type=std_logic lab=vbdr}
 C {lab_pin.sym} -20 780 0 0 {name=l_MNvbd_G sig_type=std_logic lab=vbdr}
 C {lab_pin.sym} 20 810 0 1 {name=l_MNvbd_S sig_type=std_logic lab=vbdm}
 C {lab_pin.sym} 20 780 0 1 {name=l_MNvbd_B sig_type=std_logic lab=vss}
-T {MNvbd, MNvbd2: two stacked nfet diodes W64/L1 at 20 uA (the density of W16 at 5 uA), vbd about 1.3 V (pkdet needs 1.25-1.4 V so vrep stays above 0.45 V at ss_cold)} 70 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=MNvbd2 W=64 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {MNvbd, MNvbd2: two stacked nfet diodes, four W16/L1 each at 20 uA (the density of one at 5 uA), vbd about 1.3 V (pkdet needs 1.25-1.4 V so vrep stays above 0.45 V at ss_cold)} 70 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=MNvbd2 W=16 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 750 0 1 {name=l_MNvbd2_D sig_type=std_logic lab=vbdm}
 C {lab_pin.sym} 680 780 0 0 {name=l_MNvbd2_G sig_type=std_logic lab=vbdm}
 C {lab_pin.sym} 720 810 0 1 {name=l_MNvbd2_S sig_type=std_logic lab=vss}

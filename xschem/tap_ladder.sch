@@ -48,12 +48,12 @@ C {lab_pin.sym} 270 -670 0 0 {name=l10 lab=vg}
 C {lab_pin.sym} 230 -700 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} 270 -700 0 0 {name=l12 lab=vdd}
 T {Ib = 5 uA into the MD1-MD2 stack} 310 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -250 -100 0 0 {name=MUJ W=8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -100 0 0 {name=MUJ W=2 L=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -230 -130 0 0 {name=l13 lab=pj}
 C {lab_pin.sym} -230 -70 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -270 -100 0 0 {name=l15 lab=vbt}
 C {lab_pin.sym} -230 -100 0 0 {name=l16 lab=vss}
-T {W8/L16 at vbt: J about 3 uA (four times the first cut's, so y recovers fast when the test path wakes)} -190 -120 0 0 0.2 0.2 {}
+T {four W2/L16 at vbt: J about 3 uA (four times the first cut's, so y recovers fast when the test path wakes)} -190 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -700 0 0 {name=MPJD W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -230 -730 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -230 -670 0 0 {name=l18 lab=pj}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 520 -670 0 0 {name=l22 lab=y}
 C {lab_pin.sym} 480 -700 0 0 {name=l23 lab=pj}
 C {lab_pin.sym} 520 -700 0 0 {name=l24 lab=vdd}
 T {J, about 3 uA, into y (load of MA)} 560 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MJS W=8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MJS W=2 L=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1270 -130 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1270 -70 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1230 -100 0 0 {name=l27 lab=vbt}
 C {lab_pin.sym} 1270 -100 0 0 {name=l28 lab=vss}
-T {W8/L16 like MUJ: takes J back out of x, so Rref carries only the mirrored I} 1310 -120 0 0 0.2 0.2 {}
+T {four W2/L16 like MUJ: takes J back out of x, so Rref carries only the mirrored I} 1310 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MD1 W=32 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 270 -430 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 270 -370 0 0 {name=l30 lab=mid}
@@ -84,19 +84,19 @@ C {lab_pin.sym} 270 -70 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 230 -100 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 270 -100 0 0 {name=l36 lab=vss}
 T {Vref = Vgs(MD2): W/L 16 gives the detector temperature slope (about -0.16 %/K)} 310 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MA W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MA W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 -430 0 0 {name=l37 lab=y}
 C {lab_pin.sym} 520 -370 0 0 {name=l38 lab=x}
 C {lab_pin.sym} 480 -400 0 0 {name=l39 lab=vg}
 C {lab_pin.sym} 520 -400 0 0 {name=l40 lab=vss}
-T {common-gate sense: x = vg - Vgs(MA) = Vref when MA carries J (W 1/2 of MD1, for J/Ib)} 560 -420 0 0 0.2 0.2 {}
+T {common-gate sense: x = vg - Vgs(MA) = Vref when MA carries J (four of the first cut's W4, 1/2 of MD1 in all, for J/Ib: exact multiples keep x = Vref and the tap scale)} 560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=MF W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 770 -430 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 770 -370 0 0 {name=l42 lab=w}
 C {lab_pin.sym} 730 -400 0 0 {name=l43 lab=y}
 C {lab_pin.sym} 770 -400 0 0 {name=l44 lab=vss}
 T {source follower: y down to the PMOS gate w, keeps MA in saturation at ss_cold} 810 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -100 0 0 {name=MUF W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -100 0 0 {name=MUF W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 770 -130 0 0 {name=l45 lab=w}
 C {lab_pin.sym} 770 -70 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 730 -100 0 0 {name=l47 lab=vbt}

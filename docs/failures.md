@@ -580,3 +580,15 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     after en and the reference rise the IP is not awake (the supply current 0.22 mA at
     2 us, 5.8 mA at 12 us, against 10.85 mA on). Not fixed here: the bench shows it, as it
     should, until the wake circuit lands.
+94. **The test path did not wake within the sequencer's 400 ns** (the selftest bench at tt,
+    `signoff sim signoff/libnac.toml selftest --corner tt --samples 0`, test_en from gain_seq,
+    2026-12-25): code 12, but at the last decision vrep was 0.127 V and the ladder's taps
+    were below it (no current), so the reading failed; with the vvp of the old sequencer the
+    same run had read code 0. Cause: asleep, every bias of the test path is at vss; vbt and
+    vbd came up at 5 uA into 4-5 pF (0.5-0.8 us), and the ladder's loop restarted from its
+    sleep state with w (6.5 pF of mirror gates) slewed by a 5 uA sink and y lifted by
+    J = 0.75 uA: 1.2-2.9 us to 0.2 % in a run of the ladder alone. Fix: the test-path bias at
+    20 uA a diode (60 uA while on), the ladder's follower sink at 40 uA and J at 3 uA (MA
+    four times wider, the same density), y held at vdd while asleep: the ladder alone settles
+    in 0.33-0.70 us (0.70 at ss_cold); gain_seq's SETTLE from 8 to 16 cycles (800 ns). The
+    selftest transient grew from 940 to 1340 ns.
