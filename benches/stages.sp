@@ -3,7 +3,8 @@
 * the peaking coil), with an ideal bias in place of lna_bias: the bench's 100 uA into one
 * 6.5 um finger of M1's and M2's kind gives vbn (as lna_bias's MNR does, with no filter),
 * and an ideal 0.35 V source puts vbc above it (lna_bias's Rc at 100 uA). A 50-ohm port
-* drives rfin; out carries the 300 fF mixer load.
+* drives rfin; out carries the 300 fF mixer load; wk, the wake input, is held at 0 (Mwk off,
+* as in operation).
 * Figures: gain_1g_db, from the source's available voltage to out at 1 GHz; idd_ma.
 .include spice/lna.spice
 VDD vdd 0 {vdd}
@@ -14,7 +15,7 @@ Evbn vbn 0 nref 0 1
 Vvbc vbc vbn 0.35
 Vsrc src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin out vbn vbc vdd 0 lna_stages
+Xdut rfin out vbn vbc 0 vdd 0 lna_stages
 CL out 0 300f
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         layout/lna_cancel.tcl build/gds/lna_cancel.gds
-# Devices and ports follow the schematic xschem/lna_cancel.sch (x y out vbn vbc vdd vss d3).
+# Devices and ports follow the schematic xschem/lna_cancel.sch (x y out vbn vbc vdd vss d3 wk).
 set out [lindex $argv end]
 file mkdir [file dirname $out]
 
@@ -19,6 +19,9 @@ set Lp    0.3    ;# Mb, Mpr: L 0.3, for the mirror's matching and output resista
 set Wp    5      ;#   their unit finger (Mb 36 of them, Mpr 2, dummies 2)
 set Lls   0.5    ;# Mls, the level-shifting follower: W 2, L 0.5
 set Wls   2
+set Wsw   2      ;# Msl and Mwk, the power-down and wake switches: W 2, L 0.15, one finger
+set Lwp   0.35   ;# Mwkp, the wake switch's PMOS (lvt, its least L): two fingers of 4 um
+set Wwp   4
 set lu    5.78   ;# 400 ohm unit of Rpr and Rb: res_high_po_5p73 (W 5.73), L 5.78
 set lrs   13.765 ;# Rsb 41.3 um (20 kohm) as 3 straight segments in series, channel height
 set lrl   13.965 ;# Rls 83.8 um (40 kohm) as 6 segments: fits the 20 um band beside stage 1
@@ -34,8 +37,9 @@ set prh   1.17   ;# pitch of the 0.69 um segments (0.48 um apart)
 set pr    6.21   ;# pitch of the 5.73 um units
 set gapd  0.30   ;# diffusion gap between segments (difftap.3 is 0.27)
 
-# ---- floorplan (um): stage 1 bottom left, Csf above it, M3 and Rsb in the channel east of
-# Csf, Cbf over Rls/Rbf/Mls bottom right, the bleed row above Cbf, the units along the top
+# ---- floorplan (um): stage 1 bottom left (the wake switch in its ring's free corner west of
+# M2c), Csf above it, M3 and Rsb in the channel east of Csf, Cbf over Rls/Rbf/Mls bottom
+# right (Msl between the two rings), the bleed row above Cbf, the units along the top
 set W     84.0   ;# cell width: the row of 13 units and Cbf
 set H     70.2   ;# cell height: the vdd strap's top
 set X0    2.6    ;# west end of M2's diffusion: room for the x strap and the guard ring
@@ -67,6 +71,13 @@ set xvss  50.3   ;# vss's metal1 riser from the bias resistors' ring to the unit
 set xpg   55.0   ;# pg's metal2 riser under Cbf, to Mpr's gates
 set xpgf  76.0   ;# pgf's riser east of Mpr, to Cbf's top plate and Mb's gates
 set yspr  47.0   ;# spr's metal3 line above the bleed row
+set Xsl   42.915 ;# Msl: between stage 1's ring and the bias resistors' ring, under the
+set Ysl   19.46  ;#   end of M2c's top vbc bar (its gate) and level with Rls's vss head
+set Xwk   2.2    ;# Mwk: in the free corner west of M2c, on x's top bar (its x strip), by
+set Ywk   14.0   ;#   the west edge (vbn, wk); the inverter's Min above it
+set Xwp   4.7    ;# Mwkp beside it in an n-well, also on x's top bar; the inverter's Mip
+set Ywp   15.2   ;#   above it
+set ywl1  18.0   ;# the wk line (metal1) under the inverter, on its two gate heads
 
 # ---- electromigration (the kit's DC limits at a 90 C junction, tech LEF) ---------------
 # Every strap, bus and via stack that carries DC current is drawn with a limit at least 1.25
@@ -352,7 +363,58 @@ foreach x [list $xr1 $xr2] {r m1 [expr {$x - 0.145}] $yv1 [expr {$x + 0.145}] [e
 # x: from the west edge to the west strap; vbc: M2c's top bar runs on to the west edge
 r m2 0 [expr {$Y2 - 0.5}] [expr {$xw + 0.1}] [expr {$Y2 + 0.5}]
 r m1 0 [expr {$Y2c + $hw + 0.16}] $xv [expr {$Y2c + $hw + 0.16 + $wbc}]
-
+# The wake switch from vbn to x: Mwk (NMOS, gate wk) and Mwkp (PMOS lvt, gate wkb) right on
+# x's top bar, so x gains only Mwk's east strip, Mwkp's shared middle strip and two 0.4 um
+# metal1 stubs; the inverter Min/Mip (wkb) above them on the wk line. vbn comes up the west
+# edge in metal1 from its pin and runs east in metal2 over the three vbn strips; wk from its
+# pin on the west edge along the wk line; vdd (the n-well, Mip) from the deep n-well's ring
+# in metal2 (below). No DC current: the inverter's input is 0 or vdd.
+dev lna_cancel_mwk $nfet $Xwk [expr {$Ywk + 0.155}] l $L w $Wsw nf 1 guard 0 botc 0
+dev lna_cancel_mwkp sky130_fd_pr__pfet_01v8_lvt $Xwp [expr {$Ywp + 0.18}] l $Lwp w $Wwp nf 2 guard 0 botc 0
+set ywl2 [expr {$ywl1 + 0.23}]
+dev lna_cancel_min $nfet $Xwk [expr {$ywl2 + 0.255}] l $L w 0.5 nf 1 guard 0 topc 0
+dev lna_cancel_mip sky130_fd_pr__pfet_01v8 $Xwp [expr {$ywl2 + 0.525}] l $L w 1 nf 1 guard 0 topc 0
+box values 3.5um 12.85um 5.8um 20.35um
+paint nwell
+set ywk1 [expr {$Ywk - $Wsw / 2.0}]; set ywk2 [expr {$Ywk + $Wsw / 2.0}]   ;# Mwk's diffusion
+set ywp1 [expr {$Ywp - $Wwp / 2.0}]; set ywp2 [expr {$Ywp + $Wwp / 2.0}]   ;# Mwkp's
+set yin1 [expr {$ywl2 + 0.16}]                                        ;# Min's diffusion bottom
+# x: Mwk's east strip and Mwkp's middle strip down to the top bar
+r m1 [expr {$Xwk + 0.105}] [expr {$yt2 - 0.1}] [expr {$Xwk + 0.335}] [expr {$ywk1 + 0.1}]
+r m1 [expr {$Xwp - 0.115}] [expr {$yt2 - 0.1}] [expr {$Xwp + 0.115}] [expr {$ywp1 + 0.1}]
+# vbn: up the west edge, east to Mwk's west strip, metal2 over Mwkp's outer strips
+set yvb1 [expr {$ywk1 + 0.35}]; set yvb2 [expr {$ywk1 + 0.75}]
+r m1 0.2 $yv1 0.5 [expr {$ywk1 + 0.6}]
+r m1 0.2 [expr {$ywk1 + 0.3}] [expr {$Xwk - 0.105}] [expr {$ywk1 + 0.6}]
+r m2 [expr {$Xwk - 0.35}] [expr {$yvb1 - 0.05}] [expr {$Xwp + 0.77}] [expr {$yvb2 + 0.05}]
+foreach xs [list [expr {$Xwk - 0.22}] [expr {$Xwp - 0.64}] [expr {$Xwp + 0.64}]] {
+    r m1 [expr {$xs - 0.13}] [expr {$yvb1 - 0.05}] [expr {$xs + 0.13}] [expr {$yvb2 + 0.05}]
+    r via1 [expr {$xs - 0.13}] $yvb1 [expr {$xs + 0.13}] $yvb2
+}
+# wk: the line from the west edge over Min's and Mip's gate heads; Mwk's head up to it
+r m1 0 $ywl1 [expr {$Xwp + 0.145}] $ywl2
+r m1 [expr {$Xwk - 0.145}] [expr {$ywk2 + 0.16}] [expr {$Xwk + 0.145}] $ywl2
+# wkb: Mwkp's two gate heads joined, up in metal2 to the inverter's drains (Mip west, Min east)
+set yg1 [expr {$ywp2 + 0.15}]; set yg2 [expr {$ywp2 + 0.55}]
+r m1 [expr {$Xwp - 0.475}] $yg1 [expr {$Xwp + 0.475}] $yg2
+via via1 [expr {$Xwp - 0.3}] [expr {$yg1 + 0.01}] [expr {$Xwp + 0.1}] [expr {$yg2 - 0.01}]
+set yb1 [expr {$yin1 + 0.16}]; set yb2 [expr {$yin1 + 0.5}]
+foreach xs [list [expr {$Xwk + 0.22}] [expr {$Xwp - 0.22}]] {
+    r m1 [expr {$xs - 0.13}] [expr {$yb1 - 0.1}] [expr {$xs + 0.13}] [expr {$yb2 + 0.06}]
+    r via1 [expr {$xs - 0.13}] $yb1 [expr {$xs + 0.13}] $yb2
+}
+r m2 [expr {$Xwk + 0.09}] [expr {$yb1 - 0.05}] [expr {$Xwp - 0.09}] [expr {$yb2 + 0.05}]
+r m2 [expr {$Xwp - 0.35}] $yg1 [expr {$Xwp + 0.05}] [expr {$yb2 + 0.05}]
+# vss: Min's west strip onto the guard ring (no DC); vdd: an n-tap over Mip's east strip
+r m1 0.755 [expr {$yin1 + 0.06}] [expr {$Xwk - 0.105}] [expr {$yin1 + 0.36}]
+r mcon 0.815 [expr {$yin1 + 0.125}] 0.985 [expr {$yin1 + 0.295}]
+set xt [expr {$Xwp + 0.22}]; set ynt [expr {$yin1 + 1.55}]           ;# the n-tap's centre
+r nsubdiff [expr {$xt - 0.225}] [expr {$ynt - 0.175}] [expr {$xt + 0.225}] [expr {$ynt + 0.175}]
+r nsubdiffcont [expr {$xt - 0.085}] [expr {$ynt - 0.085}] [expr {$xt + 0.085}] [expr {$ynt + 0.085}]
+r li [expr {$xt - 0.165}] [expr {$ynt - 0.085}] [expr {$xt + 0.165}] [expr {$ynt + 0.085}]
+r mcon [expr {$xt - 0.085}] [expr {$ynt - 0.085}] [expr {$xt + 0.085}] [expr {$ynt + 0.085}]
+r m1 [expr {$xt - 0.115}] [expr {$yin1 + 0.9}] [expr {$xt + 0.115}] [expr {$ynt + 0.2}]
+r m1 [expr {$xt - 0.22}] [expr {$ynt - 0.2}] [expr {$xt + 0.22}] [expr {$ynt + 0.2}]
 # Guard ring of p-taps around stage 1 (vss), its bottom side on the vss strap
 set ring1 [list 0.9 0.8 [expr {$xe + 0.7}] 21.75]
 box values [lindex $ring1 0]um [lindex $ring1 1]um [lindex $ring1 2]um [lindex $ring1 3]um
@@ -451,6 +513,10 @@ foreach {k top} {0 0 1 1 2 0 3 1 4 0  6 0 7 1 8 0 9 1 10 0 11 1 12 0 13 1 14 0 1
 set a [hd 5 1]; set b [hd 6 1]                     ;# pg: Rls's end and Rbf's start
 r m1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $a 3]
 dev lna_cancel_mls $nfet $Xm [expr {$Ym + 0.155}] l $Lls w $Wls nf 1 guard 0 botc 0
+# Msl, Rls's switch to vss (gate vbc), outside both rings between them; M2c's top vbc bar
+# runs on east in metal1 to its gate head
+dev lna_cancel_msl $nfet $Xsl [expr {$Ysl + 0.155}] l $L w $Wsw nf 1 guard 0 botc 0
+r m1 [expr {[lindex $gc end] + 0.045}] [expr {$Y2c + $hw + 0.46}] [expr {$Xsl + 0.145}] [expr {$Y2c + $hw + 0.76}]
 set ring2 [list [expr {$Xm - 1.3}] 1.2 [expr {$xs0 + 17 * $prh + 1.25}] 22.0]   ;# their p-tap ring
 box values [lindex $ring2 0]um [lindex $ring2 1]um [lindex $ring2 2]um [lindex $ring2 3]um
 sky130::subconn_guard_draw
@@ -671,6 +737,17 @@ r mcon [expr {$rb1 - 0.085}] [expr {$Yb + 0.3}] [expr {$rb1 + 0.085}] [expr {$Yb
 r m1 [expr {$xcv + 0.03}] [expr {$Yb + 0.2}] [expr {$rb1 + 0.15}] [expr {$Yb + 1.2}]
 foreach v {via1 via2 via3} {via $v [expr {$xcv + 0.08}] [expr {$Yb + 0.3}] [expr {$xcv + 0.43}] [expr {$Yb + 1.1}]}
 via via3 [expr {$xcv + 0.08}] [expr {$ystr + 0.2}] [expr {$xcv + 0.43}] [expr {$H - 0.2}]
+# vdd for the wake switch's n-well and inverter (no DC): from the deep n-well's bottom n-tap
+# line (li) in metal2 above stage 1's ring, west to the n-tap over Mip
+set ydb [expr {$Y3 - $dy3 - 0.03}]                ;# the deep n-well's bottom n-tap line
+set xdb [expr {$X3 - $dx3 + 0.8}]
+r mcon [expr {$xdb - 0.085}] [expr {$ydb - 0.085}] [expr {$xdb + 0.085}] [expr {$ydb + 0.085}]
+r m1 [expr {$xdb - 0.2}] [expr {$ydb - 0.17}] [expr {$xdb + 0.2}] [expr {$ydb + 0.23}]
+via via1 [expr {$xdb - 0.18}] [expr {$ydb - 0.15}] [expr {$xdb + 0.18}] [expr {$ydb + 0.21}]
+r m2 [expr {$xdb - 0.2}] 22.2 [expr {$xdb + 0.2}] [expr {$ydb + 0.23}]
+r m2 [expr {$xt - 0.17}] 22.2 [expr {$xdb + 0.2}] 22.6
+r m2 [expr {$xt - 0.17}] [expr {$ynt - 0.2}] [expr {$xt + 0.23}] 22.6
+via via1 [expr {$xt - 0.2}] [expr {$ynt - 0.18}] [expr {$xt + 0.2}] [expr {$ynt + 0.18}]
 # Mls: drain to Cbf's bottom plate, source (pg) to Rls/Rbf and up to Mpr's gates, gate to n
 set xmd [expr {$Xm - 0.395}]; set xms [expr {$Xm + 0.395}]
 r m1 [expr {$xmd - 0.13}] [expr {$Ym - 0.8}] [expr {$xmd + 0.13}] [expr {$Ym - 0.0}]
@@ -686,17 +763,25 @@ via via1 [expr {$xpg + 0.05}] [expr {[lindex $a 1] + 0.075}] [expr {$xpg + 0.55}
 via via1 [expr {$xpg + 0.05}] [expr {$ypg1 + 0.02}] [expr {$xpg + 0.55}] [expr {$ypg2 - 0.02}]
 r m1 [expr {$Xm - 0.145}] [expr {$Ym + 1.16}] [expr {$Xm + 0.145}] $yn2
 foreach v {via1 via2 via3} {via $v [expr {$Xm - 0.3}] [expr {$yn1 + 0.05}] [expr {$Xm + 0.3}] [expr {$yn1 + 0.37}]}
-# Rls's first segment (vss) to the ring; a metal1 vss riser from this ring to the units' ring
+# Rls's first segment (rls0) west in metal2 to Msl's drain; Msl's source east in metal1 to
+# the ring's west side; a metal1 vss riser from this ring to the units' ring
 set a [hd 0 1]
 set yt [lindex $ring2 3]
-r m1 [lindex $a 0] [lindex $a 1] [lindex $a 2] [expr {$yt + 0.15}]
-r mcon [expr {$xs0 - 0.085}] [expr {$yt - 0.085}] [expr {$xs0 + 0.085}] [expr {$yt + 0.085}]
-# Rls's DC (Mls's current) goes on to the vss strap in metal1 over the ring's top and west
-# sides (0.3 um): through the ring's li1 alone it met about 1.2 kohm (12.8 ohm/sq over the
-# drawn lengths), unextracted, in series with Rls's 40 kohm, and the contract keeps DC off
-# li1 (failure note 67).
+set xsd [expr {$Xsl - 0.22}]; set xss [expr {$Xsl + 0.22}]    ;# Msl's drain and source strips
+set yd1 [expr {$Ysl + 0.05}]; set yd2 [expr {$Ysl + 0.45}]      ;# rls0's metal2, at Rls's head
+r m1 [expr {$xsd - 0.13}] [expr {$yd1 - 0.1}] [expr {$xsd + 0.13}] [expr {$yd2 + 0.1}]
+r via1 [expr {$xsd - 0.13}] $yd1 [expr {$xsd + 0.13}] $yd2
+r m2 [expr {$xsd - 0.18}] [expr {$yd1 - 0.05}] [lindex $a 2] [expr {$yd2 + 0.05}]
+r via1 [expr {[lindex $a 0] + 0.165}] $yd1 [expr {[lindex $a 2] - 0.165}] $yd2
 set xw2 [lindex $ring2 0]
-r m1 [expr {$xw2 - 0.15}] [expr {$yt - 0.15}] [lindex $a 0] [expr {$yt + 0.15}]
+set ys1 [expr {$Ysl - 0.85}]; set ys2 [expr {$Ysl - 0.45}]      ;# Msl's source link
+r m1 [expr {$xss - 0.115}] $ys1 [expr {$xw2 + 0.15}] $ys2
+r mcon [expr {$xs0 - 0.085}] [expr {$yt - 0.085}] [expr {$xs0 + 0.085}] [expr {$yt + 0.085}]
+# Rls's DC (Mls's current) goes on from Msl to the vss strap in metal1 over the ring's west
+# side (0.3 um): through the ring's li1 alone it met about 1.2 kohm (12.8 ohm/sq over the
+# drawn lengths), unextracted, in series with Rls's 40 kohm, and the contract keeps DC off
+# li1 (failure note 67). The ring's top side keeps its metal1 (a tie, no DC).
+r m1 [expr {$xw2 - 0.15}] [expr {$yt - 0.15}] [lindex $a 2] [expr {$yt + 0.15}]
 r m1 [expr {$xw2 - 0.15}] 1.0 [expr {$xw2 + 0.15}] [expr {$yt + 0.15}]
 r m1 $xvss [expr {$yt - 0.15}] [expr {$xvss + 0.6}] [expr {$Yr - 5.385}]
 r mcon [expr {$xvss + 0.215}] [expr {$yt - 0.085}] [expr {$xvss + 0.385}] [expr {$yt + 0.085}]
@@ -772,9 +857,9 @@ foreach xd [list [expr {$xr1 - 0.22}] [expr {$xr2 + 0.22}]] xn [list [expr {$xr1
 }
 # Level shifter: vdd, Cbf's contact strip (metal4) and its via3 column onto Cbf's bottom
 # plate (metal3), via2 under the column, metal2 to Mls's drain, Mls, pg (metal2 to Rls's last
-# segment), Rls's six segments, vss. I(Mls) = I(Rls), the gate-source drop of Mls over 40
-# kohm: under 0.01 mA (ff_cold 0.007 mA; none at ss_cold, where Mls is cut off); the least
-# is one via1 (0.29 mA) onto pg's bar.
+# segment), Rls's six segments, rls0 (metal2 to Msl's drain), Msl, vss. I(Mls) = I(Rls) =
+# I(Msl), the gate-source drop of Mls over 40 kohm: under 0.01 mA (ff_cold 0.007 mA; none at
+# ss_cold, where Mls is cut off); the least is one via1 (0.29 mA) onto pg's bar.
 em shifter via3 $xcv [expr {$ystr + 0.1}] [expr {$xcv + 0.48}] [expr {$H - 0.1}] cuts i_mls 1
 em shifter met4 $xcv $Ym [expr {$xcv + 0.48}] $ystr y i_mls 1
 em shifter via3 $xcv [expr {$ycb - 16.6}] [expr {$xcv + 0.48}] [expr {$ycb + 15.4}] cuts i_mls 1
@@ -801,9 +886,14 @@ foreach {k top} {0 0 1 1 2 0 3 1 4 0} {
     em shifter met1 [lindex $a 2] [lindex $a 1] [expr {[lindex $a 2] + $prh - 0.59}] [lindex $a 3] x i_mls 1
 }
 set a [hd 0 1]
-em shifter met1 [lindex $a 0] 21.0 [lindex $a 2] 21.85 y i_mls 1
-em shifter met1 [expr {[lindex $ring2 0] + 0.15}] 21.85 [lindex $a 0] 22.15 x i_mls 1
-em shifter met1 [expr {[lindex $ring2 0] - 0.15}] 1.6 [expr {[lindex $ring2 0] + 0.15}] 21.85 y i_mls 1
+em shifter via [lindex $a 0] $yd1 [lindex $a 2] $yd2 cuts i_mls 1
+em shifter met2 [expr {$xsd + 0.2}] [expr {$yd1 - 0.05}] [lindex $a 0] [expr {$yd2 + 0.05}] x i_mls 1
+em shifter via [expr {$xsd - 0.2}] $yd1 [expr {$xsd + 0.2}] $yd2 cuts i_mls 1
+foreach x [list $xsd $xss] {
+    em shifter mcon [expr {$x - 0.12}] [expr {$Ysl - 1.0}] [expr {$x + 0.12}] [expr {$Ysl + 1.0}] cuts i_mls 1
+}
+em shifter met1 [expr {$xss + 0.2}] $ys1 [expr {$xw2 - 0.15}] $ys2 x i_mls 1
+em shifter met1 [expr {$xw2 - 0.15}] 1.6 [expr {$xw2 + 0.15}] $ys1 y i_mls 1
 
 # ---- straps: vss along the bottom edge, vdd along the top edge -------------------------
 r m1 0 0 $W 1.6
@@ -858,6 +948,9 @@ pin out m2 [expr {$W - 0.4}] [expr {$Yb - 2.3}] $W [expr {$Yb - 1.0}]
 pin vdd m2 0 $ystr $W $H
 pin vss m2 0 0 $W 1.6
 pin d3  m4 $xd3 [expr {$H - 0.4}] [expr {$xd3 + 1.6}] $H
+# wk: metal1 on the west edge at y 18.0-18.2, above x's pin (metal2, y 7.5-8.5) and below
+# vbc's (metal1, y 20.4), on the edge where lna_bias's vbn and vbc routes come in
+pin wk  m1 0 $ywl1 0.4 $ywl2
 
 gds write $out
 # the electromigration sidecar: one line a segment that carries DC current

@@ -31,7 +31,8 @@ contract, so they are no layer of a segment.
        i_mb    lna_cancel pfet_01v8 with gate pgf, from sb to out       (the bleed Mb)
        i_mpr   lna_cancel pfet_01v8 with gate pg, from spr to n         (the bleed's reference)
        i_m2r   lna_cancel nfet_01v8 with gate vbn, from m2rd to vss     (M2r, also M2rc's)
-       i_mls   lna_cancel nfet_01v8 with gate n, from vdd to pg         (Mls, also Rls's)
+       i_mls   lna_cancel nfet_01v8 with gate n, from vdd to pg         (Mls, also Rls's and
+                                                                        the switch Msl's)
        i_vdd   lna_cancel: into its vdd port
        i_vss   lna_cancel: out of its vss port
 

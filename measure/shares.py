@@ -44,7 +44,7 @@ LINE = re.compile(r"^(onoise\S*)\s*=\s*(\S+)$")
 # _thermal or _1overf splits a resistor's line already counted
 PART = re.compile(r"\.(id|igs|igd|igb|rbpb|rbpd|rbps|rbdb|rbsb|rd|rs|rg|1overf)$")
 SUMMARY = ("onoise_spectrum", "onoise_total", "onoise_rs")
-BLEED_NETS = {"pg", "pgf", "n", "m2rd", "sb", "spr", "spm"}
+BLEED_NETS = {"pg", "pgf", "n", "m2rd", "sb", "spr", "spm", "rls0"}   # rls0: Rls to Msl
 GROUPS = ("share_m1", "share_m2", "share_m2c", "share_m3", "share_bleed", "share_rf",
           "share_rg", "share_other")
 SUM_RTOL = 1e-3

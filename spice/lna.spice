@@ -41,10 +41,13 @@
 * I3, M3's drain current, flows through Vd3 (0 V) from vdd into lna_cancel's port d3, so
 * the benches measure it as i(v.xdut.xlna.xstages.vd3) on the schematic and the extraction alike
 * (design review R5).
+* wk, lna_cancel's wake input (Mwk ties x to vbn while it is high, bypassing lna_match's
+* Rgb), is a port of lna_stages; lna ties it to vss until lna_bias makes the wake pulse.
+*
 * lna_stages: the two drawn stages as lna joins them, with the gate resistances, the wire
 * loads between the cells, Vd3 and the coil; lna adds the bias. benches/stages.sp (signoff/core.toml) drives
 * lna_stages alone with an ideal bias.
-.subckt lna_stages rfin out vbn vbc vdd vss
+.subckt lna_stages rfin out vbn vbc wk vdd vss
 .param lpk_h=22n
 xmatch rfin x y ld vbn vbc vss lna_match
 Rg2 x xg2 3.6
@@ -53,13 +56,13 @@ Rg2c vbc vbcg 6.7
 Cw_xc x vss 1f
 Cw_yc y vss 0.5f
 Cw_vbnc vbn vss 3.5f
-xcancel xg2 yg3 out vbn vbcg vdd vss d3 lna_cancel
+xcancel xg2 yg3 out vbn vbcg vdd vss d3 wk lna_cancel
 Vd3 vdd d3 0
 Lpk vdd lx {lpk_h}
 Rpk lx ld {2*3.14159265*2.4e9*lpk_h/8}
 .ends lna_stages
 
 .subckt lna rfin out ibias vdd vss vbd vbt
-xstages rfin out vbn vbc vdd vss lna_stages
+xstages rfin out vbn vbc vss vdd vss lna_stages
 xbias ibias vbn vbc vbd vbt vdd vss lna_bias
 .ends lna

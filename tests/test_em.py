@@ -232,7 +232,7 @@ X2 m1d vbc y vss sky130_fd_pr__nfet_01v8 ad=1 pd=6 as=1 ps=6 w=6.5 l=0.15
 X3 ld y vss sky130_fd_pr__res_high_po_5p73 l=2.25
 .ends lna_match
 .subckt lna_cancel x y out vbn vbc vdd vss
-+ d3
++ d3 wk
 X0 vss x m2d vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 X1 m2d x vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 X2 out vbc m2d vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
@@ -242,6 +242,8 @@ X5 n pg spr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3
 X6 vss vbn m2rd vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 X7 pg n vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 X8 n vbc m2rd vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+X9 rls0 vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X10 x wk vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends lna_cancel
 """
 
@@ -290,6 +292,10 @@ def test_deck_and_currents(tmp_path):
     assert "@m.xdut.xstages.xcancel.xc.x6.msky130_fd_pr__nfet_01v8[id]" in deck
     assert "@m.xdut.xstages.xcancel.xc.x7.msky130_fd_pr__nfet_01v8[id]" in deck
     assert "@m.xdut.xstages.xcancel.xc.x8." not in deck
+    # the switches: Msl (gate vbc, in Mls's path) and Mwk (drain on x, gate wk) are no device
+    # current of their own
+    assert "@m.xdut.xstages.xcancel.xc.x9." not in deck
+    assert "@m.xdut.xstages.xcancel.xc.x10." not in deck
     assert "i(v.xdut.xstages.xcancel.vem_vdd)" in deck
     assert deck.count("\nop\n") == 1 and "\ntran " not in deck
     amps = em.currents(run)

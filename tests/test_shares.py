@@ -29,6 +29,8 @@ LINES = {
     "onoise_r.xdut.xlna.xstages.xcancel.x7.rbody": (4e-10, "share_bleed"),
     "onoise_r.xdut.xlna.xstages.xcancel.x9.rbody": (1e-11, "share_bleed"),
     "onoise_r.xdut.xlna.xstages.xcancel.x12.rbody": (1e-11, "share_other"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x13.msky130_fd_pr__nfet_01v8": (2e-11, "share_bleed"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x14.msky130_fd_pr__nfet_01v8": (1e-12, "share_other"),
     "onoise_r.xdut.xlna.xstages.rg2": (1e-9, "share_rg"),
     "onoise_r.xdut.xlna.xstages.rpk": (1e-10, "share_other"),
     "onoise.m.xdut.xdet.xm1.msky130_fd_pr__nfet_01v8": (1e-11, "share_other"),

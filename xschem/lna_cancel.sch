@@ -12,10 +12,12 @@ C {ipin.sym} -400 250 0 0 {name=p_vbc lab=vbc}
 C {iopin.sym} -400 -420 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 560 0 0 {name=p_vss lab=vss}
 C {iopin.sym} 220 -300 0 0 {name=p_d3 lab=d3}
+C {ipin.sym} -400 640 0 0 {name=p_wk lab=wk}
 T {lna_cancel: noise-cancelling stage, CS M2 on x and stacked follower M3 from y, summed on out} -400 -600 0 0 0.4 0.4 {}
 T {out = (gm3 V(ys) - gm2 V(x))/(gm3 + Yload): M1's noise cancels when gm3 = gm2 Rs/(Rs + Rf), about gm2/7.} -400 -560 0 0 0.25 0.25 {}
 T {M2 carries I3 + bleed; the bleed mirror keeps I3 near 3 mA so M3's signal current stays small against it (DR1).} -400 -540 0 0 0.25 0.25 {}
 T {d3, M3's drain, is a port: the level above feeds it from vdd through a 0 V source that measures I3 (R5).} -400 -520 0 0 0.25 0.25 {}
+T {wk: the wake pulse from lna_bias (high about 1 us after en rises); with en low lna_bias pulls vbn and vbc to vss, and Msl opens Rls's path.} -400 -480 0 0 0.25 0.25 {}
 T {Drawn in layout/lna_cancel.tcl; sign-off simulates its extraction (signoff/libnac.toml), so this schematic carries no wire loads (LVS compares devices only).} -400 -500 0 0 0.25 0.25 {}
 N -400 -420 130 -420 {lab=vdd}
 N 130 -420 470 -420 {lab=vdd}
@@ -120,8 +122,17 @@ N 1350 40 1350 70 {lab=pg}
 C {lab_wire.sym} 1290 40 0 0 {name=l_pg sig_type=std_logic lab=pg}
 C {sky130_fd_pr/res_high_po.sym} 1220 100 0 0 {name=Rls W=0.69 L=83.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 100 0 0 {name=l_Rls_B sig_type=std_logic lab=vss}
-T {Rls 40 kohm: Mls's sink, 12 uA} 1100 190 0 0 0.2 0.2 {}
-N 1220 130 1220 560 {lab=vss}
+T {Rls 40 kohm: Mls's sink, 12 uA} 1060 150 0 0 0.2 0.2 {}
+N 1220 130 1220 180 {lab=rls0}
+C {lab_wire.sym} 1220 155 3 0 {name=l_rls0 sig_type=std_logic lab=rls0}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 210 0 0 {name=Msl W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 210 0 1 {name=l_Msl_B sig_type=std_logic lab=vss}
+N 1140 210 1180 210 {lab=vbc}
+C {lab_pin.sym} 1140 210 0 0 {name=l_Msl_G sig_type=std_logic lab=vbc}
+T {Msl: Rls's switch to vss, gate vbc. Bias on (vbc 1.07-1.25 V): a few
+hundred ohm against 40 kohm, pg moves under 0.2 mV; bias off (vbc 0):
+open, so Mls draws nothing and pg rests near n - Vt (no DC path)} 1060 400 0 0 0.2 0.2 {}
+N 1220 240 1220 560 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1350 100 0 0 {name=Rbf W=0.69 L=168.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1330 100 0 0 {name=l_Rbf_B sig_type=std_logic lab=vss}
 T {Rbf 80 kohm with Cbf 2 pF: 1 MHz (DR2)} 1380 90 0 0 0.2 0.2 {}
@@ -132,3 +143,44 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 250 0 0 {name=Cbf W=30 L=33 MF=1 model=ca
 T {Cbf 2 pF to vdd: the bleed's VSG is held} 1380 240 0 0 0.2 0.2 {}
 N 1350 280 1350 320 {lab=vdd}
 C {lab_pin.sym} 1350 320 0 0 {name=l_Cbf_vdd sig_type=std_logic lab=vdd}
+T {Wake switch: Mwk and Mwkp, a transmission gate from vbn to x, bypass lna_match's Rgb while wk is high} -400 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 780 0 0 {name=Mwk W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -180 720 -180 750 {lab=x}
+C {lab_pin.sym} -180 720 0 0 {name=l_Mwk_D sig_type=std_logic lab=x}
+N -180 810 -180 840 {lab=vbn}
+C {lab_pin.sym} -180 840 0 0 {name=l_Mwk_S sig_type=std_logic lab=vbn}
+N -260 780 -220 780 {lab=wk}
+C {lab_pin.sym} -260 780 0 0 {name=l_Mwk_G sig_type=std_logic lab=wk}
+C {lab_pin.sym} -180 780 0 1 {name=l_Mwk_B sig_type=std_logic lab=vss}
+T {Mwk: from x at 0 V it charges x (Cin + Cf, 43 pF; about 150 pF
+once M1 conducts, Cf's Miller factor) in tens of ns; near vbn its
+VGS (vdd - vbn, 0.77 V at ss_cold) is under its Vth with the body
+effect (0.95 V): there it is open. Off in operation (VGS -vbn);
+x on the drain, one finger: about 1 fF on x} -400 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 780 0 0 {name=Mwkp W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 0 720 0 750 {lab=vbn}
+C {lab_pin.sym} 0 720 0 0 {name=l_Mwkp_S sig_type=std_logic lab=vbn}
+N 0 810 0 840 {lab=x}
+C {lab_pin.sym} 0 840 0 0 {name=l_Mwkp_D sig_type=std_logic lab=x}
+N -80 780 -40 780 {lab=wkb}
+C {lab_pin.sym} -80 780 0 0 {name=l_Mwkp_G sig_type=std_logic lab=wkb}
+C {lab_pin.sym} 0 780 0 1 {name=l_Mwkp_B sig_type=std_logic lab=vdd}
+T {Mwkp lvt: finishes where Mwk stops, VSG = vbn with its gate at 0:
+about 4 kohm at ss_cold (Mwk 1 Mohm there), 2 kohm at ff_hot.
+Two fingers of 4 um, x on the shared middle strip: a few fF on x
+(junction and overlap); off in operation (gate at vdd)} -40 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=Mip W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 320 680 320 710 {lab=vdd}
+C {lab_pin.sym} 320 680 0 0 {name=l_Mip_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 740 0 1 {name=l_Mip_B sig_type=std_logic lab=vdd}
+N 320 770 320 800 {lab=wkb}
+C {lab_wire.sym} 320 785 3 0 {name=l_wkb sig_type=std_logic lab=wkb}
+C {sky130_fd_pr/nfet_01v8.sym} 300 830 0 0 {name=Min W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 320 860 320 890 {lab=vss}
+C {lab_pin.sym} 320 890 0 0 {name=l_Min_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 830 0 1 {name=l_Min_B sig_type=std_logic lab=vss}
+N 280 740 280 830 {lab=wk}
+N 240 785 280 785 {lab=wk}
+C {lab_pin.sym} 240 785 0 0 {name=l_inv_G sig_type=std_logic lab=wk}
+T {Mip, Min: wkb = not wk, for Mwkp's gate;
+no static current (wk is 0 or vdd)} 360 770 0 0 0.2 0.2 {}
