@@ -365,12 +365,15 @@ r m2 0 [expr {$Y2 - 0.5}] [expr {$xw + 0.1}] [expr {$Y2 + 0.5}]
 r m1 0 [expr {$Y2c + $hw + 0.16}] $xv [expr {$Y2c + $hw + 0.16 + $wbc}]
 # The wake switch from vbn to x: Mwk (NMOS, gate wk) and Mwkp (PMOS lvt, gate wkb) right on
 # x's top bar, so x gains only Mwk's east strip, Mwkp's shared middle strip and two 0.4 um
-# metal1 stubs; the inverter Min/Mip (wkb) above them on the wk line. vbn comes up the west
-# edge in metal1 from its pin and runs east in metal2 over the three vbn strips; wk from its
-# pin on the west edge along the wk line; vdd (the n-well, Mip) from the deep n-well's ring
-# in metal2 (below). No DC current: the inverter's input is 0 or vdd.
-dev lna_cancel_mwk $nfet $Xwk [expr {$Ywk + 0.155}] l $L w $Wsw nf 1 guard 0 botc 0
-dev lna_cancel_mwkp sky130_fd_pr__pfet_01v8_lvt $Xwp [expr {$Ywp + 0.18}] l $Lwp w $Wwp nf 2 guard 0 botc 0
+# metal1 stubs; the inverter Min/Mip (wkb) above them on the wk line. The x strips keep
+# their metal1 on their lower 40 %, the vbn strips on their upper 40 % (viadrn, viasrc), so
+# that the two face each other in li only: x's wiring grew 1.3 fF, not 2.3. vbn comes up
+# the west edge in metal1 from its pin to Mwk's west strip and runs east in metal2 over
+# Mwkp's, off x's metal1; wk from its pin on the west edge along the wk line; vdd (the
+# n-well, Mip) from the deep n-well's ring in metal2 (below). No DC current: the
+# inverter's input is 0 or vdd.
+dev lna_cancel_mwk $nfet $Xwk [expr {$Ywk + 0.155}] l $L w $Wsw nf 1 guard 0 botc 0 viadrn -40 viasrc +40
+dev lna_cancel_mwkp sky130_fd_pr__pfet_01v8_lvt $Xwp [expr {$Ywp + 0.18}] l $Lwp w $Wwp nf 2 guard 0 botc 0 viadrn -40 viasrc +40
 set ywl2 [expr {$ywl1 + 0.23}]
 dev lna_cancel_min $nfet $Xwk [expr {$ywl2 + 0.255}] l $L w 0.5 nf 1 guard 0 topc 0
 dev lna_cancel_mip sky130_fd_pr__pfet_01v8 $Xwp [expr {$ywl2 + 0.525}] l $L w 1 nf 1 guard 0 topc 0
@@ -382,12 +385,13 @@ set yin1 [expr {$ywl2 + 0.16}]                                        ;# Min's d
 # x: Mwk's east strip and Mwkp's middle strip down to the top bar
 r m1 [expr {$Xwk + 0.105}] [expr {$yt2 - 0.1}] [expr {$Xwk + 0.335}] [expr {$ywk1 + 0.1}]
 r m1 [expr {$Xwp - 0.115}] [expr {$yt2 - 0.1}] [expr {$Xwp + 0.115}] [expr {$ywp1 + 0.1}]
-# vbn: up the west edge, east to Mwk's west strip, metal2 over Mwkp's outer strips
-set yvb1 [expr {$ywk1 + 0.35}]; set yvb2 [expr {$ywk1 + 0.75}]
-r m1 0.2 $yv1 0.5 [expr {$ywk1 + 0.6}]
-r m1 0.2 [expr {$ywk1 + 0.3}] [expr {$Xwk - 0.105}] [expr {$ywk1 + 0.6}]
-r m2 [expr {$Xwk - 0.35}] [expr {$yvb1 - 0.05}] [expr {$Xwp + 0.77}] [expr {$yvb2 + 0.05}]
-foreach xs [list [expr {$Xwk - 0.22}] [expr {$Xwp - 0.64}] [expr {$Xwp + 0.64}]] {
+# vbn: up the west edge, east to Mwk's west strip, metal2 over Mwkp's outer strips' tops
+set yvb1 [expr {$ywp2 - 0.75}]; set yvb2 [expr {$ywp2 - 0.35}]
+r m1 0.2 $yv1 0.5 [expr {$yvb2 + 0.05}]
+r m1 0.2 [expr {$ywk1 + 1.4}] [expr {$Xwk - 0.105}] [expr {$ywk1 + 1.7}]
+r via1 0.22 $yvb1 0.48 $yvb2
+r m2 0.2 [expr {$yvb1 - 0.05}] [expr {$Xwp + 0.77}] [expr {$yvb2 + 0.05}]
+foreach xs [list [expr {$Xwp - 0.64}] [expr {$Xwp + 0.64}]] {
     r m1 [expr {$xs - 0.13}] [expr {$yvb1 - 0.05}] [expr {$xs + 0.13}] [expr {$yvb2 + 0.05}]
     r via1 [expr {$xs - 0.13}] $yvb1 [expr {$xs + 0.13}] $yvb2
 }
