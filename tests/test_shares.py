@@ -108,10 +108,10 @@ def test_needs_the_netlist(tmp_path):
 # ---- a stored print of the extraction ---------------------------------------------------
 # tests/cases/extracted_shares_1g.txt: an ac run at tt on the extracted lna_match and
 # lna_cancel (`signoff sim signoff/libnac.toml ac --corner tt`), written by
-# make_extracted_case.py. That run's measure.ac printed nf_1g_db = 3.18406 from the same
+# make_extracted_case.py. That run's measure.ac printed nf_1g_db = 3.18558 from the same
 # netlist. The nets come from a fresh extraction of the same layouts (`signoff extract`,
 # after make netlists gds); no extraction output is kept in the project.
-EXTRACTED_NF_1G_DB = 3.18406
+EXTRACTED_NF_1G_DB = 3.18558
 
 
 @pytest.fixture(scope="session")

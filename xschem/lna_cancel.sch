@@ -166,7 +166,7 @@ N -80 780 -40 780 {lab=wkb}
 C {lab_pin.sym} -80 780 0 0 {name=l_Mwkp_G sig_type=std_logic lab=wkb}
 C {lab_pin.sym} 0 780 0 1 {name=l_Mwkp_B sig_type=std_logic lab=vdd}
 T {Mwkp lvt: finishes where Mwk stops, VSG = vbn with its gate at 0:
-about 4 kohm at ss_cold (Mwk 1 Mohm there), 2 kohm at ff_hot.
+4.9 kohm at x = vbn at ss_cold (Mwk 0.4 Mohm there), 2.3 kohm at ff_hot.
 Two fingers of 4 um, x on the shared middle strip: a few fF on x
 (junction and overlap); off in operation (gate at vdd)} -40 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=Mip W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

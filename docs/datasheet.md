@@ -547,14 +547,76 @@ signoff/core.toml`: SIGNOFF PASS (2026-12-24, on a1e81d3).
 ![lna_cancel](layout_lna_cancel.png)
 
 (docs/layout_*.png, made by `klayout -zz -r docs/plot_layout.py` from build/gds after
-`make gds`.)
+`make gds`; lna_cancel's from the tree of 7ac7ffd, 2026-12-25, with its power-down and wake
+switches.)
 
 lna_cancel abuts lna_match's east edge, with its bottom at y 112 um of lna_match's
 coordinates (lna_match spans y 60-211.2 um), so that x, y and vbc
 meet across the edge. Their routes and vbn's 45 um run are wire loads in spice/lna.spice.
 
 The drawn stages alone (benches/stages.sp, with an ideal bias) give a 1 GHz gain into 300 fF
-of 15.70 dB (ff_hot) to 19.26 dB (ss_cold); the row is 11 dB (signoff/core.toml, a1e81d3).
+of 15.70 dB (ff_hot) to 19.26 dB (ss_cold); the row is 11 dB (signoff/core.toml, a1e81d3;
+15.69-19.26 dB on 7ac7ffd, `signoff run signoff/core.toml`, 2026-12-25, SIGNOFF PASS, with
+the switches below).
+
+Power-down and wake switches in lna_cancel (issue 13). With en low lna_bias pulls vbn and vbc
+to vss. Two parts of lna_cancel then needed switches of their own:
+- Msl (nfet_01v8, W 2, L 0.15, gate vbc) in series with Rls at its vss end. Without it the
+  bleed's node n rose to vdd and the level shifter Mls drew its current through Rls's 40 kohm
+  from vdd. With it Rls's path opens with vbc. The stages' supply current with vbn = vbc = 0
+  and wk = 0 (lna_stages on the extraction, ideal 0 V sources on vbn and vbc, one `op` at
+  each corner, a scratch deck on 7ac7ffd, 2026-12-25):
+
+  | Corner | tt | ss_cold | ff_cold | ff_hot | ff_hot_rh |
+  |---|---|---|---|---|---|
+  | without Msl (aae2a83) | 19.4 uA | 14.2 uA | 20.5 uA | 18.6 uA | 14.4 uA |
+  | with Msl (7ac7ffd) | 0.17 nA | 0.13 nA | 0.17 nA | 0.65 nA | 0.65 nA |
+
+  With the bias on (lna with lna_bias, 100 uA into ibias, the same scratch deck's `op`) Msl
+  moves pg by at most 0.15 mV, M3's current by at most 0.04 % and the supply current by at
+  most 0.002 % at any corner.
+- The wake switch from vbn to x (port wk, last of the cell's ports: x y out vbn vbc vdd vss
+  d3 wk). x's DC path is lna_match's Rgb (20 kohm) from vbn, and x carries Cin and Cf; once
+  M1 conducts, Cf's Miller factor (1 + gm1 RL, about 8) makes x about 150 pF, so through
+  Rgb alone x settles with a time constant near 3 us. While wk is high a transmission gate
+  ties x to vbn: Mwk (nfet_01v8, W 2, L 0.15, gate wk) and Mwkp (pfet_01v8_lvt, two
+  fingers of 4 um, L 0.35, gate wkb from an inverter in the cell). An NMOS alone is open
+  near vbn at ss_cold (Design failures met on the way, note 121). At x = vbn the pair reads
+  1.06 kohm at tt, 0.44 kohm at ff_cold, 1.16 kohm at the hot corners and 4.8 kohm at
+  ss_cold (an `op` with wk at vdd and the stages bench's bias). In operation wk is 0, and
+  both are off.
+  A scratch transient checked the wake (lna_stages on the extraction; the reference of
+  benches/stages.sp steps on at t = 0 with vbn an ideal buffer of it; wk high from 0 to 1 us;
+  1 mV at 1 GHz from the 50-ohm source; 20 ps steps, 7ac7ffd, 2026-12-25). It gives the time
+  after which the 1 GHz gain stays within 0.5 dB of its settled value: 0.53 us (tt), 0.83 us
+  (ss_cold), 0.99 us (ff_cold), 0.45 us (ff_hot) and 0.67 us (ff_hot_rh). At ss_cold x is
+  still 36 mV below vbn when wk falls, and it settles through Rgb: the gain dips by at most
+  0.29 dB (at 3.5 us) and returns within 0.21 dB by 6 us. At ff_cold the gain runs 0.5 dB low
+  while wk is high, because the closed switch loads x, and returns to within 0.02 dB when wk
+  falls. With wk held at 0 (the same deck on the first cut's extraction, the switch off) the
+  gain at tt was still 2.9 dB low 3 us after the step. These figures take vbn as an ideal
+  source: lna_bias's own vbn filter (Rbn, 40 kohm, and Cbn) lies in series with the switch
+  and is not in them.
+- What the switches add to x: the ac bench on 7ac7ffd (`signoff sim signoff/libnac.toml ac
+  --corner C --samples 0`, 2026-12-25), each figure after the same bench's on aae2a83, the
+  tree before the switches:
+
+  | Corner | cx_pf | gain_min_db | nf_max_db | s11_max_db | gain_ripple_db |
+  |---|---|---|---|---|---|
+  | tt | 0.5800 / 0.5834 | 17.185 / 17.180 | 3.540 / 3.545 | -12.033 / -12.028 | 1.521 / 1.526 |
+  | ff_hot | 0.7800 / 0.7831 | 14.765 / 14.759 | 4.676 / 4.681 | -10.405 / -10.400 | 1.779 / 1.784 |
+  | ff_hot_rh | 0.7638 / 0.7677 | 16.119 / 16.109 | 4.155 / 4.162 | -9.730 / -9.679 | 1.974 / 1.984 |
+
+  x gains 3.0-3.9 fF: 1.3 fF of wiring in the extraction, the rest the two switches'
+  junctions and gate overlaps, most of it Mwkp's. S11 at ff_hot_rh, where the band top is
+  most sensitive (about 0.013 dB a fF), moves by 0.05 dB, and the stretch row gain_ripple by
+  0.009 dB, to 1.984 dB against its 2 dB. An NMOS alone would add about 1 fF, but it cannot
+  wake x at ss_cold.
+- Layout: Msl sits between stage 1's guard ring and the bias resistors' ring, with M2c's top
+  vbc bar run on to its gate. The wake switch and its inverter sit in stage 1's ring west of
+  M2c, their x strips right on M2's top gate bar. wk is labelled on metal1 at the west edge
+  (y 18.0-18.2 um), between x's pin and vbc's. The inverter's vdd comes from the deep n-well
+  ring of M3 in metal2; the inverter draws no static current.
 
 lna_match's Cin (28 pF) is the specification's cap_mim_m3_1 (metal3 bottom plate on rfin,
 its top plate on x through metal4) with a cap_mim_m3_2 stacked over it in the same
@@ -574,7 +636,9 @@ layout script states beside it the current it carries. The em bench of `signoff 
 signoff/core.toml` (a1e81d3) takes the currents from an operating point of the extracted
 stages with lna_bias, and each path's least width and cuts from the built GDS: the most-used
 path is lna_cancel's out riser (metal3, 1.6 um, 7.03 mA of M2's current) at 64.6 % at
-ff_cold; lna_match's most used is the y bus at 56.0 %. Every DC path of both cells is in the
+ff_cold; lna_match's most used is the y bus at 56.0 %. On 7ac7ffd (2026-12-25) the figures
+are the same, and the level shifter's path through Msl is used at most 2.3 % (one via1 at
+ff_cold). Every DC path of both cells is in the
 bench: the currents at each cell's supply ports equal the sum of the named paths' currents
 within 1 %, lna_cancel's replica branch and level shifter included. The table of every path is in the
 review table (design review R8).

@@ -495,3 +495,25 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     resistors and capacitors in the terminations (25 ohm + 1.5 pF and 50 ohm + 3 pF for the
     reactive pair), and the residual's bound (measure.noiseparams.RESID_MAX) at 1e-3, far
     above the coil's scatter and far below what another circuit or operating point gives.
+
+## Power-down and wake switches in lna_cancel (issue 13, section 1)
+
+120. **The first wake transient showed no effect of the wake switch** (a scratch deck:
+    lna_stages on the extraction, the reference of benches/stages.sp stepped on at t = 0, wk
+    high for 1 us, 1 mV at 1 GHz; tt, 2026-12-25): x rose as slowly as with wk held at 0
+    (0.53 V against 0.52 V at 1 us), and ngspice warned 'voltage source vwk has
+    non-increasing PWL time points'. Cause: the pulse's end was written `1u+10n`, which a
+    pwl does not evaluate, so wk never rose. Fix: the deck writes its times as numbers
+    (1010n); with them x was within 12 mV of vbn at 0.5 us.
+121. **The NMOS wake switch alone did not wake x at ss_cold** (the same deck at ss_cold with
+    the first cut, Mwk W 2 L 0.15 alone, 2026-12-25): x was 91 mV below vbn at the end of the
+    1 us pulse and 61 mV below at 2 us, and the 1 GHz gain was 4 dB off its final value at
+    2 us. Cause: near vbn (0.85 V) Mwk's VGS is vdd - vbn = 0.77 V, under its Vth of 0.95 V
+    with the body effect: at x = vbn it read 0.39 Mohm at ss_cold, against 1.6 kohm at tt.
+    And x's capacitance is not Cin + Cf (43 pF) once M1 conducts but about Cin + Cf (1 +
+    gm1 RL), some 150 pF: through Rgb alone x settles with a time constant near 3 us, not
+    0.9 us. Fix: Mwkp, a pfet_01v8_lvt (two fingers of 4 um, L 0.35), in parallel as a
+    transmission gate, its gate on wkb from an inverter (Min, Mip) inside lna_cancel, so the
+    port list stays x y out vbn vbc vdd vss d3 wk: 4.8 kohm at x = vbn at ss_cold. With it
+    the gain stayed within 0.5 dB of its final value from 0.83 us on at ss_cold; with 4 um
+    of PMOS (a trial, the devices added beside the extraction) it was 2.6 dB high at 2 us.
