@@ -29,6 +29,8 @@ LINES = {
     "onoise_r.xdut.xlna.xstages.xcancel.x7.rbody": (4e-10, "share_bleed"),
     "onoise_r.xdut.xlna.xstages.xcancel.x9.rbody": (1e-11, "share_bleed"),
     "onoise_r.xdut.xlna.xstages.xcancel.x12.rbody": (1e-11, "share_other"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x13.msky130_fd_pr__nfet_01v8": (2e-11, "share_bleed"),
+    "onoise.m.xdut.xlna.xstages.xcancel.x14.msky130_fd_pr__nfet_01v8": (1e-12, "share_other"),
     "onoise_r.xdut.xlna.xstages.rg2": (1e-9, "share_rg"),
     "onoise_r.xdut.xlna.xstages.rpk": (1e-10, "share_other"),
     "onoise.m.xdut.xdet.xm1.msky130_fd_pr__nfet_01v8": (1e-11, "share_other"),
@@ -106,10 +108,10 @@ def test_needs_the_netlist(tmp_path):
 # ---- a stored print of the extraction ---------------------------------------------------
 # tests/cases/extracted_shares_1g.txt: an ac run at tt on the extracted lna_match and
 # lna_cancel (`signoff sim signoff/libnac.toml ac --corner tt`), written by
-# make_extracted_case.py. That run's measure.ac printed nf_1g_db = 3.18406 from the same
+# make_extracted_case.py. That run's measure.ac printed nf_1g_db = 3.18558 from the same
 # netlist. The nets come from a fresh extraction of the same layouts (`signoff extract`,
 # after make netlists gds); no extraction output is kept in the project.
-EXTRACTED_NF_1G_DB = 3.18406
+EXTRACTED_NF_1G_DB = 3.18558
 
 
 @pytest.fixture(scope="session")
