@@ -539,8 +539,10 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     30 fF when it carries no current (92 to 60 fF at tt). Fix: Cx, a small MIM from the gate
     to vss through M13, switched in while the test path sleeps. The first Cx (4.4 um, M13 W8)
     made out's load in mission larger than in test mode at ff_hot_rh (cap high): the stretch
-    row gain_ripple read 2.044 dB there (at most 2). Cx 3.5 um with M13 W4: 1.99 dB, and
-    the gain rows move by at most 0.04 dB between modes (ff_cold).
+    row gain_ripple read 2.044 dB there (at most 2). Cx 3.4 um with M13 W4, on the redrawn
+    lna_cancel: 1.991 dB, and the gain rows move by at most 0.044 dB between modes (ff_cold;
+    the ac and ac_modes benches at ff_hot_rh, ff_cold, ff_hot and tt, 2026-12-25). Cx 3.3 um
+    read 1.985 dB and 0.047 dB, Cx 3.5 um 1.998 dB: the two rows leave about 0.01 dB each.
 
 ## The modes benches (issue 13, sections 1 and 2)
 
