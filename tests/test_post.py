@@ -57,9 +57,11 @@ CASE_TAPS = CASE_VREP + 10e-6 * (500 + np.concatenate(([0], np.cumsum(100 * np.a
 
 
 def reading_text(vpk=0.6095, taps=CASE_TAPS, vrep=CASE_VREP, drop=()):
-    """selftest.txt's reading lines (vpk_dec, vrep_dec, tap0..tap15), leaving out drop."""
+    """selftest.txt's reading lines (vpk_dec, vrep_dec, tap0..tap15) and the two parts'
+    mismatch witness (ref_mv, ref_ac_mv, equal), leaving out drop."""
     lines = [("vpk_dec", vpk), ("vrep_dec", vrep)] + [(f"tap{k}", t) for k, t in
-                                                       enumerate(taps)]
+                                                       enumerate(taps)] + [
+        ("ref_mv", 810.1), ("ref_ac_mv", 810.1)]
     return "".join(f"{n} = {v:.10e}\n" for n, v in lines if n not in drop)
 
 
@@ -294,3 +296,17 @@ def test_sp_runs_swapped_in_files(sp_run, tmp_path):
     (tmp_path / "sp1.raw").write_bytes((wd / "sp2.raw").read_bytes())
     (tmp_path / "sp2.raw").write_bytes((wd / "sp1.raw").read_bytes())
     fails("sp", tmp_path, "v(s1) is zero")
+
+
+@pytest.mark.parametrize("drop,extra,words", [
+    (("ref_mv",), "", ["no 'ref_mv", "witness"]),
+    (("ref_ac_mv",), "", ["no 'ref_ac_mv", "witness"]),
+    (("ref_ac_mv",), "ref_ac_mv = 811.1\n", ["ref_mv = 810.1 but ref_ac_mv = 811.1",
+                                            "same sample"]),
+], ids=["no-ref", "no-ref-ac", "other-sample"])
+def test_selftest_mismatch_witness(tmp_path, drop, extra, words):
+    # the transient and the .ac are two ngspice processes: a witness missing, or two that
+    # differ by more than the tolerance (another mismatch sample), fails the bench
+    (tmp_path / "selftest.txt").write_text("code = 11\ngain_1g_db = 17\n" + extra +
+                                           reading_text(drop=drop))
+    fails("selftest", tmp_path, *words)

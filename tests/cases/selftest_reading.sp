@@ -39,6 +39,11 @@ let code = 3
 let gain_1g_db = 9.2
 print code > selftest.txt
 print gain_1g_db >> selftest.txt
+* the mismatch witness of both parts (lna_bias's node a in the bench), equal here
+let ref_mv = 810.1
+let ref_ac_mv = 810.1
+print ref_mv >> selftest.txt
+print ref_ac_mv >> selftest.txt
 * reading begins (design review R10; tests/cases/selftest_reading.sp holds these lines too)
 * the unquantised reading: vpk, vrep and every tap t0..t15 at the last decision, the fourth
 * rising edge of cmp_clk; measure.selftest interpolates between the taps that bracket vpk
