@@ -21,7 +21,7 @@ Xdut rfin out ibias en test_en clk0 cmp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 CL out 0 300f
 .include benches/test_path_idle.inc
 * probe for the x-node capacitance, idle (ac 0) until the last run
-Ix 0 xdut.xlna.xstages.x dc 0 ac 0
+Ix 0 xdut.xlna.x dc 0 ac 0
 .control
 set num_threads=1
 save all
@@ -38,7 +38,7 @@ print all > shares_1g.txt
 alter Vsrc acmag = 0
 alter Ix acmag = 1
 ac lin 1 2.4g 2.4g
-let cx_pf = imag(1/v(xdut.xlna.xstages.x))/(2*pi*2.4e9)*1e12
+let cx_pf = imag(1/v(xdut.xlna.x))/(2*pi*2.4e9)*1e12
 print cx_pf
 .endc
 .end

@@ -21,7 +21,7 @@ let idd_a = -i(VDD) - 100e-6
 let vbias = v(ibias)
 print vout_dc idd_a vbias > lna_op.txt
 ac dec 40 10meg 10g
-write lna_ac.raw v(src) v(rfin) v(out) v(xdut.xstages.x) v(xdut.xstages.y)
+write lna_ac.raw v(src) v(rfin) v(out) v(xdut.x) v(xdut.xstages.y)
 alter Vsrc acmag = 0
 alter Iout acmag = 1
 ac dec 40 10meg 10g

@@ -15,7 +15,7 @@ Evbn vbn 0 nref 0 1
 Vvbc vbc vbn 0.35
 Vsrc src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin out vbn vbc 0 vdd 0 lna_stages
+Xdut rfin out vbn vbc 0 vdd 0 x lna_stages
 CL out 0 300f
 .control
 set num_threads=1

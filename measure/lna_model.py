@@ -142,13 +142,13 @@ def read_small_signal(run_dir):
     pa = os.path.join(run_dir, "lna_ac.raw")
     pb = os.path.join(run_dir, "lna_out.raw")
     a = find_plot(pa, read_raw(pa), ("frequency", "v(src)", "v(rfin)", "v(out)",
-                                     "v(xdut.xstages.x)", "v(xdut.xstages.y)"))
+                                     "v(xdut.x)", "v(xdut.xstages.y)"))
     b = find_plot(pb, read_raw(pb), ("frequency", "v(out)"))
     f = np.real(a["frequency"])
     if not np.allclose(f, np.real(b["frequency"])):
         raise ModelError("lna_ac.raw and lna_out.raw have different sweeps")
     src, rfin, out = a["v(src)"], a["v(rfin)"], a["v(out)"]
-    x, y = a["v(xdut.xstages.x)"], a["v(xdut.xstages.y)"]
+    x, y = a["v(xdut.x)"], a["v(xdut.xstages.y)"]
     return {"f": f, "yin": (src - rfin) / RS / rfin, "hy": y / x, "ho": out / x,
             "zo": b["v(out)"], "gain": out / src}
 

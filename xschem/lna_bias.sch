@@ -18,6 +18,7 @@ C {opin.sym} 880 -160 0 0 {name=p_ten lab=ten}
 C {opin.sym} 1000 -160 0 0 {name=p_tenb lab=tenb}
 C {opin.sym} 1120 -160 0 0 {name=p_wk lab=wk}
 C {iopin.sym} 1240 -160 0 0 {name=p_vddt lab=vddt}
+C {iopin.sym} 1360 -160 0 0 {name=p_xw lab=xw}
 T {The bench's 100 uA flows from VDD into ibias and, through MPen, into ib; ib settles at vbc (about 1.2 V typical).} -200 -220 0 0 0.25 0.25 {}
 T {MNR and MNRc set M1's and M2's current density (15 uA/um) at their own drain voltage.} -200 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rc W=0.69 L=6.3 model=res_high_po spiceprefix=X mult=1}
@@ -208,7 +209,7 @@ C {lab_pin.sym} 2080 1900 0 0 {name=l_MDbd_G sig_type=std_logic lab=tenb}
 C {lab_pin.sym} 2120 1930 0 1 {name=l_MDbd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1900 0 1 {name=l_MDbd_B sig_type=std_logic lab=vss}
 T {holds vbd: the detector gates at vss (pkdet keeps its load on out)} 2170 1860 0 0 0.2 0.2 {}
-T {Wake (en rising): for about 2.5 us wk ties vbn to a (MS1) and, in lna_cancel, x to vbn through 1 kohm, so Cin, Cf and Cbn charge from the 100 uA at once instead of through Rbn and Rgb (40 + 20 kohm against about 50 pF, Miller-multiplied Cf: several us). wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
+T {Wake (en rising): for about 1.8 us wk ties vbn to a (MS1) and, in lna_cancel, x to vbn through 1 kohm, so Cin, Cf and Cbn charge from the 100 uA at once instead of through Rbn and Rgb (40 + 20 kohm against about 50 pF, Miller-multiplied Cf: several us). wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2260 0 0 {name=MS1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2230 0 1 {name=l_MS1_D sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2260 0 0 {name=l_MS1_G sig_type=std_logic lab=wk}
@@ -227,10 +228,10 @@ C {lab_pin.sym} 1380 2260 0 0 {name=l_MNw_G sig_type=std_logic lab=a}
 C {lab_pin.sym} 1420 2290 0 1 {name=l_MNw_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 2260 0 1 {name=l_MNw_B sig_type=std_logic lab=vss}
 T {MNw W0.42/L2: about 0.5 uA once a has settled (a 1/200 copy of MNR): the pulse ends a fixed time after the reference has charged the bias network} 1470 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2260 0 0 {name=Cw W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2260 0 0 {name=Cw W=19.4 L=19.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 2230 0 0 {name=l_Cw_c0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2100 2290 0 0 {name=l_Cw_c1 sig_type=std_logic lab=vss}
-T {Cw 1.5 pF: wk lasts about 2.5 us at tt} 2170 2220 0 0 0.2 0.2 {}
+T {Cw 0.75 pF: wk lasts about 1.8 us at tt (1.5 pF held it 3.3 us, past the 2 us wake, with x loaded by lna_cancel's wake switch: 0.14 dB low)} 2170 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MWi1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2530 0 1 {name=l_MWi1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2560 0 0 {name=l_MWi1_G sig_type=std_logic lab=d}
@@ -267,3 +268,15 @@ C {lab_pin.sym} 680 2860 0 0 {name=l_MWn4_G sig_type=std_logic lab=db}
 C {lab_pin.sym} 720 2890 0 1 {name=l_MWn4_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2860 0 1 {name=l_MWn4_B sig_type=std_logic lab=vss}
 T {NOR, parallel NMOS} 770 2820 0 0 0.2 0.2 {}
+T {Native wake path to x (port xw, joined to x at lna level): lna_cancel's transmission gate on x is 4.8 kohm at ss_cold, where x stayed 15 mV low 3 us after en rose; MS2 (native, about 0.5 kohm there) and Rwk in series add a path that conducts at every corner. Rwk keeps x's loading during the pulse to about 0.2 dB of gain.} -200 3180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3260 0 0 {name=MS2 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3230 0 1 {name=l_MS2_D sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 3260 0 0 {name=l_MS2_G sig_type=std_logic lab=wk}
+C {lab_pin.sym} 20 3290 0 1 {name=l_MS2_S sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 20 3260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
+T {MS2 native, as MS1: on with wk high at every corner, off (VGS -0.8 V) in operation} 70 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 3260 0 0 {name=Rwk W=0.69 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 3230 0 0 {name=l_Rwk_P sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 700 3290 0 0 {name=l_Rwk_M sig_type=std_logic lab=xw}
+C {lab_pin.sym} 680 3260 0 0 {name=l_Rwk_B sig_type=std_logic lab=vss}
+T {Rwk 1 kohm: x sees at least 1 kohm to vbn (an AC ground through Cbn) while wk is high} 770 3220 0 0 0.2 0.2 {}

@@ -117,10 +117,10 @@ C {lab_pin.sym} 1280 450 0 0 {name=l_M12_G sig_type=std_logic lab=tenb}
 C {lab_pin.sym} 1320 480 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 450 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
 T {the same on vrep} 1370 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=Cx W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=Cx W=3.3 L=3.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 420 0 0 {name=l_Cx_c0 sig_type=std_logic lab=g}
 C {lab_pin.sym} 700 480 0 0 {name=l_Cx_c1 sig_type=std_logic lab=gx}
-T {Cx 3.4 x 3.4 um: with the follower off (gate at vss) out sees about 30 fF less (92 to 60 fF at tt); Cx to vss through M13 gives most of it back. Sized from the band rows in both modes at the five corners: they move by at most 0.044 dB (ff_cold, row band_shift 0.05 dB), and gain_ripple reads 1.991 dB at ff_hot_rh (stretch row 2 dB). A larger Cx trades one for the other.} 770 410 0 0 0.2 0.2 {}
+T {Cx 3.3 x 3.3 um: with the follower off (gate at vss) out sees about 30 fF less (92 to 60 fF at tt); Cx to vss through M13 gives most of it back. Sized from the band rows in both modes at the five corners: they move by at most 0.047 dB (ff_cold, row band_shift 0.05 dB), and gain_ripple reads 1.991 dB at ff_hot_rh (stretch row 2 dB), with lna_bias's wake path on x. A larger Cx trades one for the other.} 770 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 570 0 1 {name=l_M13_D sig_type=std_logic lab=gx}
 C {lab_pin.sym} 880 600 0 0 {name=l_M13_G sig_type=std_logic lab=tenb}

@@ -411,9 +411,10 @@ How to use it:
 2. Feed -27 dBm at 1 GHz into rfin and start clk at 20 MHz.
 3. Raise start, at least 3 ns away from a rising edge of clk. E0 is the first rising edge
    that sees start high out of reset. test_en rises on E0 and turns the test path on.
-4. From E0, SETTLE = 8 cycles pass while the test path settles. Then come four trials, each
-   setting sel one full cycle before its strobe on cmp_clk.
-5. done rises 15 cycles (750 ns) after E0, and test_en falls on the same edge. code[3:0] is
+4. From E0, SETTLE = 16 cycles (800 ns) pass while the test path wakes from its sleep and
+   settles (0.6-0.8 us at the corners). Then come four trials, each setting sel one full
+   cycle before its strobe on cmp_clk.
+5. done rises 23 cycles (1150 ns) after E0, and test_en falls on the same edge. code[3:0] is
    then valid and sel rests on the result's tap.
 6. Code k reads as a gain of 6.5 + k dB, the middle of its 1 dB step: 0 is 6-7 dB and 15 is
    21-22 dB.
@@ -421,8 +422,10 @@ How to use it:
 The tester's sequence in the benches:
 - rst_n rises at 40 ns, start at 100 ns, clk rises at 25 + 50k ns;
 - reset is released at 125 ns and E0 falls at 175 ns, where test_en rises;
-- done rises and test_en falls at 925 ns (both cross vdd/2 at 926.6 ns), and the bench reads
-  code 1 ns later.
+- done rises and test_en falls at 1325 ns (both cross vdd/2 at 1326.6 ns), and the bench
+  reads code 1 ns later.
+- With the IP off before the test (the selftest_wake bench): en rises at 100 ns and the whole
+  sequence comes 2 us later; the code must equal the one of the run that starts on.
 
 | Corner | Code | Reads | 1 GHz gain | Error (row at most 2 dB) | Unquantised reading |
 |---|---|---|---|---|---|
@@ -488,30 +491,30 @@ below the gain; the code's error is that plus where the gain falls within its 1 
 
 ## The sequencer
 
-gain_seq's outputs, in clk cycles from E0 (SETTLE = 8; every output comes from a flip-flop and
+gain_seq's outputs, in clk cycles from E0 (SETTLE = 16; every output comes from a flip-flop and
 changes only on a rising edge of clk):
 
 | Output | Timing | Load and budget (the flow's constraints) |
 |---|---|---|
 | sel[15:0] | tap 8 at E0; the next trial's tap one cycle after each strobe; the result's tap with done; tap 0 in reset | 20 fF; settled 5 ns after the edge |
 | cmp_clk | high at E0 + SETTLE + 2k for one cycle, k = 0..3 (four strobes) | 20 fF; 5 ns |
-| code[3:0], done | cleared at E0; set at E0 + SETTLE + 7 (15 cycles, 750 ns) and held until the next E0 or reset | 50 fF; 20 ns (the tester reads them on the falling edge) |
+| code[3:0], done | cleared at E0; set at E0 + SETTLE + 7 (23 cycles, 1150 ns) and held until the next E0 or reset | 50 fF; 20 ns (the tester reads them on the falling edge) |
 | test_en | rises at E0; falls at E0 + SETTLE + 7, on the edge where done rises; low in reset, while idle and while done is high | 50 fF (the whole test path); 5 ns |
 
 test_en is the flip-flop that marks the search (busy), through one output buffer. The test
-path therefore has SETTLE cycles (400 ns) from its enable to the first strobe. A reset in
+path therefore has SETTLE cycles (800 ns) from its enable to the first strobe. A reset in
 mid-search turns it off at once, with the other outputs (within 5 ns of rst_n falling).
 
 gain_seq is placed and routed by the OpenROAD flow (flow/config.mk, sky130hd) in a
 90 x 90 um die: 157 cells after synthesis (38 flip-flops; test_en adds none), a design area
 of 2,340 um2 and 50 % utilisation. The seq_flow bench judged it, `signoff sim
-signoff/libnac.toml seq_flow --corner tt --samples 0`, 2026-12-25, on the tree with test_en
-(branch h-rtl):
+signoff/libnac.toml seq_flow --corner tt --samples 0`, 2026-12-25, with test_en and SETTLE
+= 16 (the tree after 25627e9):
 
 | Figure | Slow (ss, 1.60 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
 |---|---|---|
-| Setup slack, 20 MHz with the tester's port budgets | 0.2085 ns | 1.8735 ns |
-| Hold slack | 0.2695 ns | 0.0975 ns |
+| Setup slack, 20 MHz with the tester's port budgets | 0.1323 ns | 1.845 ns |
+| Hold slack | 0.3325 ns | 0.1018 ns |
 | Testbench on the routed netlist with the corner's SDF: failures | 0 | 0 |
 
 - The router reports 0 DRC violations, and check_antennas finds 0 antenna violations.
@@ -522,9 +525,8 @@ signoff/libnac.toml seq_flow --corner tt --samples 0`, 2026-12-25, on the tree w
   an edge.
 - The slowest path is start into the sequencer's flip-flops (sel, trial, bitmask), with
   start taken 3 ns from a clock edge. Its slack was 0.457 ns before test_en (CI's sign-off run
-  on 424be58). In this run it stood at 0.121 ns after clock tree synthesis (estimated
-  parasitics, the flow's log), under the flow's setup margin of 0.2 ns; the repair lifted it
-  to 0.193 ns, and the routed design reads 0.2085 ns.
+  on 424be58), 0.2085 ns with test_en and SETTLE = 8 (the helper branch's run), and 0.1323 ns
+  with SETTLE = 16, whose wait counter is one bit wider.
 
 Power at 20 MHz is 75.6 uW, with the gate-level testbench's own activity (self-test runs
 back to back). It comes from `make flow-power`, 2026-12-25, on the routed design that the

@@ -539,10 +539,11 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     30 fF when it carries no current (92 to 60 fF at tt). Fix: Cx, a small MIM from the gate
     to vss through M13, switched in while the test path sleeps. The first Cx (4.4 um, M13 W8)
     made out's load in mission larger than in test mode at ff_hot_rh (cap high): the stretch
-    row gain_ripple read 2.044 dB there (at most 2). Cx 3.4 um with M13 W4, on the redrawn
-    lna_cancel: 1.991 dB, and the gain rows move by at most 0.044 dB between modes (ff_cold;
-    the ac and ac_modes benches at ff_hot_rh, ff_cold, ff_hot and tt, 2026-12-25). Cx 3.3 um
-    read 1.985 dB and 0.047 dB, Cx 3.5 um 1.998 dB: the two rows leave about 0.01 dB each.
+    row gain_ripple read 2.044 dB there (at most 2). On the redrawn lna_cancel, Cx 3.4 um
+    with M13 W4 read 1.991 dB and a shift between modes of at most 0.044 dB (ff_cold); once
+    lna_bias's native wake path joined x (note 97, about 5 fF more on x) it read 1.997 dB,
+    and Cx became 3.3 um: 1.991 dB at ff_hot_rh and 0.047 dB at ff_cold against the 0.05 dB
+    row (the ac and ac_modes benches, 2026-12-25). The two rows leave little to each other.
 
 ## The modes benches (issue 13, sections 1 and 2)
 
@@ -616,3 +617,12 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     port list stays x y out vbn vbc vdd vss d3 wk: 4.8 kohm at x = vbn at ss_cold. With it
     the gain stayed within 0.5 dB of its final value from 0.83 us on at ss_cold; with 4 um
     of PMOS (a trial, the devices added beside the extraction) it was 2.6 dB high at 2 us.
+97. **lna_cancel's transmission gate did not wake x at ss_cold** (the modes bench, `signoff sim
+    signoff/libnac.toml modes --corner ss_cold --samples 0`, 2026-12-25): 3 us after en rose
+    the 1 GHz gain was still 0.95 dB below the mission gain and creeping up; at tt it sat
+    0.14 dB low until the wake pulse ended. Cause: at x = vbn (0.87 V at ss_cold, vdd 1.62 V)
+    the gate's NMOS is off and its lvt PMOS conducts only 4.8 kohm, and x, Miller-multiplied
+    to about 150 pF, settles slowly behind it; the first wake pulse (Cw 1.5 pF) also lasted
+    3.3 us, past the 2 us wake. Fix: a native path in lna_bias, MS2 (nfet_03v3_nvt W4 L0.5,
+    about 0.5 kohm there) with Rwk (1 kohm) from vbn to x through lna_bias's new port xw, in
+    parallel with the gate; Cw 0.75 pF, a pulse of about 1.8 us at tt.
