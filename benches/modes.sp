@@ -10,10 +10,12 @@
 *   1000 ns       en falls: power-down              idd_off_ua over the 10 ns that end 5 us
 *                                                   after en falls (5990-6000 ns)
 *   6020 ns       en rises                          wake_us: the 1 GHz gain, cycle by cycle,
-*   6020-9020 ns  3 us awake                        until it last leaves 0.5 dB of its final
+*   6020-11020 ns 5 us awake                        until it last leaves 0.5 dB of its final
 *                                                   value (the mean over the last 500 ns)
 * measure.modes (the post) finds the edges in v(en) and v(test_en) and sets its windows from
-* them; a wake of up to 2.5 us can be told from the final value. Figures: idd_test_ma,
+* them; the awake window outlasts lna_bias's wake pulse (about 3.3 us at tt, while which
+* lna_cancel's and lna_bias's wake switches load x by 0.2-0.3 dB), so the final value is the
+* IP's own; a wake of up to 4.5 us can be told from it. Figures: idd_test_ma,
 * idd_mission_ma, idd_off_ua (rows idd_off_tt, idd_off), test_off_ua (row test_off), wake_us
 * (row wake), test_on_ua, test_pd_ua, mission_gain_db, test_gain_db, final_gain_db and
 * gain_step_db (final minus mission).
@@ -75,7 +77,7 @@ Cpace_c pace_c 0 10p
 set num_threads=1
 * only what measure.modes reads
 save v(vdd) v(en) v(test_en) v(src) v(out) v(ibias) i(VDD) i(v.xdut.vtp)
-tran 50p 9020n 0 1n
+tran 50p 11020n 0 1n
 write modes.raw v(vdd) v(en) v(test_en) v(src) v(out) v(ibias) i(VDD) i(v.xdut.vtp)
 .endc
 .end

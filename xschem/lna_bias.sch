@@ -209,7 +209,7 @@ C {lab_pin.sym} 2080 1900 0 0 {name=l_MDbd_G sig_type=std_logic lab=tenb}
 C {lab_pin.sym} 2120 1930 0 1 {name=l_MDbd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1900 0 1 {name=l_MDbd_B sig_type=std_logic lab=vss}
 T {holds vbd: the detector gates at vss (pkdet keeps its load on out)} 2170 1860 0 0 0.2 0.2 {}
-T {Wake (en rising): for about 1.8 us wk ties vbn to a (MS1) and, in lna_cancel, x to vbn through 1 kohm, so Cin, Cf and Cbn charge from the 100 uA at once instead of through Rbn and Rgb (40 + 20 kohm against about 50 pF, Miller-multiplied Cf: several us). wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
+T {Wake (en rising): for about 3.3 us wk ties vbn to a (MS1) and, in lna_cancel, x to vbn through 1 kohm, so Cin, Cf and Cbn charge from the 100 uA at once instead of through Rbn and Rgb (40 + 20 kohm against about 50 pF, Miller-multiplied Cf: several us). wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2260 0 0 {name=MS1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2230 0 1 {name=l_MS1_D sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2260 0 0 {name=l_MS1_G sig_type=std_logic lab=wk}
@@ -228,10 +228,10 @@ C {lab_pin.sym} 1380 2260 0 0 {name=l_MNw_G sig_type=std_logic lab=a}
 C {lab_pin.sym} 1420 2290 0 1 {name=l_MNw_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 2260 0 1 {name=l_MNw_B sig_type=std_logic lab=vss}
 T {MNw W0.42/L2: about 0.5 uA once a has settled (a 1/200 copy of MNR): the pulse ends a fixed time after the reference has charged the bias network} 1470 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2260 0 0 {name=Cw W=19.4 L=19.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2260 0 0 {name=Cw W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 2230 0 0 {name=l_Cw_c0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2100 2290 0 0 {name=l_Cw_c1 sig_type=std_logic lab=vss}
-T {Cw 0.75 pF: wk lasts about 1.8 us at tt (1.5 pF held it 3.3 us, past the 2 us wake, with x loaded by lna_cancel's wake switch: 0.14 dB low)} 2170 2220 0 0 0.2 0.2 {}
+T {Cw 1.5 pF: wk lasts about 3.3 us at tt, past the 2 us wake: the reference node a settles over about 2.5 us (Cf, Miller-multiplied, draws charge as M1 turns on), and with 0.75 pF (1.8 us) x was left 5 mV low (0.37 dB) to creep back through Rgb. Meanwhile the wake switches load x: the gain sits 0.2-0.3 dB under its final value, within the wake's 0.5 dB} 2170 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MWi1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2530 0 1 {name=l_MWi1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2560 0 0 {name=l_MWi1_G sig_type=std_logic lab=d}

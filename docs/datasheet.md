@@ -128,6 +128,26 @@ fails.
 | Bias | 100 uA into ibias |
 | Self-test tone | -27 dBm at 1 GHz; 20 MHz clock |
 
+## Modes: off, mission, test
+
+| Mode | en | test_en | What runs |
+|---|---|---|---|
+| Off | 0 | either | nothing: lna_bias opens ibias (MPen) and holds ib, vbn and vbc at vss; lna_cancel's level shifter opens with vbc (Msl); the test path is asleep; x, the hold caps and the detector's gates are held at vss, ys and y at vdd, the SR latch keeps its state |
+| Mission | 1 | 0 | the amplifier; the test path asleep (its biases at vss, the ladder's mirror gates at vdd, the comparator's bias string open, vtap at vss); Cx in pkdet keeps the detector's load on out as in test mode |
+| Test | 1 | 1 | the amplifier and the test path; gain_seq raises test_en from a search's start to done |
+
+Waking (en rising): lna_bias raises wk for about 3.3 us (tt); while it is high the gain sits
+0.2-0.3 dB under its final value (the switches load x), inside the wake's 0.5 dB. It ties vbn to the reference node
+a (MS1) and x to vbn, through lna_cancel's transmission gate and lna_bias's native path (MS2
+with 1 kohm), so the 100 uA reference charges Cin, Cf and Cbn directly; the pulse ends a fixed
+time after the reference has settled (Cw discharged by a 1/200 copy of it). The test path
+wakes with test_en in 0.6-0.8 us (gain_seq waits SETTLE = 16 cycles, 800 ns). The figures:
+the modes bench (one transient with a -40 dBm 1 GHz tone: test, mission, off for 5 us, then
+the wake) and the ac_modes bench (the ac bench with test_en low, then high).
+
+<!-- modes begin -->
+<!-- modes end -->
+
 ## Rows at every corner
 
 <!-- rows begin -->

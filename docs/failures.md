@@ -625,4 +625,10 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     to about 150 pF, settles slowly behind it; the first wake pulse (Cw 1.5 pF) also lasted
     3.3 us, past the 2 us wake. Fix: a native path in lna_bias, MS2 (nfet_03v3_nvt W4 L0.5,
     about 0.5 kohm there) with Rwk (1 kohm) from vbn to x through lna_bias's new port xw, in
-    parallel with the gate; Cw 0.75 pF, a pulse of about 1.8 us at tt.
+    parallel with the gate.
+98. **A shorter wake pulse left x low** (the modes bench at tt, ss_cold and ff_cold with
+    Cw 0.75 pF, 2026-12-25): 3 us after en rose the gain was 0.37, 0.74 and 0.24 dB under the
+    mission gain. Cause: the reference node a settles over about 2.5 us, since Cf (Miller-
+    multiplied as M1 turns on) keeps drawing charge; a pulse of 1.8 us left x about 5 mV low,
+    to creep back through Rgb. Fix: Cw 1.5 pF again (about 3.3 us), and the modes bench's
+    awake window 5 us, so that its final value comes after the pulse.
