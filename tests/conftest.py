@@ -133,14 +133,8 @@ def skrf_two_port(cell, f_hz):
     if cell == "rc_asym":
         return m.resistor(30) ** m.shunt_resistor(100) ** m.capacitor(2e-12)
     if cell == "gm_stage":
-        w = 2 * np.pi * freq.f
-        r1, rf, gm, r2, c2 = 100.0, 500.0, 40e-3, 200.0, 1e-12
-        y = np.empty((len(w), 2, 2), dtype=complex)
-        y[:, 0, 0] = 1 / r1 + 1 / rf
-        y[:, 0, 1] = -1 / rf
-        y[:, 1, 0] = gm - 1 / rf
-        y[:, 1, 1] = 1 / rf + 1 / r2 + 1j * w * c2
-        return skrf.Network(frequency=freq, s=skrf.network.y2s(y, z0=Z0), z0=Z0)
+        return skrf.Network(frequency=freq, s=skrf.network.y2s(gm_stage_y(freq.f), z0=Z0),
+                            z0=Z0)
     raise KeyError(cell)
 
 
@@ -182,3 +176,19 @@ def load_docs_script(name):
 def load_sweep_script():
     """docs/plot_selftest_sweep.py as a module (tests of its pads and of its reading)."""
     return load_docs_script("plot_selftest_sweep")
+
+
+# tests/cases' gm_stage: r1 at the input, rf from input to output, gm, r2 || c2 at the output
+GM_STAGE = dict(r1=100.0, rf=500.0, gm=40e-3, r2=200.0, c2=1e-12)
+
+
+def gm_stage_y(f):
+    """gm_stage's Y parameters at the frequencies f (Hz), shape (n, 2, 2)."""
+    w = 2 * np.pi * np.asarray(f)
+    g = GM_STAGE
+    y = np.empty((len(w), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / g["r1"] + 1 / g["rf"]
+    y[:, 0, 1] = -1 / g["rf"]
+    y[:, 1, 0] = g["gm"] - 1 / g["rf"]
+    y[:, 1, 1] = 1 / g["rf"] + 1 / g["r2"] + 1j * w * g["c2"]
+    return y

@@ -34,7 +34,8 @@ import skrf
 from scipy.constants import k as K_BOLTZMANN
 from skrf.circuit import Circuit
 
-from conftest import CASES, ROOT, Z0, run_ngspice, skrf_freq, skrf_noisy_pad
+from conftest import (CASES, GM_STAGE, ROOT, Z0, gm_stage_y, run_ngspice, skrf_freq,
+                      skrf_noisy_pad)
 from measure import noiseparams
 from measure.noise import T0, kelvin, nf_db
 from measure.post import PostError
@@ -141,12 +142,8 @@ def test_matched_pad_matches_scikit_rf(np_run):
 def _gm_stage_chain_noise(f, temp_k):
     """scikit-rf Network of gm_stage with the chain-form noise of its resistors."""
     w = 2 * np.pi * np.asarray(f)
-    r1, rf, gm, r2, c2 = 100.0, 500.0, 40e-3, 200.0, 1e-12
-    y = np.empty((len(w), 2, 2), dtype=complex)
-    y[:, 0, 0] = 1 / r1 + 1 / rf
-    y[:, 0, 1] = -1 / rf
-    y[:, 1, 0] = gm - 1 / rf
-    y[:, 1, 1] = 1 / rf + 1 / r2 + 1j * w * c2
+    y = gm_stage_y(f)
+    r1, rf, r2 = GM_STAGE["r1"], GM_STAGE["rf"], GM_STAGE["r2"]
     cy = 4 * K_BOLTZMANN * temp_k * np.array([[1 / r1 + 1 / rf, -1 / rf],
                                                [-1 / rf, 1 / rf + 1 / r2]])
     t = np.zeros((len(w), 2, 2), dtype=complex)
