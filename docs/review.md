@@ -352,3 +352,19 @@ tests/test_lna_model.py checks the following:
 |---|---|---|
 | The symbol's test schematic against the ac bench | `signoff sim signoff/libnac.toml symbol --corner tt --samples 0` and the same with ac, on d6a09b5, 2026-12-25 | symbol gain_1g_db 18.336094 dB (row symbol_gain, at least 11 dB: met); ac gain_1g_db 18.336094 dB (18.3361 as printed, the same from its ac.raw); they differ by 5e-10 dB, within 0.05 dB. |
 | Pin order of the symbol | tests/test_symbol.py (pytest, 4 tests) | The symbol's pins in file order and the instance line's nets in xschem's netlist both read as .subckt libnac's ports. Two swapped nets fail, and so does a port planted in the .subckt and not in the symbol, for which xschem writes the symbol's order with exit code 0. |
+
+## The IP's modes and the integrator's views (issue 13; the third review's integrator's gaps)
+
+The third review listed, among the integrator's gaps, no power-down, the test path running in
+mission mode, and no noise parameters in the views. Each now has a bench or a test:
+
+| What | Run or test | What it showed |
+|---|---|---|
+| Power-down (en low): every current stops, nothing floats | the modes bench (rows idd_off_tt at most 1 uA, idd_off at most 10 uA at every corner); before the design, a scratch deck of lna with ideal switches at tt (failure note 83) | Before: 19.4 uA left in lna_cancel's level shifter (pg 0.83 V over Rls). After Msl (lna_cancel) and lna_bias's switches: the stages alone draw 0.13-0.65 nA with the biases at vss (an operating point at each corner, helper branch h-cancel on 7ac7ffd); the IP's figures at the five corners are in the datasheet's modes table, from CI's sign-off run (see the stopping note). |
+| Wake within 2 us | the modes bench (row wake, every corner); scratch transients with ideal switches (failure notes 84-87) | Through Rbn and Rgb alone the gain was 3 dB low 6 us after the reference returned (Cf's Miller multiplication makes x about 150 pF). With the wake pulse, ideal switches (1.1 kohm on x) woke in 1.16 us (tt), 1.33 (ss_cold), 1.34 (ff_hot_rh). The built circuit: lna_bias's pulse (about 3.3 us at tt), MS1 (a to vbn), lna_cancel's transmission gate and lna_bias's native path (MS2 with 1 kohm) to x: failure notes 96-98 record the ss_cold and pulse-length misses on the way. |
+| The test path asleep in mission mode | the modes bench (row test_off, at most 5 uA at every corner) | The test path's supply through Vtp; asleep its biases are at vss, the ladder's mirror gates and y at vdd, the comparator's string open. |
+| The detector's load on out stays between modes | the ac_modes bench (row band_shift, at most 0.05 dB at every corner) | With the follower off its gate lost about 30 fF at out: the 2.4 GHz gain moved 0.12-0.17 dB (failure note 89). With Cx (3.3 um) switched in while asleep, `signoff sim ... ac_modes` read 0.047 dB at ff_cold and 0.037 dB at tt (2026-12-25); gain_ripple at ff_hot_rh 1.991 dB against its 2 dB stretch row. |
+| The test path wakes before the first strobe | the selftest bench, whose test path now wakes with gain_seq's test_en at E0 | With SETTLE = 8 (400 ns) the reading failed: vrep 0.13 V and the ladder without current at the last decision (failure note 94). With 20 uA test-path biases, the ladder's faster loop and SETTLE = 16: at tt code 12, reading 18.24 dB against 18.34 dB; ss_cold 13, 19.68 against 19.58; ff_hot 9, 15.57 against 16.14 (`signoff sim ... selftest --corner C --samples 0`, 2026-12-25, before Cx's last trim). |
+| en low to high does not upset the sequencer | selftest_wake (row gain_code_wake at tt and ss_cold): en and the reference low, en rising at 100 ns, the tester's sequence 2 us later | At tt (scratch run on the tree of 2026-12-25 08:00): code 12, as the selftest bench; error 0.16 dB; the reading 0.24 dB under the gain, 0.14 dB lower than the selftest bench's while the wake switches still load x. |
+| The two parts of the self-test drew the same mismatch | measure.selftest: lna_bias's node a, read by the transient after done and by the .ac at its operating point, within 0.2 mV (tests/test_post.py) | The detector pair's zero can no longer witness it: the test path sleeps at the transient's start. A missing or differing witness fails the bench. The pair's zero of DR3 is now the .ac part's zero_ac_mv, read in test mode. |
+| Noise parameters in the Touchstone files | `make touchstone` (its check: NF at 50 ohm from the file against the ac bench's within 0.1 dB at 0.4, 1 and 2.4 GHz, NFmin at most that NF), tests/test_noiseparams.py and tests/test_touchstone.py on stored cases | On dd07a95 (helper branch h-noise, 2026-12-25) the files' NF at 50 ohm matched the ac bench within 2.2e-5 dB at all five corners; NFmin 2.91-2.98 dB at tt, 3.94-4.15 dB at ff_hot; the datasheet's section Noise parameters and the Touchstone files. Not rerun on the modes' circuits. |
