@@ -21,7 +21,7 @@
 Vtp vdd vddt 0
 xlna rfin out ibias vdd vss vbd vbt en test_en vddt ten tenb lna
 xdet out vpk vrep vbd vbt vddt vss tenb pkdet
-xladder vrep vbt t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vddt vss ten tap_ladder
+xladder vrep vbt t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vddt vss ten tenb tap_ladder
 xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vtap vddt vss tenb tap_mux
 xcmp vpk vtap cmp_clk cmp vddt vss tenb sa_comp
 .ends libnac

@@ -45,7 +45,7 @@
 * (design review R5).
 * wk, lna_cancel's wake input (Mwk and Mwkp tie x to vbn while it is high, bypassing
 * lna_match's Rgb), is a port of lna_stages; lna_bias makes the wake pulse after en rises.
-* x is a port of lna_stages too: lna_bias's native wake path (MS2, Rwk) joins it there.
+* x is a port of lna_stages too: lna_bias's wake buffer (through MS2) joins it there.
 *
 * lna_stages: the two drawn stages as lna joins them, with the gate resistances, the wire
 * loads between the cells, Vd3 and the coil; lna adds the bias. benches/stages.sp (signoff/core.toml) drives
@@ -68,7 +68,7 @@ Rpk lx ld {2*3.14159265*2.4e9*lpk_h/8}
 .subckt lna rfin out ibias vdd vss vbd vbt en test_en vddt ten tenb
 xstages rfin out vbn vbc wk vdd vss x lna_stages
 xbias ibias vbn vbc vbd vbt vdd vss en test_en ten tenb wk vddt x lna_bias
-* lna_bias's native wake path reaches x through a route from lna_match's x pin: 40 um of
+* lna_bias's wake buffer reaches x (MS2, port xw) through a route from lna_match's x pin: 40 um of
 * metal2 (0.14 x 40 um at 17.5 aF/um2 and 80 um of edge at 37.8 aF/um, Magic's figures), 3 fF
 Cw_xw x vss 3f
 .ends lna

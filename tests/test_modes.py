@@ -39,7 +39,7 @@ WAKE_US = TAU * np.log(0.9 / (1 - 10 ** (-0.5 / 20))) * 1e6
 TYPES = {"i": "current", "v": "voltage"}
 
 
-def timeline(dense=40e-12, coarse=1e-9, pace_off=(1000.2e-9, 5980e-9), end=T_END):
+def timeline(dense=40e-12, coarse=1e-9, pace_off=(1000.2e-9, 5780e-9), end=T_END):
     """Time points as the bench takes them: dense where the tone is read, coarse while off."""
     a, b = pace_off
     parts = [np.arange(0, a, dense), np.arange(a, b, coarse), np.arange(b, end, dense), [end]]

@@ -209,13 +209,6 @@ C {lab_pin.sym} 2080 1900 0 0 {name=l_MDbd_G sig_type=std_logic lab=tenb}
 C {lab_pin.sym} 2120 1930 0 1 {name=l_MDbd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1900 0 1 {name=l_MDbd_B sig_type=std_logic lab=vss}
 T {holds vbd: the detector gates at vss (pkdet keeps its load on out)} 2170 1860 0 0 0.2 0.2 {}
-T {Wake (en rising): for about 3.3 us wk ties vbn to a (MS1) and, in lna_cancel, x to vbn through 1 kohm, so Cin, Cf and Cbn charge from the 100 uA at once instead of through Rbn and Rgb (40 + 20 kohm against about 50 pF, Miller-multiplied Cf: several us). wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2260 0 0 {name=MS1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2230 0 1 {name=l_MS1_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 2260 0 0 {name=l_MS1_G sig_type=std_logic lab=wk}
-C {lab_pin.sym} 20 2290 0 1 {name=l_MS1_S sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 2260 0 1 {name=l_MS1_B sig_type=std_logic lab=vss}
-T {MS1 native (Vt near 0): conducts at vbn 0.75-0.87 V from a 1.62 V gate, where a thin-oxide switch is off at ss_cold (about 0.5 kohm there); off at wk = 0 (VGS -0.8 V), no DC across it} 70 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 2260 0 0 {name=MPw W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 2230 0 1 {name=l_MPw_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 2260 0 0 {name=l_MPw_G sig_type=std_logic lab=en}
@@ -231,7 +224,6 @@ T {MNw W0.42/L2: about 0.5 uA once a has settled (a 1/200 copy of MNR): the puls
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2260 0 0 {name=Cw W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 2230 0 0 {name=l_Cw_c0 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2100 2290 0 0 {name=l_Cw_c1 sig_type=std_logic lab=vss}
-T {Cw 1.5 pF: wk lasts about 3.3 us at tt, past the 2 us wake: the reference node a settles over about 2.5 us (Cf, Miller-multiplied, draws charge as M1 turns on), and with 0.75 pF (1.8 us) x was left 5 mV low (0.37 dB) to creep back through Rgb. Meanwhile the wake switches load x: the gain sits 0.2-0.3 dB under its final value, within the wake's 0.5 dB} 2170 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MWi1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2530 0 1 {name=l_MWi1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2560 0 0 {name=l_MWi1_G sig_type=std_logic lab=d}
@@ -268,15 +260,72 @@ C {lab_pin.sym} 680 2860 0 0 {name=l_MWn4_G sig_type=std_logic lab=db}
 C {lab_pin.sym} 720 2890 0 1 {name=l_MWn4_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2860 0 1 {name=l_MWn4_B sig_type=std_logic lab=vss}
 T {NOR, parallel NMOS} 770 2820 0 0 0.2 0.2 {}
-T {Native wake path to x (port xw, joined to x at lna level): lna_cancel's transmission gate on x is 4.8 kohm at ss_cold, where x stayed 15 mV low 3 us after en rose; MS2 (native, about 0.5 kohm there) and Rwk in series add a path that conducts at every corner. Rwk keeps x's loading during the pulse to about 0.2 dB of gain.} -200 3180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3260 0 0 {name=MS2 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3230 0 1 {name=l_MS2_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 3260 0 0 {name=l_MS2_G sig_type=std_logic lab=wk}
-C {lab_pin.sym} 20 3290 0 1 {name=l_MS2_S sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 20 3260 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
-T {MS2 native, as MS1: on with wk high at every corner, off (VGS -0.8 V) in operation} 70 3220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 3260 0 0 {name=Rwk W=0.69 L=2.1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 3230 0 0 {name=l_Rwk_P sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 700 3290 0 0 {name=l_Rwk_M sig_type=std_logic lab=xw}
-C {lab_pin.sym} 680 3260 0 0 {name=l_Rwk_B sig_type=std_logic lab=vss}
-T {Rwk 1 kohm: x sees at least 1 kohm to vbn (an AC ground through Cbn) while wk is high} 770 3220 0 0 0.2 0.2 {}
+T {Wake (en rising): while wk is high (about 1 us) a buffer copies the reference node a onto x (port xw, joined to x at lna level) through MS2, and lna_cancel's transmission gate ties vbn to x, so Cin, Cf (Miller-multiplied as M1 turns on: some 190 pF in all at ss_cold) and Cbn charge from a 400 uA tail instead of through Rbn and Rgb (40 + 20 kohm: several us) or from the 100 uA reference (a alone settled over 2.5 us with them tied to it, failure note 99). a itself carries no load but gates, so it settles in tens of ns. wk ends when Cw, precharged while off, has been discharged by MNw, a 1/200 copy of the settled reference.} -200 2180 0 0 0.25 0.25 {}
+T {Cw 1.5 pF: wk lasts 0.86-1.16 us over the five corners (a scratch transient of lna with the extracted stages and no tone, 2026-12-25); the buffer has x within 2 mV of its final value by 0.8 us at every corner} 2170 2220 0 0 0.2 0.2 {}
+T {Wake buffer: a 5T OTA, cascoded, as a unity follower from a to z, on only while wk is high. Its systematic offset comes from the VDS of its devices: the cascodes hold both input devices' drains alike, and the loads are long (L 2), so that x ends within 1.3 mV of its final value at every corner (up to 3 mV with L 1 loads, up to 8 mV without the cascodes: failure note 99). Off while wk is low: the tail switch open, od held at vdd, z left to MS2's off leakage.} -200 3180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3260 0 0 {name=MOt W=26 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3230 0 1 {name=l_MOt_D sig_type=std_logic lab=ot}
+C {lab_pin.sym} -20 3260 0 0 {name=l_MOt_G sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 3290 0 1 {name=l_MOt_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3260 0 1 {name=l_MOt_B sig_type=std_logic lab=vss}
+T {tail: a copy of MNR four times as wide, 400 uA once a has settled} 70 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3260 0 0 {name=MOs W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 3230 0 1 {name=l_MOs_D sig_type=std_logic lab=os}
+C {lab_pin.sym} 680 3260 0 0 {name=l_MOs_G sig_type=std_logic lab=wk}
+C {lab_pin.sym} 720 3290 0 1 {name=l_MOs_S sig_type=std_logic lab=ot}
+C {lab_pin.sym} 720 3260 0 1 {name=l_MOs_B sig_type=std_logic lab=vss}
+T {tail switch: on while wk is high (20 mV at 400 uA)} 770 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3260 0 0 {name=MOa W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 3230 0 1 {name=l_MOa_D sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1380 3260 0 0 {name=l_MOa_G sig_type=std_logic lab=a}
+C {lab_pin.sym} 1420 3290 0 1 {name=l_MOa_S sig_type=std_logic lab=os}
+C {lab_pin.sym} 1420 3260 0 1 {name=l_MOa_B sig_type=std_logic lab=vss}
+T {input (+) at a; lvt and W80/L0.5 (moderate inversion, gm about 4 mS): the tail keeps 0.1 V or more at ss_cold, where a is 0.87 V} 1470 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3260 0 0 {name=MOb W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 3230 0 1 {name=l_MOb_D sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2080 3260 0 0 {name=l_MOb_G sig_type=std_logic lab=z}
+C {lab_pin.sym} 2120 3290 0 1 {name=l_MOb_S sig_type=std_logic lab=os}
+C {lab_pin.sym} 2120 3260 0 1 {name=l_MOb_B sig_type=std_logic lab=vss}
+T {input (-) at z, the output: unity feedback} 2170 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3560 0 0 {name=MOca W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3530 0 1 {name=l_MOca_D sig_type=std_logic lab=od}
+C {lab_pin.sym} -20 3560 0 0 {name=l_MOca_G sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 20 3590 0 1 {name=l_MOca_S sig_type=std_logic lab=c1}
+C {lab_pin.sym} 20 3560 0 1 {name=l_MOca_B sig_type=std_logic lab=vss}
+T {cascode at vbc (a + 0.3-0.4 V): both inputs see the same VDS; W20, so that its gate charge kicks vbc by about 10 mV when wk ends (13-29 mV with W80), gone within 0.3 us through Rbc} 70 3520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3560 0 0 {name=MOcb W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 3530 0 1 {name=l_MOcb_D sig_type=std_logic lab=z}
+C {lab_pin.sym} 680 3560 0 0 {name=l_MOcb_G sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 720 3590 0 1 {name=l_MOcb_S sig_type=std_logic lab=c2}
+C {lab_pin.sym} 720 3560 0 1 {name=l_MOcb_B sig_type=std_logic lab=vss}
+T {cascode of the output side} 770 3520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3560 0 0 {name=MOpu W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 3530 0 1 {name=l_MOpu_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 3560 0 0 {name=l_MOpu_G sig_type=std_logic lab=wk}
+C {lab_pin.sym} 1420 3590 0 1 {name=l_MOpu_D sig_type=std_logic lab=od}
+C {lab_pin.sym} 1420 3560 0 1 {name=l_MOpu_B sig_type=std_logic lab=vdd}
+T {holds od at vdd while wk is low: the loads off} 1470 3520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3860 0 0 {name=MOpd W=200 L=2 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3830 0 1 {name=l_MOpd_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3860 0 0 {name=l_MOpd_G sig_type=std_logic lab=od}
+C {lab_pin.sym} 20 3890 0 1 {name=l_MOpd_D sig_type=std_logic lab=od}
+C {lab_pin.sym} 20 3860 0 1 {name=l_MOpd_B sig_type=std_logic lab=vdd}
+T {load diode: lvt, W200/L2, VSG under 0.9 V at ss_cold (1.62 V) with 200 uA; L 2 for a small output conductance} 70 3820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3860 0 0 {name=MOpo W=200 L=2 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 3830 0 1 {name=l_MOpo_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 3860 0 0 {name=l_MOpo_G sig_type=std_logic lab=od}
+C {lab_pin.sym} 720 3890 0 1 {name=l_MOpo_D sig_type=std_logic lab=z}
+C {lab_pin.sym} 720 3860 0 1 {name=l_MOpo_B sig_type=std_logic lab=vdd}
+T {load mirror: sources the charging current into z} 770 3820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 3860 0 0 {name=MS2 W=16 L=0.5 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 3830 0 1 {name=l_MS2_D sig_type=std_logic lab=xw}
+C {lab_pin.sym} 1380 3860 0 0 {name=l_MS2_G sig_type=std_logic lab=wk}
+C {lab_pin.sym} 1420 3890 0 1 {name=l_MS2_S sig_type=std_logic lab=z}
+C {lab_pin.sym} 1420 3860 0 1 {name=l_MS2_B sig_type=std_logic lab=vss}
+T {z to x: native (Vt near 0), on at x 0.75-0.87 V from a 1.62 V gate where a thin-oxide switch is off at ss_cold; about 125 ohm, so x follows z within 25 ns against its 190 pF; off (VGS near -0.8 V) in operation} 1470 3820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3560 0 0 {name=MDx W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 3530 0 1 {name=l_MDx_D sig_type=std_logic lab=xw}
+C {lab_pin.sym} 2080 3560 0 0 {name=l_MDx_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 3590 0 1 {name=l_MDx_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 3560 0 1 {name=l_MDx_B sig_type=std_logic lab=vss}
+T {holds x (port xw) at vss while off: through Rgb alone x fell with a time constant near 1 us at ss_cold, and the charge of Cf (y at vdd) flowed from vdd, 1.19 uA 5 us after en fell (failure note 101); in operation its leakage into Rgb moves x by microvolts} 2170 3520 0 0 0.2 0.2 {}

@@ -30,6 +30,7 @@ C {opin.sym} -600 -490 0 0 {name=p_t15 lab=t15}
 C {iopin.sym} -600 -460 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 -430 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -600 -400 0 0 {name=p_ten lab=ten}
+C {ipin.sym} -600 -370 0 0 {name=p_tenb lab=tenb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MU W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=pb}
 C {lab_pin.sym} 20 -70 0 0 {name=l2 lab=vss}
@@ -286,7 +287,7 @@ C {lab_pin.sym} 5900 -330 0 0 {name=l165 lab=t0}
 C {lab_pin.sym} 5900 -270 0 0 {name=l166 lab=vrep}
 C {lab_pin.sym} 5880 -300 0 0 {name=l167 lab=vss}
 T {t0-vrep: 558 ohm} 5900 -240 0 0 0.15 0.15 {}
-T {Asleep (ten low): vbt is at vss, every sink is off; MQ1-MQ3 hold the PMOS gates w, pb and pj at vdd, so the mirrors into Rref, the string and MND carry no current; MQ4 holds y at vdd, near its operating point (about vdd - 0.5 V), since J (0.75 uA) would take a microsecond to lift it there from a low start.} -600 200 0 0 0.25 0.25 {}
+T {Asleep (ten low): vbt is at vss, every sink is off; MQ1-MQ3 hold the PMOS gates w, pb and pj at vdd, so the mirrors into Rref, the string and MND carry no current; MQ4 holds y at vdd, near its operating point (about vdd - 0.5 V), since J would take a microsecond to lift it there from a low start; MQ5 holds vg at vss, so MA passes nothing from y into Rref.} -600 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MQ1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l_MQ1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l_MQ1_G sig_type=std_logic lab=ten}
@@ -311,3 +312,9 @@ C {lab_pin.sym} 1780 300 0 0 {name=l_MQ4_G sig_type=std_logic lab=ten}
 C {lab_pin.sym} 1820 330 0 1 {name=l_MQ4_D sig_type=std_logic lab=y}
 C {lab_pin.sym} 1820 300 0 1 {name=l_MQ4_B sig_type=std_logic lab=vdd}
 T {holds y (the loop's dominant pole, CY) at vdd while asleep} 1870 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MQ5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l_MQ5_D sig_type=std_logic lab=vg}
+C {lab_pin.sym} -20 600 0 0 {name=l_MQ5_G sig_type=std_logic lab=tenb}
+C {lab_pin.sym} 20 630 0 1 {name=l_MQ5_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l_MQ5_B sig_type=std_logic lab=vss}
+T {holds vg at vss while asleep: MPI is off, and without it vg, left at 2 Vgs by a test run, decayed through MD1-MD2's subthreshold current for microseconds, with MA passing 0.74 uA from y (held at vdd) into Rref 5 us after en fell (failure note 100)} 70 560 0 0 0.2 0.2 {}

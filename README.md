@@ -70,6 +70,11 @@ the bench).
 
 Curves and more figures are in docs/datasheet.md, and the review table is docs/review.md.
 
+The rows of the IP's modes (issue 13: idd_off_tt, idd_off, wake, test_off, band_shift,
+gain_code_wake) and symbol_gain came after that run. Their benches were run one at a time
+(`signoff sim signoff/libnac.toml BENCH --corner C --samples 0`, 2026-12-25); the modes'
+figures at each corner are in docs/datasheet.md, section Modes, with the run named.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Voltage gain, source available voltage to the 300 fF mixer load, least over 0.4-2.4 GHz | at least 11 | 14.765 | dB | ff_hot | 14.765 | 18.597 | met |

@@ -136,16 +136,27 @@ fails.
 | Mission | 1 | 0 | the amplifier; the test path asleep (its biases at vss, the ladder's mirror gates at vdd, the comparator's bias string open, vtap at vss); Cx in pkdet keeps the detector's load on out as in test mode |
 | Test | 1 | 1 | the amplifier and the test path; gain_seq raises test_en from a search's start to done |
 
-Waking (en rising): lna_bias raises wk for about 3.3 us (tt); while it is high the gain sits
-0.2-0.3 dB under its final value (the switches load x), inside the wake's 0.5 dB. It ties vbn to the reference node
-a (MS1) and x to vbn, through lna_cancel's transmission gate and lna_bias's native path (MS2
-with 1 kohm), so the 100 uA reference charges Cin, Cf and Cbn directly; the pulse ends a fixed
-time after the reference has settled (Cw discharged by a 1/200 copy of it). The test path
+Waking (en rising): lna_bias raises wk for 0.86-1.16 us (the five corners, in a scratch
+transient of lna with the extracted stages and no tone, 2026-12-25: failure note 99); while it is high a buffer in lna_bias (a cascoded OTA with a
+400 uA tail, on only then) copies the reference node a onto x through MS2, and lna_cancel's
+transmission gate ties vbn to x, so Cin, Cf (Miller-multiplied as M1 turns on) and Cbn charge
+from the buffer instead of through Rbn and Rgb; the reference node itself carries only gates
+and settles in tens of nanoseconds. The pulse ends a fixed time after the reference has settled
+(Cw discharged by a 1/200 copy of it), with x within 1.3 mV of its final value. The test path
 wakes with test_en in 0.6-0.8 us (gain_seq waits SETTLE = 16 cycles, 800 ns). The figures:
 the modes bench (one transient with a -40 dBm 1 GHz tone: test, mission, off for 5 us, then
-the wake) and the ac_modes bench (the ac bench with test_en low, then high).
+3 us awake) and the ac_modes bench (the ac bench with test_en low, then high).
 
 <!-- modes begin -->
+From signoff sim signoff/libnac.toml modes (and ac_modes) --corner C --samples 0, one run a corner, on the circuits committed with this table, 2026-12-25: every current from the supply, the bench's 100 uA reference included (switched off with en); the test path's current through libnac's Vtp.
+
+| Corner | Supply, test (mA) | Supply, mission (mA) | Test path asleep (uA) | Supply, off (uA) | Wake (us) | Band rows' shift (dB) |
+|---|---|---|---|---|---|---|
+| tt | 10.912 | 10.744 | 0.020 | 0.011 | 1.095 | 0.037 |
+| ss_cold | 10.779 | 10.654 | 0.008 | 0.002 | 0.973 | 0.026 |
+| ff_cold | 11.183 | 11.009 | 0.008 | 0.003 | 1.032 | 0.047 |
+| ff_hot | 10.752 | 10.587 | 0.280 | 0.348 | 0.866 | 0.040 |
+| ff_hot_rh | 10.690 | 10.546 | 0.268 | 0.348 | 1.165 | 0.011 |
 <!-- modes end -->
 
 ## Rows at every corner

@@ -632,3 +632,48 @@ signoff/core.toml CELL` during drawing, 2026-12-24.
     multiplied as M1 turns on) keeps drawing charge; a pulse of 1.8 us left x about 5 mV low,
     to creep back through Rgb. Fix: Cw 1.5 pF again (about 3.3 us), and the modes bench's
     awake window 5 us, so that its final value comes after the pulse.
+99. **The wake pulse, however long, left x several millivolts off** (the modes bench in CI on a
+    clean clone of ae28f5f, 2026-12-25: at ss_cold the final gain of the 5 us awake window was
+    0.20 dB under the mission gain, and selftest_wake's witness read node a 0.23 mV from the .ac's;
+    a scratch transient of lna with the extracted stages, en stepped at 100 ns, no tone, at the
+    five corners): at the pulse's end (1.65 us) x was 5.8 mV low at tt and 15.9 mV low at ss_cold,
+    and crept back through Rgb over microseconds; a, pulled by vbn through Rbn, sat 0.2 mV low.
+    Cause: with a, vbn and x tied, the 100 uA reference charged some 190 pF (Cin, Cbn, and Cf
+    Miller-multiplied as M1 turns on): a slewed for about 1 us and then settled with a time
+    constant near 0.3 us (C over MNR's gm), and the charging current through the switches left
+    vbn and x behind a by 3-13 mV. Fix: a wake buffer in lna_bias, a cascoded 5T OTA (400 uA
+    tail, a copy of MNR) that follows a onto x through the native MS2 while wk is high; MS1 and
+    Rwk go, and a carries only gates. A first cut without cascodes and with L 1 loads had a
+    systematic offset of 2-8 mV (the input devices' VDS differed by up to 0.6 V at ff); with the
+    cascodes at vbc and L 2 loads x ends within 1.3 mV of its final value at every corner, the
+    pulse lasts 0.86-1.16 us and a is within 0.1 mV from 1.5 us on (the same scratch deck).
+100. **The ladder drew 0.74 uA asleep after a test run** (row idd_off_tt in CI on a clean clone
+    of ae28f5f: 1.18 uA against 1 uA; an earlier modes run at tt had read 1.085 uA, 0.75 uA of
+    it on the test path's supply; a scratch transient with a 0 V source on each test-path
+    cell's supply, 2026-12-25): tap_ladder drew 0.74 uA 5 us after en
+    fell, and 1.75 uA in mission mode after test mode, but nothing when the run started in
+    mission mode. Cause: asleep, MPI is off and vg was left at two Vgs by the test run; it
+    decayed only through MD1-MD2's subthreshold current, so MA passed current from y (held at
+    vdd by MQ4) into Rref for microseconds. Fix: MQ5 holds vg at vss while asleep (tap_ladder
+    gets the port tenb).
+101. **The supply still drew 1.19 uA 5 us after en fell at ss_cold** (the modes bench at
+    ss_cold with the wake buffer, `signoff sim signoff/libnac.toml modes --corner ss_cold
+    --samples 0`, 2026-12-25; a scratch transient with 0 V sources on the stages' and the bias's
+    supplies): all of it came through Lpk, 1.30 uA 3 us after en fell and 0.22 uA 5 us after.
+    Cause: x, held only through Rgb to vbn, fell with a time constant near 1 us, and Cf's charge
+    (its y plate at vdd through Lpk) followed it from vdd. Fix: MDx in lna_bias holds x (port xw)
+    at vss while off: the same scratch transient read 2.8 nA at ss_cold and 11 nA at tt 5 us
+    after en fell.
+102. **The off current read negative** (the modes bench at the five corners, `signoff sim
+    signoff/libnac.toml modes --corner C --samples 0`, 2026-12-25): idd_off_ua -0.08 uA at tt
+    and -0.37 uA at ff_cold over the 10 cycles that end 5 us after en fell, and at ff_hot_rh
+    0.0036 uA, which signoff refused as a figure that seems to lack its unit's prefix. Over
+    200 cycles it still read -0.16 uA at tt, and the mean in 20 ns pieces ran +1.67, -0.56,
+    -0.41 ... -0.02 uA from the pacer's return: a transient with a time constant near 50 ns,
+    while the 1 ns steps before it gave 0.012 uA. Cause: through power-down's 1 ns steps the
+    1 GHz tone was sampled at one phase, a false DC level at rfin for 5 us, which vanished when
+    the fine steps returned and moved charge through the supply. Fix: the tone is on only
+    while the pacer is (a B source, 6.3246 mV times the pacer's level), and restarts at zero
+    at 5780 ns, 20 ns before the off window of 200 cycles; idd_off_ua is listed as printed in
+    uA in the bench's as_printed, since a few nA at the cold corners lie some thousand times
+    under the 10 uA row.

@@ -360,9 +360,9 @@ mission mode, and no noise parameters in the views. Each now has a bench or a te
 
 | What | Run or test | What it showed |
 |---|---|---|
-| Power-down (en low): every current stops, nothing floats | the modes bench (rows idd_off_tt at most 1 uA, idd_off at most 10 uA at every corner); before the design, a scratch deck of lna with ideal switches at tt (failure note 83) | Before: 19.4 uA left in lna_cancel's level shifter (pg 0.83 V over Rls). After Msl (lna_cancel) and lna_bias's switches: the stages alone draw 0.13-0.65 nA with the biases at vss (an operating point at each corner, helper branch h-cancel on 7ac7ffd); the IP's figures at the five corners are in the datasheet's modes table, from CI's sign-off run (see the stopping note). |
-| Wake within 2 us | the modes bench (row wake, every corner); scratch transients with ideal switches (failure notes 84-87) | Through Rbn and Rgb alone the gain was 3 dB low 6 us after the reference returned (Cf's Miller multiplication makes x about 150 pF). With the wake pulse, ideal switches (1.1 kohm on x) woke in 1.16 us (tt), 1.33 (ss_cold), 1.34 (ff_hot_rh). The built circuit: lna_bias's pulse (about 3.3 us at tt), MS1 (a to vbn), lna_cancel's transmission gate and lna_bias's native path (MS2 with 1 kohm) to x: failure notes 96-98 record the ss_cold and pulse-length misses on the way. |
-| The test path asleep in mission mode | the modes bench (row test_off, at most 5 uA at every corner) | The test path's supply through Vtp; asleep its biases are at vss, the ladder's mirror gates and y at vdd, the comparator's string open. |
+| Power-down (en low): every current stops, nothing floats | the modes bench (rows idd_off_tt at most 1 uA, idd_off at most 10 uA at every corner); before the design, a scratch deck of lna with ideal switches at tt (failure note 83) | Before: 19.4 uA left in lna_cancel's level shifter (pg 0.83 V over Rls). After Msl (lna_cancel) and lna_bias's switches: the stages alone draw 0.13-0.65 nA with the biases at vss (an operating point at each corner, helper branch h-cancel on 7ac7ffd). CI on a clean clone of ae28f5f read 1.18 uA at tt 5 us after en fell: the ladder's vg, left high by the test run, kept MA conducting (failure note 100: MQ5), and x's slow fall through Rgb drew Cf's charge from vdd (failure note 101: MDx holds x). The IP's figures at the five corners are in the datasheet's modes table. |
+| Wake within 2 us | the modes bench (row wake, every corner); scratch transients with ideal switches (failure notes 84-87); a scratch transient of lna with the extracted stages and no tone at the five corners (failure note 99) | Through Rbn and Rgb alone the gain was 3 dB low 6 us after the reference returned (Cf's Miller multiplication makes x about 150-190 pF). The first built circuit tied a, vbn and x to the 100 uA reference (MS1, lna_cancel's transmission gate, a native path with 1 kohm): in CI on a clean clone of ae28f5f the ss_cold run's final gain was still 0.20 dB low 5 us after en rose, x having been left 16 mV low (failure notes 96-99). Now a cascoded OTA in lna_bias (400 uA tail, on only while wk is high) copies a onto x through the native MS2: x ends within 1.3 mV of its final value at every corner, the pulse lasts 0.86-1.16 us. `signoff sim signoff/libnac.toml modes --corner C --samples 0` on the working tree (2026-12-25, before MDx): wake 1.095 us at tt and 0.973 us at ss_cold, the final gain within 0.013 dB of the mission gain; the five corners' figures are in the datasheet's modes table. |
+| The test path asleep in mission mode | the modes bench (row test_off, at most 5 uA at every corner) | The test path's supply through Vtp; asleep its biases are at vss, the ladder's mirror gates and y at vdd and vg at vss (MQ5), the comparator's string open. After a test run the ladder had drawn 1.75 uA in mission mode and 0.74 uA off until MQ5 held vg (failure note 100); then 0.020 uA at tt and 0.008 uA at ss_cold (`signoff sim signoff/libnac.toml modes --corner C --samples 0`, 2026-12-25). |
 | The detector's load on out stays between modes | the ac_modes bench (row band_shift, at most 0.05 dB at every corner) | With the follower off its gate lost about 30 fF at out: the 2.4 GHz gain moved 0.12-0.17 dB (failure note 89). With Cx (3.3 um) switched in while asleep, `signoff sim ... ac_modes` read 0.047 dB at ff_cold and 0.037 dB at tt (2026-12-25); gain_ripple at ff_hot_rh 1.991 dB against its 2 dB stretch row. |
 | The test path wakes before the first strobe | the selftest bench, whose test path now wakes with gain_seq's test_en at E0 | With SETTLE = 8 (400 ns) the reading failed: vrep 0.13 V and the ladder without current at the last decision (failure note 94). With 20 uA test-path biases, the ladder's faster loop and SETTLE = 16: at tt code 12, reading 18.24 dB against 18.34 dB; ss_cold 13, 19.68 against 19.58; ff_hot 9, 15.57 against 16.14 (`signoff sim ... selftest --corner C --samples 0`, 2026-12-25, before Cx's last trim). |
 | en low to high does not upset the sequencer | selftest_wake (row gain_code_wake at tt and ss_cold): en and the reference low, en rising at 100 ns, the tester's sequence 2 us later | At tt (scratch run on the tree of 2026-12-25 08:00): code 12, as the selftest bench; error 0.16 dB; the reading 0.24 dB under the gain, 0.14 dB lower than the selftest bench's while the wake switches still load x. |
