@@ -83,7 +83,7 @@ figures at each corner are in docs/datasheet.md, section Modes, with the run nam
 | Gain read by the self-test from a -27 dBm 1 GHz tone, against the 1 GHz gain of the same netlist, no trim | at most 2 | 0.79912 | dB | ff_hot_rh | 0.080736 | 0.79912 | met |
 | The same, under mismatch: every one of 30 seeded samples at typical | at most 2 | 0.30912 | dB | tt sample 3 | 0.00050393 | 0.30912 | met |
 | Gain read by the self-test behind a matched 6 dB pad ahead of rfin (about 12.5 dB at 1 GHz), under mismatch: every one of 30 seeded samples at typical | at most 2 | 1.0556 | dB | tt sample 24 | 0.00015362 | 1.0556 | met |
-| Unquantised self-test reading minus the 1 GHz gain behind a matched 6 dB pad, 3 sigma about the mean over 30 seeded samples at typical | at most 1.5 | 0.83831 | dB | tt, 3sigma of 30 samples | -1.6894 | 0.83831 | met |
+| Unquantised self-test reading minus the 1 GHz gain behind a matched 6 dB pad, over 30 seeded samples at typical: the mean plus 3 sigma (mean -0.43 dB, 3 sigma 1.26 dB; Least is the mean minus 3 sigma) | at most 1.5 | 0.83831 | dB | tt, mean plus 3 sigma of 30 samples | -1.6894 | 0.83831 | met |
 | Gain read by the self-test under mismatch at ss_cold and ff_hot: every one of 10 seeded samples at each | at most 2 | 1.0097 | dB | ss_cold sample 8 | 0.0073335 | 1.0097 | met |
 | Input IP3 at 1.5 GHz, two tones on the model, third-order coefficient from a transistor compression run at the same corner | at least -12 | -5.2152 | dBm | ss_cold | -5.2152 | 1.2426 | met |
 | Supply power, amplifier and test path, bench bias current included | at most 20 | 19.523 | mW | tt | 19.523 | 19.523 | met |

@@ -48,7 +48,7 @@ libnac (spice/libnac.spice):
 | rfin | in | 50-ohm RF input, AC-coupled inside (Cin 28 pF: cap_mim_m3_1 with cap_mim_m3_2 stacked over it). Allowance for a pad, ESD and bond wire: section The input: pad, ESD and bond wire |
 | out | out | to the mixer input (300 fF). DC 0.58 V (ss_cold) to 1.11 V (ff_cold), 0.87 V at tt and 0.77-0.78 V at the hot corners: the em bench's operating point (extracted stages, lna_bias's schematic) with a print of v(out) added, a scratch copy of each corner's run folder of the sign-off run on b66d0e4, 2026-12-24 (Cin is a coupling capacitor and moves no DC level; the em bench's currents on a1e81d3 equal b66d0e4's within 0.2 %). AC-couple the mixer. |
 | ibias | in | 100 uA from VDD into the pin (the bench current). While en is low a PMOS switch in lna_bias opens the pin: it draws nothing, and it may float. The pin sits about 40 mV above the internal bias node when on (the switch) |
-| en | in | 1 (vdd): on. 0: off, every current of the IP stops and the nodes that would float are held at vss or vdd (section Modes) |
+| en | in | 1 (vdd): on. 0: off, every current of the IP stops and the nodes that would float are held at vss or vdd (section Modes). Raise en only once vdd is within 1.62-1.98 V: the wake circuit acts on en's rising edge; with en tied to vdd, or rising with it, it does not act, and the amplifier settles through its bias filter, far more slowly than the wake figures of section Modes |
 | cmp_clk, sel0..sel15 | in | from gain_seq: the comparator strobe and the one-hot tap select |
 | cmp | out | the comparator's decision, 1 when the detector is above the selected tap |
 | test_en | in | from gain_seq: 1 turns the test path on (detector sinks, comparator, ladder current, tap mux), 0 leaves it asleep (mission mode); with en low it is asleep whatever test_en is |
@@ -83,8 +83,8 @@ top and vss at the bottom. Below the dashed line are the power-down and test-pat
 | rfin | left, top | in | 50-ohm RF input, AC-coupled inside |
 | out | right, top | out | to the mixer input (300 fF) |
 | ibias | left | in | 100 uA from VDD into the pin |
-| en | left, controls | in | 1 (vdd): on; 0: power-down, every current of the IP off (the circuits do not use it yet at d6a09b5) |
-| test_en | left, controls | in | 1: the test path on (gain_seq's test_en); 0: mission mode, the test path asleep (not used inside yet at d6a09b5) |
+| en | left, controls | in | 1 (vdd): on; 0: power-down, every current of the IP off |
+| test_en | left, controls | in | 1: the test path on (gain_seq's test_en); 0: mission mode, the test path asleep |
 | cmp_clk | left, controls | in | comparator strobe from gain_seq (evaluates on its rising edge) |
 | cmp | right, controls | out | comparator decision, 1 when the detector is above the selected tap |
 | sel0..sel15 | left, controls | in | one-hot tap select from gain_seq (tap k reads a gain of 6 + k dB) |
@@ -146,6 +146,12 @@ and settles in tens of nanoseconds. The pulse ends a fixed time after the refere
 wakes with test_en in 0.6-0.8 us (gain_seq waits SETTLE = 16 cycles, 800 ns). The figures:
 the modes bench (one transient with a -40 dBm 1 GHz tone: test, mission, off for 5 us, then
 3 us awake) and the ac_modes bench (the ac bench with test_en low, then high).
+
+Raise en only once vdd is within 1.62-1.98 V. The wake circuit acts on en's rising edge: its
+one-shot capacitor Cw charges only while en is low and vdd is up. With en tied to vdd, or
+rising with it, no wake pulse comes, and the amplifier settles through its bias filter (Rbn,
+Rgb into Cin and the Miller-multiplied Cf), far more slowly than the wake figures of this
+section.
 
 <!-- modes begin -->
 From signoff sim signoff/libnac.toml modes (and ac_modes) --corner C --samples 0, one run a corner, on the circuits committed with this table, 2026-12-25: every current from the supply, the bench's 100 uA reference included (switched off with en); the test path's current through libnac's Vtp.
@@ -439,7 +445,10 @@ the detector's coupling on out, about 0.04 dB at 1 GHz (18.40 dB at tt).
 How to use it:
 1. Hold rst_n low, then release it. The sequencer leaves reset on the second rising edge of
    clk after rst_n rises (its reset synchroniser).
-2. Feed -27 dBm at 1 GHz into rfin and start clk at 20 MHz.
+2. Feed -27 dBm at 1 GHz into rfin and start clk at 20 MHz. en is high, raised once vdd was
+   within 1.62-1.98 V: with en tied to vdd, or rising with it, the wake circuit does not act
+   (section Modes), and a search started while the amplifier settles reads a die that is not
+   yet biased.
 3. Raise start, at least 3 ns away from a rising edge of clk. E0 is the first rising edge
    that sees start high out of reset. test_en rises on E0 and turns the test path on.
 4. From E0, SETTLE = 16 cycles (800 ns) pass while the test path wakes from its sleep and
