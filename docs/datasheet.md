@@ -48,7 +48,7 @@ libnac (spice/libnac.spice):
 | rfin | in | 50-ohm RF input, AC-coupled inside (Cin 28 pF: cap_mim_m3_1 with cap_mim_m3_2 stacked over it). Allowance for a pad, ESD and bond wire: section The input: pad, ESD and bond wire |
 | out | out | to the mixer input (300 fF). DC 0.58 V (ss_cold) to 1.11 V (ff_cold), 0.87 V at tt and 0.77-0.78 V at the hot corners: the em bench's operating point (extracted stages, lna_bias's schematic) with a print of v(out) added, a scratch copy of each corner's run folder of the sign-off run on b66d0e4, 2026-12-24 (Cin is a coupling capacitor and moves no DC level; the em bench's currents on a1e81d3 equal b66d0e4's within 0.2 %). AC-couple the mixer. |
 | ibias | in | 100 uA from VDD into the pin (the bench current). While en is low a PMOS switch in lna_bias opens the pin: it draws nothing, and it may float. The pin sits about 40 mV above the internal bias node when on (the switch) |
-| en | in | 1 (vdd): on. 0: off, every current of the IP stops and the nodes that would float are held at vss or vdd (section Modes). Raise en only once vdd is within 1.62-1.98 V: the wake circuit acts on en's rising edge; with en tied to vdd, or rising with it, it does not act, and the amplifier settles through its bias filter, far more slowly than the wake figures of section Modes |
+| en | in | 1 (vdd): on. 0: off, every current of the IP stops and the nodes that would float are held at vss or vdd (section Modes). Raise en only once vdd is within 1.62-1.98 V: with en tied to vdd, or rising with it, the wake circuit does not act (section Modes) |
 | cmp_clk, sel0..sel15 | in | from gain_seq: the comparator strobe and the one-hot tap select |
 | cmp | out | the comparator's decision, 1 when the detector is above the selected tap |
 | test_en | in | from gain_seq: 1 turns the test path on (detector sinks, comparator, ladder current, tap mux), 0 leaves it asleep (mission mode); with en low it is asleep whatever test_en is |
